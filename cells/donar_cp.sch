@@ -1,0 +1,427 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {donar_cp.sch  current-steering charge pump with hold} -200 -360 0 0 0.6 0.6 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNB L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {20 uA diode, 2 units, 2 um L for ro} 40 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNR L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=pbias}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=ibias}
+C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
+T {20 uA into the pmos diode} 440 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPB L=2 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 30 0 1 {name=l9 lab=pbias}
+C {lab_pin.sym} 780 0 0 0 {name=l10 lab=pbias}
+C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vdd}
+T {20 uA pmos diode, 2 units} 840 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MND6 L=2 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=pd}
+C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=ibias}
+C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=vss}
+T {60 uA base, 6 units} 1240 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MND1 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=nd0}
+C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=ibias}
+C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=vss}
+T {10 uA for icp0} 1640 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNS0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=pd}
+C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=icp0}
+C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=nd0}
+C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=vss}
+T {icp0 leg switch, under 10 mV drop} 2040 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MND2 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=l25 lab=nd1}
+C {lab_pin.sym} 2380 0 0 0 {name=l26 lab=ibias}
+C {lab_pin.sym} 2420 30 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 2420 0 0 1 {name=l28 lab=vss}
+T {20 uA for icp1} 2440 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MNS1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 1 {name=l29 lab=pd}
+C {lab_pin.sym} 2780 0 0 0 {name=l30 lab=icp1}
+C {lab_pin.sym} 2820 30 0 1 {name=l31 lab=nd1}
+C {lab_pin.sym} 2820 0 0 1 {name=l32 lab=vss}
+T {icp1 leg switch, under 10 mV drop} 2840 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MND4 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l33 lab=nd2}
+C {lab_pin.sym} -20 300 0 0 {name=l34 lab=ibias}
+C {lab_pin.sym} 20 330 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 20 300 0 1 {name=l36 lab=vss}
+T {40 uA for icp2} 40 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MNS2 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 270 0 1 {name=l37 lab=pd}
+C {lab_pin.sym} 380 300 0 0 {name=l38 lab=icp2}
+C {lab_pin.sym} 420 330 0 1 {name=l39 lab=nd2}
+C {lab_pin.sym} 420 300 0 1 {name=l40 lab=vss}
+T {icp2 leg switch, under 10 mV drop} 440 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MPU6 L=2 W=120 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 330 0 1 {name=l41 lab=pu}
+C {lab_pin.sym} 780 300 0 0 {name=l42 lab=pbias}
+C {lab_pin.sym} 820 270 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 820 300 0 1 {name=l44 lab=vdd}
+T {60 uA base, 6 units} 840 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MPU1 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 330 0 1 {name=l45 lab=pu0}
+C {lab_pin.sym} 1180 300 0 0 {name=l46 lab=pbias}
+C {lab_pin.sym} 1220 270 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 1220 300 0 1 {name=l48 lab=vdd}
+T {10 uA for icp0} 1240 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MPS0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 330 0 1 {name=l49 lab=pu}
+C {lab_pin.sym} 1580 300 0 0 {name=l50 lab=icpb0}
+C {lab_pin.sym} 1620 270 0 1 {name=l51 lab=pu0}
+C {lab_pin.sym} 1620 300 0 1 {name=l52 lab=vdd}
+T {icp0 leg switch, under 10 mV drop} 1640 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MNI0 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 1 {name=l53 lab=icpb0}
+C {lab_pin.sym} 1980 300 0 0 {name=l54 lab=icp0}
+C {lab_pin.sym} 2020 330 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 2020 300 0 1 {name=l56 lab=vss}
+T {static icp inverter} 2040 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=MPI0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 330 0 1 {name=l57 lab=icpb0}
+C {lab_pin.sym} 2380 300 0 0 {name=l58 lab=icp0}
+C {lab_pin.sym} 2420 270 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 2420 300 0 1 {name=l60 lab=vdd}
+T {static icp inverter} 2440 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 300 0 0 {name=MPU2 L=2 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 330 0 1 {name=l61 lab=pu1}
+C {lab_pin.sym} 2780 300 0 0 {name=l62 lab=pbias}
+C {lab_pin.sym} 2820 270 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 2820 300 0 1 {name=l64 lab=vdd}
+T {20 uA for icp1} 2840 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPS1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l65 lab=pu}
+C {lab_pin.sym} -20 600 0 0 {name=l66 lab=icpb1}
+C {lab_pin.sym} 20 570 0 1 {name=l67 lab=pu1}
+C {lab_pin.sym} 20 600 0 1 {name=l68 lab=vdd}
+T {icp1 leg switch, under 10 mV drop} 40 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNI1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l69 lab=icpb1}
+C {lab_pin.sym} 380 600 0 0 {name=l70 lab=icp1}
+C {lab_pin.sym} 420 630 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 420 600 0 1 {name=l72 lab=vss}
+T {static icp inverter} 440 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPI1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 630 0 1 {name=l73 lab=icpb1}
+C {lab_pin.sym} 780 600 0 0 {name=l74 lab=icp1}
+C {lab_pin.sym} 820 570 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 820 600 0 1 {name=l76 lab=vdd}
+T {static icp inverter} 840 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MPU4 L=2 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 630 0 1 {name=l77 lab=pu2}
+C {lab_pin.sym} 1180 600 0 0 {name=l78 lab=pbias}
+C {lab_pin.sym} 1220 570 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 1220 600 0 1 {name=l80 lab=vdd}
+T {40 uA for icp2} 1240 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MPS2 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 630 0 1 {name=l81 lab=pu}
+C {lab_pin.sym} 1580 600 0 0 {name=l82 lab=icpb2}
+C {lab_pin.sym} 1620 570 0 1 {name=l83 lab=pu2}
+C {lab_pin.sym} 1620 600 0 1 {name=l84 lab=vdd}
+T {icp2 leg switch, under 10 mV drop} 1640 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MNI2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 1 {name=l85 lab=icpb2}
+C {lab_pin.sym} 1980 600 0 0 {name=l86 lab=icp2}
+C {lab_pin.sym} 2020 630 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 2020 600 0 1 {name=l88 lab=vss}
+T {static icp inverter} 2040 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MPI2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 630 0 1 {name=l89 lab=icpb2}
+C {lab_pin.sym} 2380 600 0 0 {name=l90 lab=icp2}
+C {lab_pin.sym} 2420 570 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 2420 600 0 1 {name=l92 lab=vdd}
+T {static icp inverter} 2440 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 600 0 0 {name=MSUC L=0.35 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 630 0 1 {name=l93 lab=vctrl}
+C {lab_pin.sym} 2780 600 0 0 {name=l94 lab=gupc}
+C {lab_pin.sym} 2820 570 0 1 {name=l95 lab=pu}
+C {lab_pin.sym} 2820 600 0 1 {name=l96 lab=vdd}
+T {lvt, keeps pu near vctrl at 1.3 V} 2840 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=MSUD L=0.35 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l97 lab=vdum}
+C {lab_pin.sym} -20 900 0 0 {name=l98 lab=gupd}
+C {lab_pin.sym} 20 870 0 1 {name=l99 lab=pu}
+C {lab_pin.sym} 20 900 0 1 {name=l100 lab=vdd}
+T {up into dummy, same as MSUC} 40 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 900 0 0 {name=MSDC L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=l101 lab=vctrl}
+C {lab_pin.sym} 380 900 0 0 {name=l102 lab=gdnc}
+C {lab_pin.sym} 420 930 0 1 {name=l103 lab=pd}
+C {lab_pin.sym} 420 900 0 1 {name=l104 lab=vss}
+T {lvt, keeps pd near vctrl} 440 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=MSDD L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 870 0 1 {name=l105 lab=vdum}
+C {lab_pin.sym} 780 900 0 0 {name=l106 lab=gdnd}
+C {lab_pin.sym} 820 930 0 1 {name=l107 lab=pd}
+C {lab_pin.sym} 820 900 0 1 {name=l108 lab=vss}
+T {dn from dummy, same as MSDC} 840 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MGA1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 930 0 1 {name=l109 lab=gupc}
+C {lab_pin.sym} 1180 900 0 0 {name=l110 lab=up}
+C {lab_pin.sym} 1220 870 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 1220 900 0 1 {name=l112 lab=vdd}
+T {nand, under 10 fF on up} 1240 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=MGA2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 930 0 1 {name=l113 lab=gupc}
+C {lab_pin.sym} 1580 900 0 0 {name=l114 lab=holdb}
+C {lab_pin.sym} 1620 870 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 1620 900 0 1 {name=l116 lab=vdd}
+T {nand} 1640 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MGA3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 870 0 1 {name=l117 lab=gupc}
+C {lab_pin.sym} 1980 900 0 0 {name=l118 lab=up}
+C {lab_pin.sym} 2020 930 0 1 {name=l119 lab=ga}
+C {lab_pin.sym} 2020 900 0 1 {name=l120 lab=vss}
+T {nand, 2 stacked} 2040 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MGA4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 870 0 1 {name=l121 lab=ga}
+C {lab_pin.sym} 2380 900 0 0 {name=l122 lab=holdb}
+C {lab_pin.sym} 2420 930 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 2420 900 0 1 {name=l124 lab=vss}
+T {nand, 2 stacked} 2440 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=MGB1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 930 0 1 {name=l125 lab=gb}
+C {lab_pin.sym} 2780 900 0 0 {name=l126 lab=hold_d}
+C {lab_pin.sym} 2820 870 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 2820 900 0 1 {name=l128 lab=vdd}
+T {nor, 2 stacked} 2840 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MGB2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 1 {name=l129 lab=gupd}
+C {lab_pin.sym} -20 1200 0 0 {name=l130 lab=upb}
+C {lab_pin.sym} 20 1170 0 1 {name=l131 lab=gb}
+C {lab_pin.sym} 20 1200 0 1 {name=l132 lab=vdd}
+T {nor, under 10 fF on upb} 40 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MGB3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=l133 lab=gupd}
+C {lab_pin.sym} 380 1200 0 0 {name=l134 lab=upb}
+C {lab_pin.sym} 420 1230 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 420 1200 0 1 {name=l136 lab=vss}
+T {nor} 440 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MGB4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 1 {name=l137 lab=gupd}
+C {lab_pin.sym} 780 1200 0 0 {name=l138 lab=hold_d}
+C {lab_pin.sym} 820 1230 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 820 1200 0 1 {name=l140 lab=vss}
+T {nor} 840 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MGC1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1230 0 1 {name=l141 lab=gc}
+C {lab_pin.sym} 1180 1200 0 0 {name=l142 lab=hold_d}
+C {lab_pin.sym} 1220 1170 0 1 {name=l143 lab=vdd}
+C {lab_pin.sym} 1220 1200 0 1 {name=l144 lab=vdd}
+T {nor, 2 stacked} 1240 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MGC2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1230 0 1 {name=l145 lab=gdnc}
+C {lab_pin.sym} 1580 1200 0 0 {name=l146 lab=dnb}
+C {lab_pin.sym} 1620 1170 0 1 {name=l147 lab=gc}
+C {lab_pin.sym} 1620 1200 0 1 {name=l148 lab=vdd}
+T {nor, under 10 fF on dnb} 1640 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MGC3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 1 {name=l149 lab=gdnc}
+C {lab_pin.sym} 1980 1200 0 0 {name=l150 lab=dnb}
+C {lab_pin.sym} 2020 1230 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 2020 1200 0 1 {name=l152 lab=vss}
+T {nor} 2040 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=MGC4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 1 {name=l153 lab=gdnc}
+C {lab_pin.sym} 2380 1200 0 0 {name=l154 lab=hold_d}
+C {lab_pin.sym} 2420 1230 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 2420 1200 0 1 {name=l156 lab=vss}
+T {nor} 2440 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MGD1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1230 0 1 {name=l157 lab=gdnd}
+C {lab_pin.sym} 2780 1200 0 0 {name=l158 lab=dn}
+C {lab_pin.sym} 2820 1170 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 2820 1200 0 1 {name=l160 lab=vdd}
+T {nand, under 10 fF on dn} 2840 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MGD2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l161 lab=gdnd}
+C {lab_pin.sym} -20 1500 0 0 {name=l162 lab=holdb}
+C {lab_pin.sym} 20 1470 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 20 1500 0 1 {name=l164 lab=vdd}
+T {nand} 40 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MGD3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 1 {name=l165 lab=gdnd}
+C {lab_pin.sym} 380 1500 0 0 {name=l166 lab=dn}
+C {lab_pin.sym} 420 1530 0 1 {name=l167 lab=gd}
+C {lab_pin.sym} 420 1500 0 1 {name=l168 lab=vss}
+T {nand, 2 stacked} 440 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MGD4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 1 {name=l169 lab=gd}
+C {lab_pin.sym} 780 1500 0 0 {name=l170 lab=holdb}
+C {lab_pin.sym} 820 1530 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 820 1500 0 1 {name=l172 lab=vss}
+T {nand, 2 stacked} 840 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MHI1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 1 {name=l173 lab=holdb}
+C {lab_pin.sym} 1180 1500 0 0 {name=l174 lab=hold}
+C {lab_pin.sym} 1220 1530 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 1220 1500 0 1 {name=l176 lab=vss}
+T {drives the pmos hold gates} 1240 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=MHI2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1530 0 1 {name=l177 lab=holdb}
+C {lab_pin.sym} 1580 1500 0 0 {name=l178 lab=hold}
+C {lab_pin.sym} 1620 1470 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 1620 1500 0 1 {name=l180 lab=vdd}
+T {drives the pmos hold gates} 1640 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MHI3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1470 0 1 {name=l181 lab=hold_d}
+C {lab_pin.sym} 1980 1500 0 0 {name=l182 lab=holdb}
+C {lab_pin.sym} 2020 1530 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 2020 1500 0 1 {name=l184 lab=vss}
+T {drives the nmos hold gates} 2040 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1500 0 0 {name=MHI4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1530 0 1 {name=l185 lab=hold_d}
+C {lab_pin.sym} 2380 1500 0 0 {name=l186 lab=holdb}
+C {lab_pin.sym} 2420 1470 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 2420 1500 0 1 {name=l188 lab=vdd}
+T {drives the nmos hold gates} 2440 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1500 0 0 {name=MTAN L=1 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1470 0 1 {name=l189 lab=tan}
+C {lab_pin.sym} 2780 1500 0 0 {name=l190 lab=ibias}
+C {lab_pin.sym} 2820 1530 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 2820 1500 0 1 {name=l192 lab=vss}
+T {about 60 uA tail, L 1 for area} 2840 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=MAN1 L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l193 lab=nld}
+C {lab_pin.sym} -20 1800 0 0 {name=l194 lab=vctrl}
+C {lab_pin.sym} 20 1830 0 1 {name=l195 lab=tan}
+C {lab_pin.sym} 20 1800 0 1 {name=l196 lab=vss}
+T {lvt for input range down to 0.65 V} 40 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1800 0 0 {name=MAN2 L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 1 {name=l197 lab=vdum}
+C {lab_pin.sym} 380 1800 0 0 {name=l198 lab=vdum}
+C {lab_pin.sym} 420 1830 0 1 {name=l199 lab=tan}
+C {lab_pin.sym} 420 1800 0 1 {name=l200 lab=vss}
+T {lvt, matches MAN1} 440 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=MTBN L=1 W=160 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1770 0 1 {name=l201 lab=tbx}
+C {lab_pin.sym} 780 1800 0 0 {name=l202 lab=ibias}
+C {lab_pin.sym} 820 1830 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 820 1800 0 1 {name=l204 lab=vss}
+T {about 550 uA hold boost, slews 16.6 pF} 840 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=MTBS L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 1 {name=l205 lab=tbn}
+C {lab_pin.sym} 1180 1800 0 0 {name=l206 lab=hold_d}
+C {lab_pin.sym} 1220 1830 0 1 {name=l207 lab=tbx}
+C {lab_pin.sym} 1220 1800 0 1 {name=l208 lab=vss}
+T {boost on in hold only} 1240 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1800 0 0 {name=MBN1 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 1 {name=l209 lab=nld}
+C {lab_pin.sym} 1580 1800 0 0 {name=l210 lab=vmid}
+C {lab_pin.sym} 1620 1830 0 1 {name=l211 lab=tbn}
+C {lab_pin.sym} 1620 1800 0 1 {name=l212 lab=vss}
+T {vmid buffer input, gate only} 1640 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1800 0 0 {name=MBN2 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 1770 0 1 {name=l213 lab=vdum}
+C {lab_pin.sym} 1980 1800 0 0 {name=l214 lab=vdum}
+C {lab_pin.sym} 2020 1830 0 1 {name=l215 lab=tbn}
+C {lab_pin.sym} 2020 1800 0 1 {name=l216 lab=vss}
+T {matches MBN1} 2040 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1800 0 0 {name=MLP1 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 1830 0 1 {name=l217 lab=nld}
+C {lab_pin.sym} 2380 1800 0 0 {name=l218 lab=nld}
+C {lab_pin.sym} 2420 1770 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 2420 1800 0 1 {name=l220 lab=vdd}
+T {VSG near vdd - vmid in hold, low offset} 2440 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1800 0 0 {name=MLP2 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 1830 0 1 {name=l221 lab=vdum}
+C {lab_pin.sym} 2780 1800 0 0 {name=l222 lab=nld}
+C {lab_pin.sym} 2820 1770 0 1 {name=l223 lab=vdd}
+C {lab_pin.sym} 2820 1800 0 1 {name=l224 lab=vdd}
+T {matches MLP1} 2840 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MTAP L=1 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 1 {name=l225 lab=tap}
+C {lab_pin.sym} -20 2100 0 0 {name=l226 lab=pbias}
+C {lab_pin.sym} 20 2070 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} 20 2100 0 1 {name=l228 lab=vdd}
+T {about 60 uA tail, L 1 for area} 40 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2100 0 0 {name=MAP1 L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 2130 0 1 {name=l229 lab=pld}
+C {lab_pin.sym} 380 2100 0 0 {name=l230 lab=vctrl}
+C {lab_pin.sym} 420 2070 0 1 {name=l231 lab=tap}
+C {lab_pin.sym} 420 2100 0 1 {name=l232 lab=vdd}
+T {lvt for input range up to 1.0 V} 440 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2100 0 0 {name=MAP2 L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 2130 0 1 {name=l233 lab=vdum}
+C {lab_pin.sym} 780 2100 0 0 {name=l234 lab=vdum}
+C {lab_pin.sym} 820 2070 0 1 {name=l235 lab=tap}
+C {lab_pin.sym} 820 2100 0 1 {name=l236 lab=vdd}
+T {lvt, matches MAP1} 840 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=MLN1 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 1 {name=l237 lab=pld}
+C {lab_pin.sym} 1180 2100 0 0 {name=l238 lab=pld}
+C {lab_pin.sym} 1220 2130 0 1 {name=l239 lab=vss}
+C {lab_pin.sym} 1220 2100 0 1 {name=l240 lab=vss}
+T {nmos mirror load} 1240 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2100 0 0 {name=MLN2 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2070 0 1 {name=l241 lab=vdum}
+C {lab_pin.sym} 1580 2100 0 0 {name=l242 lab=pld}
+C {lab_pin.sym} 1620 2130 0 1 {name=l243 lab=vss}
+C {lab_pin.sym} 1620 2100 0 1 {name=l244 lab=vss}
+T {matches MLN1} 1640 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2100 0 0 {name=CDUM model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 2070 0 1 {name=l245 lab=vdum}
+C {lab_pin.sym} 2000 2130 0 1 {name=l246 lab=vss}
+T {1.8 pF holds vdum through short pulses} 2040 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2100 0 0 {name=MHC1 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 2070 0 1 {name=l247 lab=c1}
+C {lab_pin.sym} 2380 2100 0 0 {name=l248 lab=hold_d}
+C {lab_pin.sym} 2420 2130 0 1 {name=l249 lab=vdum}
+C {lab_pin.sym} 2420 2100 0 1 {name=l250 lab=vss}
+T {Ron x C1 under 4 ns with MHC2} 2440 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 2100 0 0 {name=MHC2 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 2130 0 1 {name=l251 lab=c1}
+C {lab_pin.sym} 2780 2100 0 0 {name=l252 lab=holdb}
+C {lab_pin.sym} 2820 2070 0 1 {name=l253 lab=vdum}
+C {lab_pin.sym} 2820 2100 0 1 {name=l254 lab=vdd}
+T {Ron x C1 under 4 ns with MHC1} 2840 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MHV1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l255 lab=vctrl}
+C {lab_pin.sym} -20 2400 0 0 {name=l256 lab=hold_d}
+C {lab_pin.sym} 20 2430 0 1 {name=l257 lab=vdum}
+C {lab_pin.sym} 20 2400 0 1 {name=l258 lab=vss}
+T {only C2 on vctrl} 40 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2400 0 0 {name=MHV2 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2430 0 1 {name=l259 lab=vctrl}
+C {lab_pin.sym} 380 2400 0 0 {name=l260 lab=holdb}
+C {lab_pin.sym} 420 2370 0 1 {name=l261 lab=vdum}
+C {lab_pin.sym} 420 2400 0 1 {name=l262 lab=vdd}
+T {only C2 on vctrl} 440 2330 0 0 0.2 0.2 {}
+C {capa.sym} 800 2400 0 0 {name=CW1 m=1 value=10f}
+C {lab_pin.sym} 800 2370 0 1 {name=l263 lab=vctrl}
+C {lab_pin.sym} 800 2430 0 1 {name=l264 lab=vss}
+T {estimated wire load, 100 um to the filter} 840 2330 0 0 0.2 0.2 {}
+C {capa.sym} 1200 2400 0 0 {name=CW2 m=1 value=10f}
+C {lab_pin.sym} 1200 2370 0 1 {name=l265 lab=c1}
+C {lab_pin.sym} 1200 2430 0 1 {name=l266 lab=vss}
+T {estimated wire load, 100 um to the filter} 1240 2330 0 0 0.2 0.2 {}
+C {capa.sym} 1600 2400 0 0 {name=CW3 m=1 value=5f}
+C {lab_pin.sym} 1600 2370 0 1 {name=l267 lab=vmid}
+C {lab_pin.sym} 1600 2430 0 1 {name=l268 lab=vss}
+T {estimated wire load, 50 um from the bias} 1640 2330 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -200 0 0 {name=p1 lab=up}
+C {ipin.sym} -400 -180 0 0 {name=p2 lab=upb}
+C {ipin.sym} -400 -160 0 0 {name=p3 lab=dn}
+C {ipin.sym} -400 -140 0 0 {name=p4 lab=dnb}
+C {ipin.sym} -400 -120 0 0 {name=p5 lab=icp2}
+C {ipin.sym} -400 -100 0 0 {name=p6 lab=icp1}
+C {ipin.sym} -400 -80 0 0 {name=p7 lab=icp0}
+C {ipin.sym} -400 -60 0 0 {name=p8 lab=hold}
+C {ipin.sym} -400 -40 0 0 {name=p9 lab=vmid}
+C {ipin.sym} -400 -20 0 0 {name=p10 lab=ibias}
+C {iopin.sym} -400 0 0 0 {name=p11 lab=vctrl}
+C {iopin.sym} -400 20 0 0 {name=p12 lab=c1}
+C {iopin.sym} -400 40 0 0 {name=p13 lab=vdd}
+C {iopin.sym} -400 60 0 0 {name=p14 lab=vss}

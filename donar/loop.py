@@ -1,0 +1,206 @@
+# =============================================================================
+# loop.py  closed transistor loop at 1.0 GHz from oscillator presets
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from donar import measure, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "donar_pll.spice"
+
+RATIO = 10
+REF_PERIOD = 10e-9
+TARGET = RATIO / REF_PERIOD
+STEP = 1e-9
+WINDOW = 50e-12
+HOLD_CYCLES = 16
+RUN_CYCLES = 120
+RELEASE = 12e-9
+TIME_STEP = 20e-12
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def pins(vdd, code, ratio=RATIO, icp=4):
+    bits = [f"vband{b} band{b} 0 {vdd if code >> b & 1 else 0}" for b in range(6)]
+    bits += [f"vp{b} p{b} 0 {vdd if ratio >> b & 1 else 0}" for b in range(4)]
+    bits += [f"vicp{b} icp{b} 0 {vdd if icp >> b & 1 else 0}" for b in range(3)]
+    return "\n".join(bits)
+
+
+def deck(header, netlist, vdd, code, body, control):
+    return f"""* donar closed loop
+.include {header}
+.include {netlist}
+.include {TOP}
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vhold hold 0 0
+{pins(vdd, code)}
+xpll ref_in clk_out perr vlo vhi vctrl band5 band4 band3 band2 band1 band0
++ p3 p2 p1 p0 icp2 icp1 icp0 hold div_rst pfd_clr en vdd 0 donar_pll
+cload clk_out 0 60f
+{body}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def release(vdd, at=RELEASE):
+    edge = at + 50e-12
+    return f"pwl(0 {vdd} {at:.4e} {vdd} {edge:.4e} 0)"
+
+
+# -----------------------------------------------------------------------------
+# Presets from the oscillator at this corner
+# -----------------------------------------------------------------------------
+
+def oscillator_points(header, netlist, folder, vdd, points, name):
+    """Output frequency at each (code, vctrl) with the loop open, one ngspice session a code."""
+    found = {}
+    for code in sorted({code for code, _ in points}):
+        voltages = [v for c, v in points if c == code]
+        body = f"""vctrl vctrl 0 {voltages[0]}
+vrst div_rst 0 0
+vclr pfd_clr 0 {vdd}
+vref ref_in 0 0
+.ic v(xpll.outp)={vdd} v(xpll.outn)=0
+"""
+        steps = []
+        for index, voltage in enumerate(voltages):
+            steps.append(f"""alter vctrl dc={voltage}
+tran {TIME_STEP} 40n 0 {TIME_STEP}
+meas tran period{index} trig v(clk_out) val={vdd / 2} rise=12 targ v(clk_out) val={vdd / 2} rise=28
+echo point_{index} = $&period{index}""")
+        control = "set num_threads=1\n" + "\n".join(steps)
+        output = ngspice.run(deck(header, netlist, vdd, code, body, control), folder,
+                             f"{name}_code{code}")
+        values = ngspice.figures(output)
+        for index, voltage in enumerate(voltages):
+            period = values.get(f"point_{index}")
+            if period is None or not period > 0:
+                raise ngspice.SimulationError(f"no frequency at code {code}, vctrl {voltage}")
+            found[(code, voltage)] = 16 / period
+    return found
+
+
+def choose_preset(header, netlist, folder, vdd):
+    """The code just below 1.0 GHz at mid window, and the vctrl that gives 1.0 GHz in it."""
+    vmid = vdd / 2
+    coarse = oscillator_points(header, netlist, folder, vdd,
+                               [(code, vmid) for code in range(0, 64, 9)] + [(63, vmid)], "coarse")
+    codes = np.array(sorted(code for code, _ in coarse))
+    freqs = np.array([coarse[(code, vmid)] for code in codes])
+    if not (freqs[0] < TARGET < freqs[-1]):
+        raise ngspice.SimulationError(
+            f"1.0 GHz lies outside the bands at mid window: {freqs[0]/1e6:.0f} to {freqs[-1]/1e6:.0f} MHz")
+    guess = int(np.floor(np.interp(TARGET, freqs, codes)))
+    candidates = [c for c in (guess - 1, guess, guess + 1) if 0 <= c <= 63]
+    sweep = [vmid - 0.15, vmid, vmid + 0.15]
+    fine = oscillator_points(header, netlist, folder, vdd,
+                             [(c, v) for c in candidates for v in sweep], "fine")
+    best = None
+    for code in candidates:
+        f = np.array([fine[(code, v)] for v in sweep])
+        slope = np.polyfit(sweep, f, 1)[0]
+        if slope <= 0:
+            continue
+        needed = float(np.interp(TARGET, f, sweep, left=np.nan, right=np.nan))
+        if np.isnan(needed):
+            needed = vmid + (TARGET - fine[(code, vmid)]) / slope
+        if best is None or abs(needed - vmid) < abs(best[1] - vmid):
+            best = (code, needed, slope)
+    if best is None:
+        raise ngspice.SimulationError("no band near 1.0 GHz tunes upward with vctrl")
+    return best
+
+
+def first_feedback_edge(header, netlist, folder, vdd, code, vctrl):
+    """Time of fb's first rising edge after the divider is released, with vctrl held."""
+    body = f"""vctrl vctrl 0 {vctrl}
+vrst div_rst 0 {release(vdd)}
+vclr pfd_clr 0 {vdd}
+vref ref_in 0 0
+.ic v(xpll.outp)={vdd} v(xpll.outn)=0
+"""
+    control = f"""set num_threads=1
+tran {TIME_STEP} {RELEASE + 2 * RATIO * 1.5e-9} 0 {TIME_STEP}
+meas tran first_fb when v(xpll.fb)={vdd / 2} rise=1 from={RELEASE}
+echo first_fb = $&first_fb"""
+    output = ngspice.run(deck(header, netlist, vdd, code, body, control), folder, "release")
+    edge = ngspice.figures(output).get("first_fb")
+    if edge is None or edge <= RELEASE:
+        raise ngspice.SimulationError("fb gave no edge after release")
+    return edge
+
+
+# -----------------------------------------------------------------------------
+# Closed loop
+# -----------------------------------------------------------------------------
+
+def closed_loop(header, netlist, folder, vdd, code, vctrl, first_fb):
+    """The whole transistor loop from presets, with the reference 1 ns ahead of fb."""
+    first_ref = first_fb - STEP
+    rise = 150e-12
+    delay = first_ref - rise / 2
+    stop = first_ref + RUN_CYCLES * REF_PERIOD
+    body = f"""vrst div_rst 0 {release(vdd)}
+vclr pfd_clr 0 {release(vdd)}
+vrefsrc refsrc 0 pulse(0 {vdd} {delay:.5e} {rise} {rise} {REF_PERIOD / 2 - rise:.5e} {REF_PERIOD})
+rref refsrc ref_in 50
+.ic v(vctrl)={vctrl:.4f} v(xpll.c1)={vctrl:.4f} v(xpll.outp)={vdd} v(xpll.outn)=0
+"""
+    control = f"""set num_threads=1
+tran {TIME_STEP} {stop:.5e} 0 {TIME_STEP}
+wrdata loop.wrdata v(ref_in) v(xpll.fb) v(clk_out) i(vdd) v(vctrl)"""
+    ngspice.run(deck(header, netlist, vdd, code, body, control), folder, "loop")
+    return first_ref, stop
+
+
+def judge(folder, vdd, first_ref, stop):
+    time, waves = measure.read_wrdata(folder / "loop.wrdata", ["ref", "fb", "out", "idd", "vctrl"])
+    ref_edges = measure.crossings(time, waves["ref"], vdd / 2)
+    fb_edges = measure.crossings(time, waves["fb"], vdd / 2)
+    ref_edges = ref_edges[ref_edges >= first_ref - REF_PERIOD / 4]
+    times, errors = measure.phase_errors(ref_edges, fb_edges)
+    tail = stop - HOLD_CYCLES * REF_PERIOD
+    result = {
+        "lock_error_ps": measure.lock_error(errors, HOLD_CYCLES) * 1e12,
+        "initial_error_ps": errors[0] * 1e12,
+        "power_mw": measure.power(time, waves["idd"], vdd, tail, time[-1]) * 1e3,
+        "f_out_mhz": measure.frequency(time, waves["out"], vdd / 2, after=tail) / 1e6,
+        "vctrl_lock_v": float(np.mean(waves["vctrl"][time >= tail])),
+    }
+    try:
+        result["settle_ns"] = measure.settling_time(times, errors, WINDOW, HOLD_CYCLES,
+                                                    start=first_ref) * 1e9
+        result["overshoot_pct"] = measure.overshoot_pct(errors)
+    except measure.MeasureError as error:
+        print(f"# no settling: {error}")
+    return result
+
+
+def main():
+    header, netlist, folder, vdd = ngspice.corner()
+    code, vctrl, slope = choose_preset(header, netlist, folder, vdd)
+    first_fb = first_feedback_edge(header, netlist, folder, vdd, code, vctrl)
+    first_ref, stop = closed_loop(header, netlist, folder, vdd, code, vctrl, first_fb)
+    result = judge(folder, vdd, first_ref, stop)
+    result.update({"preset_code": code, "preset_vctrl_v": vctrl,
+                   "kvco_preset_mhz_per_v": slope / 1e6, "cpu_s": ngspice.cpu_seconds()})
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,211 @@
+# =============================================================================
+# measure.py  edge, frequency, phase error, band and power measurements
+# =============================================================================
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Waveform input
+# -----------------------------------------------------------------------------
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError("time and value arrays differ in shape")
+    if t.size < 2:
+        raise MeasureError("waveform has fewer than two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds a value that is not a number")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time does not increase")
+    return t, v
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file (time, value pairs), by the names given in order."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number row") from None
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    width = 2 * len(names)
+    if any(len(row) != width for row in rows):
+        raise MeasureError(f"{path}: expected {width} columns for {len(names)} vectors")
+    data = np.array(rows)
+    time = data[:, 0]
+    waves = {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
+    for name, wave in waves.items():
+        _checked(time, wave)
+    return time, waves
+
+
+# -----------------------------------------------------------------------------
+# Edges and frequency
+# -----------------------------------------------------------------------------
+
+def crossings(t, v, level, rising=True):
+    """Interpolated times at which v crosses level in the given direction."""
+    t, v = _checked(t, v)
+    above = v >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    t0, t1 = t[index], t[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(t, v, level, after=0.0, rising=True):
+    """Mean frequency from the rising crossings after a start-up time."""
+    edges = crossings(t, v, level, rising)
+    edges = edges[edges >= after]
+    if edges.size < 3:
+        raise MeasureError("fewer than three edges to measure a frequency")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty_cycle(t, v, level, after=0.0):
+    """High time over period, from whole periods after a start-up time."""
+    rise = crossings(t, v, level, True)
+    fall = crossings(t, v, level, False)
+    rise = rise[rise >= after]
+    if rise.size < 2:
+        raise MeasureError("fewer than two rising edges to measure a duty cycle")
+    high = []
+    for start, end in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > start) & (fall < end)]
+        if inside.size != 1:
+            raise MeasureError("a period holds no single falling edge")
+        high.append((inside[0] - start) / (end - start))
+    return float(np.mean(high))
+
+
+# -----------------------------------------------------------------------------
+# Phase error and settling
+# -----------------------------------------------------------------------------
+
+def phase_errors(ref_edges, fb_edges):
+    """fb edge minus the nearest reference edge, one value per reference edge with fb on both sides."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size < 2 or fb_edges.size < 2:
+        raise MeasureError("too few edges to compare phases")
+    period = np.median(np.diff(ref_edges))
+    times, errors = [], []
+    for edge in ref_edges:
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        if abs(nearest - edge) > period / 2 or nearest < fb_edges[0] or edge > fb_edges[-1] + period / 2:
+            continue
+        times.append(edge)
+        errors.append(nearest - edge)
+    if not errors:
+        raise MeasureError("no reference edge has a feedback edge within half a period")
+    return np.array(times), np.array(errors)
+
+
+def lock_error(errors, cycles=16):
+    """Greatest phase error magnitude over the last cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles:
+        raise MeasureError(f"fewer than {cycles} phase errors")
+    return float(np.max(np.abs(errors[-cycles:])))
+
+
+def settling_time(times, errors, window, cycles=16, start=None):
+    """Time from start to the first of at least `cycles` errors that stay within the window to the end."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.size == 0:
+        raise MeasureError("settling needs equal, non-empty time and error arrays")
+    if start is None:
+        start = times[0]
+    outside = np.nonzero(np.abs(errors) > window)[0]
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if errors.size - first < cycles:
+        raise MeasureError(f"the error does not stay within {window:g} for {cycles} cycles")
+    return float(times[first] - start)
+
+
+def overshoot_pct(errors):
+    """Largest swing past zero, against the first error, in percent."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or errors[0] == 0:
+        raise MeasureError("overshoot needs a non-zero initial error")
+    past = -np.sign(errors[0]) * errors
+    return float(max(0.0, past.max()) / abs(errors[0]) * 100)
+
+
+# -----------------------------------------------------------------------------
+# Bands
+# -----------------------------------------------------------------------------
+
+def overlap_pct(f_low, f_high):
+    """Least overlap of adjacent codes' ranges over the lower code's span, in percent.
+
+    A gap gives the negative distance between the ranges. A code whose range does not move up on
+    both ends (a fold-back) gives the negative size of its step back.
+    """
+    f_low = np.asarray(f_low, dtype=float)
+    f_high = np.asarray(f_high, dtype=float)
+    if f_low.shape != f_high.shape or f_low.ndim != 1 or f_low.size < 2:
+        raise MeasureError("band table needs two equal lists of two or more codes")
+    if not (np.all(np.isfinite(f_low)) and np.all(np.isfinite(f_high))):
+        raise MeasureError("band table holds a value that is not a number")
+    worst = math.inf
+    for k in range(f_low.size - 1):
+        span = f_high[k] - f_low[k]
+        if span <= 0:
+            raise MeasureError(f"code {k} has no tuning span")
+        step = min(f_low[k + 1] - f_low[k], f_high[k + 1] - f_high[k])
+        if step <= 0:
+            value = step / span * 100
+        else:
+            value = (min(f_high[k], f_high[k + 1]) - max(f_low[k], f_low[k + 1])) / span * 100
+        worst = min(worst, value)
+    return float(worst)
+
+
+def kvco(v, f, at):
+    """Slope of frequency against control voltage at a point, from its neighbours in the sweep."""
+    v = np.asarray(v, dtype=float)
+    f = np.asarray(f, dtype=float)
+    if v.shape != f.shape or v.size < 2 or np.any(np.diff(v) <= 0):
+        raise MeasureError("kvco needs an increasing voltage sweep of two or more points")
+    index = int(np.argmin(np.abs(v - at)))
+    low = max(index - 1, 0)
+    high = min(index + 1, v.size - 1)
+    return float((f[high] - f[low]) / (v[high] - v[low]))
+
+
+# -----------------------------------------------------------------------------
+# Power
+# -----------------------------------------------------------------------------
+
+def power(t, supply_current, vdd, start, end):
+    """Average power drawn from a supply over a window; ngspice gives a source's current as negative."""
+    t, i = _checked(t, supply_current)
+    if not start < end or start < t[0] or end > t[-1]:
+        raise MeasureError("power window lies outside the waveform")
+    inside = (t >= start) & (t <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("power window holds fewer than two points")
+    drawn = -np.trapezoid(i[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    if drawn <= 0:
+        raise MeasureError("the supply delivers no power")
+    return float(drawn * vdd)

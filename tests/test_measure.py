@@ -1,0 +1,191 @@
+# =============================================================================
+# test_measure.py  known-answer tests of the measurements
+# =============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from donar import measure
+from donar.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def band_table(name):
+    rows = np.loadtxt(CASES / name, delimiter=",", skiprows=2)
+    return rows[:, 1], rows[:, 2]
+
+
+def square(frequency, duty, stop, step=1e-12, delay=0.0):
+    t = np.arange(0, stop, step)
+    phase = ((t - delay) * frequency) % 1.0
+    return t, np.where(phase < duty, 1.8, 0.0)
+
+
+# -----------------------------------------------------------------------------
+# Edges and frequency
+# -----------------------------------------------------------------------------
+
+def test_frequency_of_a_sine():
+    t = np.linspace(0, 20e-9, 20001)
+    v = 0.9 + 0.5 * np.sin(2 * np.pi * 1.0e9 * t)
+    assert measure.frequency(t, v, 0.9, after=2e-9) == pytest.approx(1.0e9, rel=1e-4)
+
+
+def test_duty_cycle_tells_rising_from_falling():
+    t, v = square(1e9, 0.3, 10e-9, delay=0.25e-9)
+    assert measure.duty_cycle(t, v, 0.9, after=1e-9) == pytest.approx(0.30, abs=0.005)
+
+
+def test_crossing_direction():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0])
+    assert measure.crossings(t, v, 0.5, rising=True) == pytest.approx([0.5, 2.5])
+    assert measure.crossings(t, v, 0.5, rising=False) == pytest.approx([1.5])
+
+
+def test_frequency_needs_edges():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError):
+        measure.frequency(t, np.zeros_like(t), 0.9)
+
+
+def test_waveform_with_nan_fails():
+    t = np.linspace(0, 1e-9, 10)
+    v = np.zeros(10)
+    v[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.crossings(t, v, 0.5)
+
+
+# -----------------------------------------------------------------------------
+# Phase error and settling
+# -----------------------------------------------------------------------------
+
+def test_phase_error_sign_late_and_early():
+    ref = np.arange(20) * 10e-9
+    _, late = measure.phase_errors(ref, ref + 200e-12)
+    _, early = measure.phase_errors(ref, ref - 300e-12)
+    assert late == pytest.approx(np.full(20, 200e-12))
+    assert early == pytest.approx(np.full(20, -300e-12))
+
+
+def test_lock_error_picks_the_worst_in_either_order():
+    errors = np.concatenate([np.full(20, 1e-9), np.full(14, 10e-12), [30e-12, -45e-12]])
+    assert measure.lock_error(errors) == pytest.approx(45e-12)
+    swapped = errors.copy()
+    swapped[-2:] = swapped[-2:][::-1]
+    assert measure.lock_error(swapped) == pytest.approx(45e-12)
+    assert measure.lock_error(errors, cycles=17) == pytest.approx(1e-9)
+
+
+def test_lock_error_needs_enough_cycles():
+    with pytest.raises(MeasureError):
+        measure.lock_error(np.zeros(10))
+
+
+def test_settling_time_of_a_decay():
+    times = np.arange(100) * 10e-9
+    errors = 1e-9 * np.exp(-times / 100e-9)
+    # 1 ns e^(-t/100 ns) falls to 50 ps at 299.6 ns, so the 31st sample (300 ns) is the first inside
+    assert measure.settling_time(times, errors, 50e-12) == pytest.approx(300e-9)
+
+
+def test_settling_fails_when_the_error_never_settles():
+    times = np.arange(40) * 10e-9
+    errors = np.where(np.arange(40) % 2, 60e-12, -60e-12)
+    with pytest.raises(MeasureError):
+        measure.settling_time(times, errors, 50e-12)
+
+
+def test_overshoot_of_either_sign():
+    assert measure.overshoot_pct([1e-9, 0.5e-9, -0.2e-9, 0.05e-9]) == pytest.approx(20.0)
+    assert measure.overshoot_pct([-1e-9, -0.4e-9, 0.1e-9, 0.3e-9, -0.01e-9]) == pytest.approx(30.0)
+    assert measure.overshoot_pct([1e-9, 0.5e-9, 0.1e-9]) == 0.0
+
+
+# -----------------------------------------------------------------------------
+# Bands
+# -----------------------------------------------------------------------------
+
+def test_overlap_of_regular_bands():
+    low, high = band_table("regular_bands.csv")
+    assert measure.overlap_pct(low, high) == pytest.approx(87.5)
+
+
+def test_overlap_of_folded_bands_is_negative():
+    low, high = band_table("folded_bands.csv")
+    # code 4 starts 20 MHz below code 3 over a 160 MHz span
+    assert measure.overlap_pct(low, high) == pytest.approx(-12.5)
+
+
+def test_overlap_of_a_gap_is_negative():
+    low = np.array([500.0, 700.0, 720.0])
+    high = np.array([660.0, 860.0, 880.0])
+    assert measure.overlap_pct(low, high) == pytest.approx(-25.0)
+
+
+def test_overlap_picks_the_worst_pair_in_either_order():
+    low = np.array([500.0, 520.0, 640.0, 660.0])
+    high = np.array([660.0, 680.0, 800.0, 820.0])
+    # pair (1, 2): 40 MHz shared over 160 MHz
+    assert measure.overlap_pct(low, high) == pytest.approx(25.0)
+    low2 = np.array([500.0, 620.0, 640.0, 660.0])
+    high2 = np.array([660.0, 780.0, 800.0, 820.0])
+    assert measure.overlap_pct(low2, high2) == pytest.approx(25.0)
+
+
+def test_overlap_rejects_a_garbled_table():
+    with pytest.raises(MeasureError):
+        measure.overlap_pct([500.0, 520.0], [660.0])
+    with pytest.raises(MeasureError):
+        measure.overlap_pct([500.0, np.nan], [660.0, 680.0])
+    with pytest.raises(MeasureError):
+        measure.overlap_pct([500.0, 520.0], [500.0, 680.0])
+
+
+def test_kvco_slope():
+    v = np.array([0.5, 0.55, 0.9, 1.25, 1.3])
+    f = 800e6 + 200e6 * (v - 0.9) + 100e6 * (v - 0.9) ** 2
+    assert measure.kvco(v, f, 0.9) == pytest.approx(200e6 + 100e6 * (0.35 - 0.35), rel=0.05)
+    assert measure.kvco(v, f, 1.3) == pytest.approx(200e6 + 100e6 * 2 * 0.375, rel=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Power and files
+# -----------------------------------------------------------------------------
+
+def test_power_of_a_known_current():
+    t = np.linspace(0, 100e-9, 1001)
+    i = np.where(t < 50e-9, -1e-3, -3e-3)
+    assert measure.power(t, i, 1.8, 60e-9, 100e-9) == pytest.approx(5.4e-3)
+    assert measure.power(t, i, 1.8, 0, 100e-9) == pytest.approx(3.6e-3, rel=1e-2)
+
+
+def test_power_rejects_a_reversed_supply_and_a_bad_window():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.power(t, np.full(101, 1e-3), 1.8, 0, 100e-9)
+    with pytest.raises(MeasureError):
+        measure.power(t, np.full(101, -1e-3), 1.8, 50e-9, 200e-9)
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "two.wrdata"
+    path.write_text(" 0 0 0 1.8\n 1e-11 0.1 1e-11 1.7\n")
+    time, waves = measure.read_wrdata(path, ["ref", "fb"])
+    assert time == pytest.approx([0, 1e-11])
+    assert waves["fb"] == pytest.approx([1.8, 1.7])
+
+
+@pytest.mark.parametrize("name", ["garbled.wrdata", "short_row.wrdata"])
+def test_read_wrdata_rejects_garbled_files(name):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / name, ["ref", "fb"])
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_wrdata(tmp_path / "absent.wrdata", ["ref"])
