@@ -50,7 +50,7 @@ Xlf    fbf   vdd vdd 0 0 vdd vdd qf   sky130_fd_sc_hd__dfrtp_1
 
 .control
 set num_threads=1
-tran 2p 65n 0 5p
+tran 5p 65n 0 10p
 
 * -----------------------------------------------------------------------------
 * Figures

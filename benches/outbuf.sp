@@ -1,4 +1,4 @@
-* outbuf.sp  donar_outbuf duty, swing, delay and current
+outbuf testbench
 * =============================================================================
 * outbuf.sp  output buffer duty cycle, swing and current
 * =============================================================================

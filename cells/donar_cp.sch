@@ -17,12 +17,12 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
 T {20 uA into the pmos diode} 440 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPB L=2 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPB L=2 W=39.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l9 lab=pbias}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=pbias}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vdd}
-T {20 uA pmos diode, 2 units} 840 -70 0 0 0.2 0.2 {}
+T {20 uA pmos diode, 1.5% narrow to match up to dn at vmid} 840 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MND6 L=2 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=pd}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=ibias}
@@ -375,30 +375,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2100 0 0 {name=CDUM model=cap_mim_m3_1 W=
 C {lab_pin.sym} 2000 2070 0 1 {name=l245 lab=vdum}
 C {lab_pin.sym} 2000 2130 0 1 {name=l246 lab=vss}
 T {1.8 pF holds vdum through short pulses} 2040 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 2100 0 0 {name=MHC1 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 2100 0 0 {name=MHC1 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 2070 0 1 {name=l247 lab=c1}
 C {lab_pin.sym} 2380 2100 0 0 {name=l248 lab=hold_d}
 C {lab_pin.sym} 2420 2130 0 1 {name=l249 lab=vdum}
 C {lab_pin.sym} 2420 2100 0 1 {name=l250 lab=vss}
-T {Ron x C1 under 4 ns with MHC2} 2440 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 2100 0 0 {name=MHC2 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {lvt, Ron x C1 under 4 ns at ss_hot with MHC2} 2440 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 2100 0 0 {name=MHC2 L=0.35 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 2130 0 1 {name=l251 lab=c1}
 C {lab_pin.sym} 2780 2100 0 0 {name=l252 lab=holdb}
 C {lab_pin.sym} 2820 2070 0 1 {name=l253 lab=vdum}
 C {lab_pin.sym} 2820 2100 0 1 {name=l254 lab=vdd}
-T {Ron x C1 under 4 ns with MHC1} 2840 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MHV1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt, regular pmos is off at vmid and 1.71 V} 2840 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2400 0 0 {name=MHV1 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l255 lab=vctrl}
 C {lab_pin.sym} -20 2400 0 0 {name=l256 lab=hold_d}
 C {lab_pin.sym} 20 2430 0 1 {name=l257 lab=vdum}
 C {lab_pin.sym} 20 2400 0 1 {name=l258 lab=vss}
-T {only C2 on vctrl} 40 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2400 0 0 {name=MHV2 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {quarter of MHC1, only C2 on vctrl} 40 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2400 0 0 {name=MHV2 L=0.35 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 2430 0 1 {name=l259 lab=vctrl}
 C {lab_pin.sym} 380 2400 0 0 {name=l260 lab=holdb}
 C {lab_pin.sym} 420 2370 0 1 {name=l261 lab=vdum}
 C {lab_pin.sym} 420 2400 0 1 {name=l262 lab=vdd}
-T {only C2 on vctrl} 440 2330 0 0 0.2 0.2 {}
+T {quarter of MHC2, only C2 on vctrl} 440 2330 0 0 0.2 0.2 {}
 C {capa.sym} 800 2400 0 0 {name=CW1 m=1 value=10f}
 C {lab_pin.sym} 800 2370 0 1 {name=l263 lab=vctrl}
 C {lab_pin.sym} 800 2430 0 1 {name=l264 lab=vss}

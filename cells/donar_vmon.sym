@@ -1,0 +1,38 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -20 100 -20 {}
+L 4 -100 80 100 80 {}
+L 4 -100 -20 -100 80 {}
+L 4 100 -20 100 80 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=vctrl dir=in}
+L 4 -120 0 -100 0 {}
+T {vctrl} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=vreflo dir=in}
+L 4 -120 20 -100 20 {}
+T {vreflo} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=vrefhi dir=in}
+L 4 -120 40 -100 40 {}
+T {vrefhi} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=ibias dir=in}
+L 4 -120 60 -100 60 {}
+T {ibias} -95 54 0 0 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=vlo dir=out}
+L 4 100 0 120 0 {}
+T {vlo} 95 -6 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=vhi dir=out}
+L 4 100 20 120 20 {}
+T {vhi} 95 14 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=vdd dir=inout}
+L 4 100 40 120 40 {}
+T {vdd} 95 34 0 1 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=vss dir=inout}
+L 4 100 60 120 60 {}
+T {vss} 95 54 0 1 0.2 0.2 {}
+T {@symname} -60 -50 0 0 0.3 0.3 {}
+T {@name} -60 -70 0 0 0.2 0.2 {}

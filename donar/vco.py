@@ -1,0 +1,189 @@
+# =============================================================================
+# vco.py  oscillator band table, range, overlap and gain
+# =============================================================================
+
+import csv
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from donar.measure import MeasureError, kvco, overlap_pct
+
+CODES = range(64)
+BAND_VOLTS = (0.5, 0.9, 1.3)
+GAIN_VOLTS = (0.5, 0.55, 0.6, 0.85, 0.9, 0.95, 1.2, 1.25, 1.3)
+VMID = 0.9
+IBIAS = 20e-6
+TARGET_HZ = 1.0e9
+
+START = 3e-9
+PERIODS = 6
+MAX_STEP = 20e-12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def slowest_guess(code):
+    """A frequency below every corner's lowest one for this code, to size the run."""
+    return 0.7 * (330e6 + 14e6 * code)
+
+
+def deck(points, header, netlist, vdd, temp, detail):
+    lines = [
+        "* donar_osc band sweep",
+        f".include {header}",
+        f".include {netlist}",
+        f".temp {temp}",
+        "",
+        f"vdd     vdd     0  {vdd}",
+        f"vddbuf  vddbuf  0  {vdd}",
+        "vss     vss     0  0",
+        f"vctrl   vctrl   0  {VMID}",
+        f"vmid    vmid    0  {VMID}",
+        f"ven     en      0  {vdd}",
+        f"ibosc   vdd     ibosc   {IBIAS}",
+        f"ibclk   vddbuf  ibclk   {IBIAS}",
+        f"ibdiv   vddbuf  ibdiv   {IBIAS}",
+    ]
+    lines += [f"vband{bit} band{bit} 0 0" for bit in range(6)]
+    lines += [
+        "",
+        "xosc  vctrl vmid band5 band4 band3 band2 band1 band0 ibosc en outp outn vdd vss donar_osc",
+        "xclk  outp outn ibclk clk_out vddbuf vss donar_outbuf",
+        "xdiv  outp outn ibdiv div_in  vddbuf vss donar_outbuf",
+        "cclk  clk_out vss 60f",
+        "xload div_in div_load vddbuf vss load_inverter",
+        "",
+        ".subckt load_inverter a y vdd vss",
+        "xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        ".ends",
+        "",
+        "* differential kick so that the ring leaves its balanced operating point at once",
+        ".ic v(outp)=1.5 v(outn)=1.0",
+        "",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+    ]
+    for code, volts in points:
+        period = 1 / slowest_guess(code)
+        stop = START + (PERIODS + 1.5) * period
+        lines += [f"alter vband{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(6)]
+        lines += [
+            f"alter vctrl dc={volts}",
+            f"tran {MAX_STEP} {stop:.4g} 0 {MAX_STEP}",
+            "let diff = v(outp) - v(outn)",
+            f"meas tran span trig diff val=0 rise=1 td={START} targ diff val=0 rise={PERIODS + 1} td={START}",
+        ]
+        if detail:
+            lines += [
+                f"meas tran idd avg i(vdd) from={START}",
+                f"meas tran high max v(outp) from={START}",
+                f"meas tran low min v(outp) from={START}",
+                f'echo "point {code} {volts} $&span $&idd $&high $&low"',
+            ]
+        else:
+            lines.append(f'echo "point {code} {volts} $&span"')
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def simulate(name, points, detail=False):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    path = folder / f"{name}.sp"
+    path.write_text(deck(points, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                         float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), detail))
+    run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"ngspice failed on {path.name} (exit {run.returncode})")
+
+    # A measure that fails leaves a field missing or unexpanded, and the point fails here.
+    results = {}
+    width = 4 if detail else 1
+    for line in run.stdout.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "point":
+            continue
+        key = (int(fields[1]), float(fields[2]))
+        try:
+            values = [float(field) for field in fields[3:]]
+        except ValueError:
+            raise BenchError(f"measure failed at code {key[0]}, vctrl {key[1]} V: {line}") from None
+        if len(values) != width or values[0] <= 0:
+            raise BenchError(f"measure failed at code {key[0]}, vctrl {key[1]} V: {line}")
+        results[key] = values
+    missing = [point for point in points if point not in results]
+    if missing:
+        raise BenchError(f"no result for {len(missing)} points, first code {missing[0][0]} at {missing[0][1]} V")
+    return {key: [PERIODS / values[0]] + values[1:] for key, values in results.items()}
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    bands = simulate("bands", [(code, volts) for code in CODES for volts in BAND_VOLTS])
+    with open(folder / "bands.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "vctrl", "f_mhz"])
+        for (code, volts), values in sorted(bands.items()):
+            writer.writerow([code, volts, f"{values[0] / 1e6:.3f}"])
+
+    f_low = np.array([bands[(code, BAND_VOLTS[0])][0] for code in CODES])
+    f_mid = np.array([bands[(code, VMID)][0] for code in CODES])
+    f_high = np.array([bands[(code, BAND_VOLTS[-1])][0] for code in CODES])
+    code = int(np.argmin(np.abs(f_mid - TARGET_HZ)))
+
+    gain = simulate("gain", [(code, volts) for volts in GAIN_VOLTS], detail=True)
+    volts = np.array(GAIN_VOLTS)
+    f_gain = np.array([gain[(code, v)][0] for v in GAIN_VOLTS])
+    _, idd, high, low = gain[(code, VMID)]
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cpu = sum(use.ru_utime + use.ru_stime for use in usage)
+
+    figures = [
+        ("f_low_mhz", f_low[0] / 1e6),
+        ("f_high_mhz", f_high[-1] / 1e6),
+        ("overlap_pct", overlap_pct(f_low, f_high)),
+        ("kvco_low_mhz_per_v", kvco(volts, f_gain, 0.55) / 1e6),
+        ("kvco_mid_mhz_per_v", kvco(volts, f_gain, 0.9) / 1e6),
+        ("kvco_high_mhz_per_v", kvco(volts, f_gain, 1.25) / 1e6),
+        ("code_1ghz", code),
+        ("f_code_1ghz_mhz", f_mid[code] / 1e6),
+        ("osc_power_mw", -idd * vdd * 1e3),
+        ("out_cm_v", (high + low) / 2),
+        ("out_swing_v", high - low),
+        ("cpu_s", cpu),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, KeyError, OSError) as error:
+        print(f"vco: {error}", file=sys.stderr)
+        sys.exit(1)
