@@ -17,9 +17,9 @@ Vdd10  vdd10  0  {vdd}
 Vck    ckin   0  pulse(0 {vdd} 0.5n   60p 60p 0.44n   1n)
 Vckf   ckfin  0  pulse(0 {vdd} 0.5n   60p 60p 0.2733n 0.6667n)
 
-* Restart source, inverted by its driver. rst falls near 5.75 ns (clk low,
-* 0.3 ns before an edge) and near 52.25 ns (clk high, 0.2 ns after an edge).
-Vrst   rstin  0  pwl(0 0  5.7n 0  5.76n {vdd}  48.5n {vdd}  48.56n 0  52.2n 0  52.26n {vdd})
+* Restart source, inverted by its driver. rst falls near 2.75 ns (clk low,
+* 0.3 ns before an edge) and near 36.25 ns (clk high, 0.2 ns after an edge).
+Vrst   rstin  0  pwl(0 0  2.7n 0  2.76n {vdd}  33.5n {vdd}  33.56n 0  36.2n 0  36.26n {vdd})
 Xrst   rstin  0 0 vdd vdd rst  sky130_fd_sc_hd__inv_4
 
 * -----------------------------------------------------------------------------
@@ -50,7 +50,7 @@ Xlf    fbf   vdd vdd 0 0 vdd vdd qf   sky130_fd_sc_hd__dfrtp_1
 
 .control
 set num_threads=1
-tran 5p 65n 0 10p
+tran 10p 48n 0 20p
 
 * -----------------------------------------------------------------------------
 * Figures
@@ -78,18 +78,18 @@ let thold = tset2 + 1n
 foreach ratio 6 7 8 9 10
   let n = $ratio
 
-  * steady period over the second to fourth edges after the first release
-  let tr2 = -1
-  let tr3 = -1
-  let tr4 = -1
-  meas tran tr2 when v(fb$ratio)=half rise=2 td=trel1
-  meas tran tr3 when v(fb$ratio)=half rise=3 td=trel1
-  meas tran tr4 when v(fb$ratio)=half rise=4 td=trel1
+  * steady period over the first three edges after the first release
+  let tp1 = -1
+  let tp2 = -1
+  let tp3 = -1
+  meas tran tp1 when v(fb$ratio)=half rise=1 td=trel1
+  meas tran tp2 when v(fb$ratio)=half rise=2 td=trel1
+  meas tran tp3 when v(fb$ratio)=half rise=3 td=trel1
   let bad = 0
-  if tr2 < 0 or tr3 < 0 or tr4 < 0
+  if tp1 < 0 or tp2 < 0 or tp3 < 0
     let bad = 1
   else
-    if abs(tr3 - tr2 - n * tclk) > 0.1 * tclk or abs(tr4 - tr3 - n * tclk) > 0.1 * tclk
+    if abs(tp2 - tp1 - n * tclk) > 0.1 * tclk or abs(tp3 - tp2 - n * tclk) > 0.1 * tclk
       let bad = 1
     end
   end
@@ -130,17 +130,17 @@ end
 
 * top speed, N = 10 at 1.5 GHz
 let tfast = 0.6667n
-let tr2 = -1
-let tr3 = -1
-let tr4 = -1
-meas tran tr2 when v(fbf)=half rise=2 td=trel1
-meas tran tr3 when v(fbf)=half rise=3 td=trel1
-meas tran tr4 when v(fbf)=half rise=4 td=trel1
+let tp1 = -1
+let tp2 = -1
+let tp3 = -1
+meas tran tp1 when v(fbf)=half rise=1 td=trel1
+meas tran tp2 when v(fbf)=half rise=2 td=trel1
+meas tran tp3 when v(fbf)=half rise=3 td=trel1
 let fmax_ok = 1
-if tr2 < 0 or tr3 < 0 or tr4 < 0
+if tp1 < 0 or tp2 < 0 or tp3 < 0
   let fmax_ok = 0
 else
-  if abs(tr3 - tr2 - 10 * tfast) > 0.1 * tfast or abs(tr4 - tr3 - 10 * tfast) > 0.1 * tfast
+  if abs(tp2 - tp1 - 10 * tfast) > 0.1 * tfast or abs(tp3 - tp2 - 10 * tfast) > 0.1 * tfast
     let fmax_ok = 0
   end
 end
@@ -148,8 +148,8 @@ end
 * divider current at N = 10 and 1 GHz over two whole output periods
 let ta = -1
 let tb = -1
-meas tran ta when v(fb10)=half rise=2 td=trel1
-meas tran tb when v(fb10)=half rise=4 td=trel1
+meas tran ta when v(fb10)=half rise=1 td=trel1
+meas tran tb when v(fb10)=half rise=3 td=trel1
 if ta < 0 or tb < 0
   echo "div: no window for the current"
   let failed = failed + 1

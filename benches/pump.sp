@@ -1,12 +1,13 @@
-* pump.sp  donar_cp with donar_lpf: hold, currents, supply
+* pump.sp  charge pump and loop filter bench
 * =============================================================================
 
 * -----------------------------------------------------------------------------
 * Shared supplies and inputs
 * -----------------------------------------------------------------------------
-vdd   vdd  0 {vdd}
 vlo   lo   0 0
 vhi   hi   0 {vdd}
+* vmid follows vdd/2, as the bias ladder does, so the hold figures are
+* taken against v(vmsrc) rather than a fixed 0.9 V.
 vmids vmsrc 0 {vdd/2}
 
 * up and dn pulses for the current runs, 80 ps edges through 50 ohm
@@ -26,8 +27,9 @@ rhold hold_s hold 50
 * -----------------------------------------------------------------------------
 * Hold runs from 0.5 V, 1.3 V and 0 V
 * -----------------------------------------------------------------------------
-* icp = 4 throughout. Each copy has its own 50 kOhm vmid source and supply.
-.subckt holdcase hold vmsrc vctrl c1 lo hi vdd
+* icp = 4 throughout. Each copy has its own 50 kOhm vmid source and supply,
+* and its 20 uA bias comes from that supply, so idd_ua includes it.
+.subckt holdcase hold vmsrc vctrl c1 lo hi
 vsup vsupply 0 {vdd}
 rmid vmsrc vmid 50k
 iref vsupply ibias 20u
@@ -35,15 +37,15 @@ xcp lo hi lo hi hi lo lo hold vmid ibias vctrl c1 vsupply 0 donar_cp
 xlpf vctrl c1 0 donar_lpf
 .ends
 
-xh1 hold vmsrc vc_h1 c1_h1 lo hi vdd holdcase
-xh2 hold vmsrc vc_h2 c1_h2 lo hi vdd holdcase
-xh3 hold vmsrc vc_h3 c1_h3 lo hi vdd holdcase
+xh1 hold vmsrc vc_h1 c1_h1 lo hi holdcase
+xh2 hold vmsrc vc_h2 c1_h2 lo hi holdcase
+xh3 hold vmsrc vc_h3 c1_h3 lo hi holdcase
 .ic v(vc_h1)=0.5 v(c1_h1)=0.5 v(vc_h2)=1.3 v(c1_h2)=1.3 v(vc_h3)=0 v(c1_h3)=0
 
 * -----------------------------------------------------------------------------
 * Current runs with vctrl forced to 0.5, 0.9 and 1.3 V
 * -----------------------------------------------------------------------------
-.subckt currentcase up upb dn dnb vmsrc lo hi vdd level=0.9
+.subckt currentcase up upb dn dnb vmsrc lo hi level=0.9
 vsup vsupply 0 {vdd}
 rmid vmsrc vmid 50k
 iref vsupply ibias 20u
@@ -52,9 +54,9 @@ xcp up upb dn dnb hi lo lo lo vmid ibias vctrl c1 vsupply 0 donar_cp
 xlpf vctrl c1 0 donar_lpf
 .ends
 
-xi1 up upb dn dnb vmsrc lo hi vdd currentcase level=0.5
-xi2 up upb dn dnb vmsrc lo hi vdd currentcase level=0.9
-xi3 up upb dn dnb vmsrc lo hi vdd currentcase level=1.3
+xi1 up upb dn dnb vmsrc lo hi currentcase level=0.5
+xi2 up upb dn dnb vmsrc lo hi currentcase level=0.9
+xi3 up upb dn dnb vmsrc lo hi currentcase level=1.3
 
 .control
 set num_threads=1

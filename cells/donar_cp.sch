@@ -178,25 +178,25 @@ C {lab_pin.sym} 1620 930 0 1 {name=l113 lab=gupc}
 C {lab_pin.sym} 1580 900 0 0 {name=l114 lab=holdb}
 C {lab_pin.sym} 1620 870 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 1620 900 0 1 {name=l116 lab=vdd}
-T {nand} 1640 830 0 0 0.2 0.2 {}
+T {minimum, hold input is static} 1640 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MGA3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 1 {name=l117 lab=gupc}
 C {lab_pin.sym} 1980 900 0 0 {name=l118 lab=up}
 C {lab_pin.sym} 2020 930 0 1 {name=l119 lab=ga}
 C {lab_pin.sym} 2020 900 0 1 {name=l120 lab=vss}
-T {nand, 2 stacked} 2040 830 0 0 0.2 0.2 {}
+T {stacked pair, same edge as the nor} 2040 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MGA4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 870 0 1 {name=l121 lab=ga}
 C {lab_pin.sym} 2380 900 0 0 {name=l122 lab=holdb}
 C {lab_pin.sym} 2420 930 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 2420 900 0 1 {name=l124 lab=vss}
-T {nand, 2 stacked} 2440 830 0 0 0.2 0.2 {}
+T {stacked pair, same edge as the nor} 2440 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=MGB1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 930 0 1 {name=l125 lab=gb}
 C {lab_pin.sym} 2780 900 0 0 {name=l126 lab=hold_d}
 C {lab_pin.sym} 2820 870 0 1 {name=l127 lab=vdd}
 C {lab_pin.sym} 2820 900 0 1 {name=l128 lab=vdd}
-T {nor, 2 stacked} 2840 830 0 0 0.2 0.2 {}
+T {stacked pair, 2 um for a balanced edge} 2840 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MGB2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l129 lab=gupd}
 C {lab_pin.sym} -20 1200 0 0 {name=l130 lab=upb}
@@ -208,19 +208,19 @@ C {lab_pin.sym} 420 1170 0 1 {name=l133 lab=gupd}
 C {lab_pin.sym} 380 1200 0 0 {name=l134 lab=upb}
 C {lab_pin.sym} 420 1230 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 420 1200 0 1 {name=l136 lab=vss}
-T {nor} 440 1130 0 0 0.2 0.2 {}
+T {nor pull-down, a quarter of the stacked pmos} 440 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MGB4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l137 lab=gupd}
 C {lab_pin.sym} 780 1200 0 0 {name=l138 lab=hold_d}
 C {lab_pin.sym} 820 1230 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 820 1200 0 1 {name=l140 lab=vss}
-T {nor} 840 1130 0 0 0.2 0.2 {}
+T {minimum, hold input is static} 840 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MGC1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1230 0 1 {name=l141 lab=gc}
 C {lab_pin.sym} 1180 1200 0 0 {name=l142 lab=hold_d}
 C {lab_pin.sym} 1220 1170 0 1 {name=l143 lab=vdd}
 C {lab_pin.sym} 1220 1200 0 1 {name=l144 lab=vdd}
-T {nor, 2 stacked} 1240 1130 0 0 0.2 0.2 {}
+T {stacked pair, 2 um for a balanced edge} 1240 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MGC2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1230 0 1 {name=l145 lab=gdnc}
 C {lab_pin.sym} 1580 1200 0 0 {name=l146 lab=dnb}
@@ -232,13 +232,13 @@ C {lab_pin.sym} 2020 1170 0 1 {name=l149 lab=gdnc}
 C {lab_pin.sym} 1980 1200 0 0 {name=l150 lab=dnb}
 C {lab_pin.sym} 2020 1230 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 2020 1200 0 1 {name=l152 lab=vss}
-T {nor} 2040 1130 0 0 0.2 0.2 {}
+T {nor pull-down, a quarter of the stacked pmos} 2040 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=MGC4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 1 {name=l153 lab=gdnc}
 C {lab_pin.sym} 2380 1200 0 0 {name=l154 lab=hold_d}
 C {lab_pin.sym} 2420 1230 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 2420 1200 0 1 {name=l156 lab=vss}
-T {nor} 2440 1130 0 0 0.2 0.2 {}
+T {minimum, hold input is static} 2440 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MGD1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1230 0 1 {name=l157 lab=gdnd}
 C {lab_pin.sym} 2780 1200 0 0 {name=l158 lab=dn}
@@ -250,19 +250,19 @@ C {lab_pin.sym} 20 1530 0 1 {name=l161 lab=gdnd}
 C {lab_pin.sym} -20 1500 0 0 {name=l162 lab=holdb}
 C {lab_pin.sym} 20 1470 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 20 1500 0 1 {name=l164 lab=vdd}
-T {nand} 40 1430 0 0 0.2 0.2 {}
+T {minimum, hold input is static} 40 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MGD3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 1 {name=l165 lab=gdnd}
 C {lab_pin.sym} 380 1500 0 0 {name=l166 lab=dn}
 C {lab_pin.sym} 420 1530 0 1 {name=l167 lab=gd}
 C {lab_pin.sym} 420 1500 0 1 {name=l168 lab=vss}
-T {nand, 2 stacked} 440 1430 0 0 0.2 0.2 {}
+T {stacked pair, same edge as the nor} 440 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MGD4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 1 {name=l169 lab=gd}
 C {lab_pin.sym} 780 1500 0 0 {name=l170 lab=holdb}
 C {lab_pin.sym} 820 1530 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 820 1500 0 1 {name=l172 lab=vss}
-T {nand, 2 stacked} 840 1430 0 0 0.2 0.2 {}
+T {stacked pair, same edge as the nor} 840 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MHI1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 1 {name=l173 lab=holdb}
 C {lab_pin.sym} 1180 1500 0 0 {name=l174 lab=hold}
@@ -329,13 +329,13 @@ C {lab_pin.sym} 1980 1800 0 0 {name=l214 lab=vdum}
 C {lab_pin.sym} 2020 1830 0 1 {name=l215 lab=tbn}
 C {lab_pin.sym} 2020 1800 0 1 {name=l216 lab=vss}
 T {matches MBN1} 2040 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1800 0 0 {name=MLP1 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1800 0 0 {name=MLP1 L=1 W=50 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 1830 0 1 {name=l217 lab=nld}
 C {lab_pin.sym} 2380 1800 0 0 {name=l218 lab=nld}
 C {lab_pin.sym} 2420 1770 0 1 {name=l219 lab=vdd}
 C {lab_pin.sym} 2420 1800 0 1 {name=l220 lab=vdd}
-T {VSG near vdd - vmid in hold, low offset} 2440 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1800 0 0 {name=MLP2 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {VSG near vdd/2 in hold, offset centred over corners} 2440 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1800 0 0 {name=MLP2 L=1 W=50 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 1830 0 1 {name=l221 lab=vdum}
 C {lab_pin.sym} 2780 1800 0 0 {name=l222 lab=nld}
 C {lab_pin.sym} 2820 1770 0 1 {name=l223 lab=vdd}

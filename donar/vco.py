@@ -20,9 +20,9 @@ VMID = 0.9
 IBIAS = 20e-6
 TARGET_HZ = 1.0e9
 
-START = 3e-9
-PERIODS = 6
-MAX_STEP = 20e-12
+SETTLE = 4
+PERIODS = 4
+STEPS = 50
 
 
 class BenchError(RuntimeError):
@@ -33,9 +33,9 @@ class BenchError(RuntimeError):
 # Deck
 # -----------------------------------------------------------------------------
 
-def slowest_guess(code):
-    """A frequency below every corner's lowest one for this code, to size the run."""
-    return 0.7 * (330e6 + 14e6 * code)
+def typical_guess(code):
+    """Rough typical frequency of a code, which sets the time step and the run length."""
+    return 400e6 + 19e6 * code
 
 
 def deck(points, header, netlist, vdd, temp, detail):
@@ -77,20 +77,21 @@ def deck(points, header, netlist, vdd, temp, detail):
         "option method=trap",
     ]
     for code, volts in points:
-        period = 1 / slowest_guess(code)
-        stop = START + (PERIODS + 1.5) * period
+        # The run must hold SETTLE + PERIODS cycles at the slowest corner, taken as 0.6 of typical.
+        step = 1 / (STEPS * typical_guess(code))
+        stop = (SETTLE + PERIODS + 1.5) / (0.6 * typical_guess(code))
         lines += [f"alter vband{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(6)]
         lines += [
             f"alter vctrl dc={volts}",
-            f"tran {MAX_STEP} {stop:.4g} 0 {MAX_STEP}",
+            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
             "let diff = v(outp) - v(outn)",
-            f"meas tran span trig diff val=0 rise=1 td={START} targ diff val=0 rise={PERIODS + 1} td={START}",
+            f"meas tran span trig diff val=0 rise={SETTLE} targ diff val=0 rise={SETTLE + PERIODS}",
         ]
         if detail:
             lines += [
-                f"meas tran idd avg i(vdd) from={START}",
-                f"meas tran high max v(outp) from={START}",
-                f"meas tran low min v(outp) from={START}",
+                f"meas tran idd avg i(vdd) from={stop / 2:.4g}",
+                f"meas tran high max v(outp) from={stop / 2:.4g}",
+                f"meas tran low min v(outp) from={stop / 2:.4g}",
                 f'echo "point {code} {volts} $&span $&idd $&high $&low"',
             ]
         else:
