@@ -21,6 +21,9 @@ HOLD_CYCLES = 16
 RUN_CYCLES = 120
 RELEASE = 12e-9
 TIME_STEP = 20e-12
+SWEEP_STOP = 50e-9
+SWEEP_FIRST = 6
+SWEEP_PERIODS = 8
 
 
 # -----------------------------------------------------------------------------
@@ -65,31 +68,30 @@ def release(vdd, at=RELEASE):
 # -----------------------------------------------------------------------------
 
 def oscillator_points(header, netlist, folder, vdd, points, name):
-    """Output frequency at each (code, vctrl) with the loop open, one ngspice session a code."""
-    found = {}
-    for code in sorted({code for code, _ in points}):
-        voltages = [v for c, v in points if c == code]
-        body = f"""vctrl vctrl 0 {voltages[0]}
+    """Output frequency at each (code, vctrl) with the loop open, in one ngspice session."""
+    body = f"""vctrl vctrl 0 {points[0][1]}
 vrst div_rst 0 0
 vclr pfd_clr 0 {vdd}
 vref ref_in 0 0
 .ic v(xpll.outp)={vdd} v(xpll.outn)=0
 """
-        steps = []
-        for index, voltage in enumerate(voltages):
-            steps.append(f"""alter vctrl dc={voltage}
-tran {TIME_STEP} 40n 0 {TIME_STEP}
-meas tran period{index} trig v(clk_out) val={vdd / 2} rise=12 targ v(clk_out) val={vdd / 2} rise=28
+    steps = []
+    for index, (code, voltage) in enumerate(points):
+        bits = "\n".join(f"alter vband{b} dc={vdd if code >> b & 1 else 0}" for b in range(6))
+        steps.append(f"""{bits}
+alter vctrl dc={voltage}
+tran {TIME_STEP} {SWEEP_STOP} 0 {TIME_STEP}
+meas tran period{index} trig v(clk_out) val={vdd / 2} rise={SWEEP_FIRST} targ v(clk_out) val={vdd / 2} rise={SWEEP_FIRST + SWEEP_PERIODS}
 echo point_{index} = $&period{index}""")
-        control = "set num_threads=1\n" + "\n".join(steps)
-        output = ngspice.run(deck(header, netlist, vdd, code, body, control), folder,
-                             f"{name}_code{code}")
-        values = ngspice.figures(output)
-        for index, voltage in enumerate(voltages):
-            period = values.get(f"point_{index}")
-            if period is None or not period > 0:
-                raise ngspice.SimulationError(f"no frequency at code {code}, vctrl {voltage}")
-            found[(code, voltage)] = 16 / period
+    control = "set num_threads=1\n" + "\n".join(steps)
+    output = ngspice.run(deck(header, netlist, vdd, points[0][0], body, control), folder, name)
+    values = ngspice.figures(output)
+    found = {}
+    for index, point in enumerate(points):
+        period = values.get(f"point_{index}")
+        if period is None or not period > 0:
+            raise ngspice.SimulationError(f"no frequency at code {point[0]}, vctrl {point[1]}")
+        found[point] = SWEEP_PERIODS / period
     return found
 
 

@@ -171,6 +171,8 @@ def main():
         ("kvco_low_mhz_per_v", kvco(volts, f_gain, 0.55) / 1e6),
         ("kvco_mid_mhz_per_v", kvco(volts, f_gain, 0.9) / 1e6),
         ("kvco_high_mhz_per_v", kvco(volts, f_gain, 1.25) / 1e6),
+        ("kvco_low_ratio", kvco(volts, f_gain, 0.55) / kvco(volts, f_gain, 0.9)),
+        ("kvco_high_ratio", kvco(volts, f_gain, 1.25) / kvco(volts, f_gain, 0.9)),
         ("code_1ghz", code),
         ("f_code_1ghz_mhz", f_mid[code] / 1e6),
         ("osc_power_mw", -idd * vdd * 1e3),
