@@ -1,5 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2}
-G {type=subcircuit
+G {}
+K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
 }

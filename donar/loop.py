@@ -18,7 +18,7 @@ TARGET = RATIO / REF_PERIOD
 STEP = 1e-9
 WINDOW = 50e-12
 HOLD_CYCLES = 16
-RUN_CYCLES = 120
+RUN_CYCLES = 70
 RELEASE = 12e-9
 TIME_STEP = 20e-12
 SWEEP_STOP = 50e-9
@@ -58,6 +58,32 @@ cload clk_out 0 60f
 """
 
 
+def oscillator_deck(header, netlist, vdd, code, body, control):
+    """Bias, oscillator, both buffers and the divider, with vctrl from a source."""
+    return f"""* donar oscillator chain
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+{pins(vdd, code)}
+xbias en ibosc ibbuf1 ibbuf2 ibcp ibvmon vmid vreflo vrefhi vdd 0 donar_bias
+xosc  vctrl vmid band5 band4 band3 band2 band1 band0 ibosc en outp outn vdd 0 donar_osc
+xbout outp outn ibbuf1 clk_out vdd 0 donar_outbuf
+xbdiv outp outn ibbuf2 divclk vdd 0 donar_outbuf
+xdiv  divclk p3 p2 p1 p0 div_rst fb vdd 0 donar_div
+xvmon vctrl vreflo vrefhi ibvmon vlo vhi vdd 0 donar_vmon
+xcpin ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4
+cload clk_out 0 60f
+.ic v(outp)={vdd} v(outn)=0
+{body}
+.control
+{control}
+.endc
+.end
+"""
+
+
 def release(vdd, at=RELEASE):
     edge = at + 50e-12
     return f"pwl(0 {vdd} {at:.4e} {vdd} {edge:.4e} 0)"
@@ -71,9 +97,6 @@ def oscillator_points(header, netlist, folder, vdd, points, name):
     """Output frequency at each (code, vctrl) with the loop open, in one ngspice session."""
     body = f"""vctrl vctrl 0 {points[0][1]}
 vrst div_rst 0 0
-vclr pfd_clr 0 {vdd}
-vref ref_in 0 0
-.ic v(xpll.outp)={vdd} v(xpll.outn)=0
 """
     steps = []
     for index, (code, voltage) in enumerate(points):
@@ -84,7 +107,8 @@ tran {TIME_STEP} {SWEEP_STOP} 0 {TIME_STEP}
 meas tran period{index} trig v(clk_out) val={vdd / 2} rise={SWEEP_FIRST} targ v(clk_out) val={vdd / 2} rise={SWEEP_FIRST + SWEEP_PERIODS}
 echo point_{index} = $&period{index}""")
     control = "set num_threads=1\n" + "\n".join(steps)
-    output = ngspice.run(deck(header, netlist, vdd, points[0][0], body, control), folder, name)
+    output = ngspice.run(oscillator_deck(header, netlist, vdd, points[0][0], body, control),
+                         folder, name)
     values = ngspice.figures(output)
     found = {}
     for index, point in enumerate(points):
@@ -99,7 +123,7 @@ def choose_preset(header, netlist, folder, vdd):
     """The code just below 1.0 GHz at mid window, and the vctrl that gives 1.0 GHz in it."""
     vmid = vdd / 2
     coarse = oscillator_points(header, netlist, folder, vdd,
-                               [(code, vmid) for code in range(0, 64, 9)] + [(63, vmid)], "coarse")
+                               [(code, vmid) for code in (0, 16, 32, 48, 63)], "coarse")
     codes = np.array(sorted(code for code, _ in coarse))
     freqs = np.array([coarse[(code, vmid)] for code in codes])
     if not (freqs[0] < TARGET < freqs[-1]):
@@ -107,7 +131,7 @@ def choose_preset(header, netlist, folder, vdd):
             f"1.0 GHz lies outside the bands at mid window: {freqs[0]/1e6:.0f} to {freqs[-1]/1e6:.0f} MHz")
     guess = int(np.floor(np.interp(TARGET, freqs, codes)))
     candidates = [c for c in (guess - 1, guess, guess + 1) if 0 <= c <= 63]
-    sweep = [vmid - 0.15, vmid, vmid + 0.15]
+    sweep = [vmid - 0.1, vmid + 0.1]
     fine = oscillator_points(header, netlist, folder, vdd,
                              [(c, v) for c in candidates for v in sweep], "fine")
     best = None
@@ -118,7 +142,7 @@ def choose_preset(header, netlist, folder, vdd):
             continue
         needed = float(np.interp(TARGET, f, sweep, left=np.nan, right=np.nan))
         if np.isnan(needed):
-            needed = vmid + (TARGET - fine[(code, vmid)]) / slope
+            needed = sweep[0] + (TARGET - f[0]) / slope
         if best is None or abs(needed - vmid) < abs(best[1] - vmid):
             best = (code, needed, slope)
     if best is None:
@@ -130,15 +154,13 @@ def first_feedback_edge(header, netlist, folder, vdd, code, vctrl):
     """Time of fb's first rising edge after the divider is released, with vctrl held."""
     body = f"""vctrl vctrl 0 {vctrl}
 vrst div_rst 0 {release(vdd)}
-vclr pfd_clr 0 {vdd}
-vref ref_in 0 0
-.ic v(xpll.outp)={vdd} v(xpll.outn)=0
 """
     control = f"""set num_threads=1
 tran {TIME_STEP} {RELEASE + 2 * RATIO * 1.5e-9} 0 {TIME_STEP}
-meas tran first_fb when v(xpll.fb)={vdd / 2} rise=1 from={RELEASE}
+meas tran first_fb when v(fb)={vdd / 2} rise=1 from={RELEASE}
 echo first_fb = $&first_fb"""
-    output = ngspice.run(deck(header, netlist, vdd, code, body, control), folder, "release")
+    output = ngspice.run(oscillator_deck(header, netlist, vdd, code, body, control), folder,
+                         "release")
     edge = ngspice.figures(output).get("first_fb")
     if edge is None or edge <= RELEASE:
         raise ngspice.SimulationError("fb gave no edge after release")
@@ -162,6 +184,7 @@ rref refsrc ref_in 50
 .ic v(vctrl)={vctrl:.4f} v(xpll.c1)={vctrl:.4f} v(xpll.outp)={vdd} v(xpll.outn)=0
 """
     control = f"""set num_threads=1
+save v(ref_in) v(xpll.fb) v(clk_out) vdd#branch v(vctrl)
 tran {TIME_STEP} {stop:.5e} 0 {TIME_STEP}
 wrdata loop.wrdata v(ref_in) v(xpll.fb) v(clk_out) i(vdd) v(vctrl)"""
     ngspice.run(deck(header, netlist, vdd, code, body, control), folder, "loop")
