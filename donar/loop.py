@@ -21,7 +21,6 @@ HOLD_CYCLES = 16
 RUN_CYCLES = 70
 RELEASE = 12e-9
 TIME_STEP = 20e-12
-SWEEP_STOP = 50e-9
 SWEEP_FIRST = 6
 SWEEP_PERIODS = 8
 
@@ -93,8 +92,9 @@ def release(vdd, at=RELEASE):
 # Presets from the oscillator at this corner
 # -----------------------------------------------------------------------------
 
-def oscillator_points(header, netlist, folder, vdd, points, name):
+def oscillator_points(header, netlist, folder, vdd, points, name, slowest):
     """Output frequency at each (code, vctrl) with the loop open, in one ngspice session."""
+    stop = (SWEEP_FIRST + SWEEP_PERIODS + 2) / slowest
     body = f"""vctrl vctrl 0 {points[0][1]}
 vrst div_rst 0 0
 """
@@ -103,7 +103,7 @@ vrst div_rst 0 0
         bits = "\n".join(f"alter vband{b} dc={vdd if code >> b & 1 else 0}" for b in range(6))
         steps.append(f"""{bits}
 alter vctrl dc={voltage}
-tran {TIME_STEP} {SWEEP_STOP} 0 {TIME_STEP}
+tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}
 meas tran period{index} trig v(clk_out) val={vdd / 2} rise={SWEEP_FIRST} targ v(clk_out) val={vdd / 2} rise={SWEEP_FIRST + SWEEP_PERIODS}
 echo point_{index} = $&period{index}""")
     control = "set num_threads=1\n" + "\n".join(steps)
@@ -123,7 +123,8 @@ def choose_preset(header, netlist, folder, vdd):
     """The code just below 1.0 GHz at mid window, and the vctrl that gives 1.0 GHz in it."""
     vmid = vdd / 2
     coarse = oscillator_points(header, netlist, folder, vdd,
-                               [(code, vmid) for code in (0, 16, 32, 48, 63)], "coarse")
+                               [(code, vmid) for code in (0, 16, 32, 48, 63)], "coarse",
+                               slowest=0.4e9)
     codes = np.array(sorted(code for code, _ in coarse))
     freqs = np.array([coarse[(code, vmid)] for code in codes])
     if not (freqs[0] < TARGET < freqs[-1]):
@@ -133,7 +134,8 @@ def choose_preset(header, netlist, folder, vdd):
     candidates = [c for c in (guess - 1, guess, guess + 1) if 0 <= c <= 63]
     sweep = [vmid - 0.1, vmid + 0.1]
     fine = oscillator_points(header, netlist, folder, vdd,
-                             [(c, v) for c in candidates for v in sweep], "fine")
+                             [(c, v) for c in candidates for v in sweep], "fine",
+                             slowest=0.8 * TARGET)
     best = None
     for code in candidates:
         f = np.array([fine[(code, v)] for v in sweep])
