@@ -41,6 +41,7 @@ def deck(header, netlist, vdd, code, body, control):
 .include {header}
 .include {netlist}
 .include {TOP}
+.option method=gear
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -62,6 +63,7 @@ def oscillator_deck(header, netlist, vdd, code, body, control):
     return f"""* donar oscillator chain
 .include {header}
 .include {netlist}
+.option method=gear
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
