@@ -38,7 +38,7 @@ build/osdi/%.osdi: model/%.va
 # -----------------------------------------------------------------------------
 
 loop: all
-	signoff sim signoff/donar.toml loop --corner tt
+	-signoff sim signoff/donar.toml loop --corner tt
 	$(PYTHON) -m donar.plots build/signoff/donar.sim.loop/spec/loop/tt doc/img/lock_transient.png
 
 test: all

@@ -90,13 +90,15 @@ that covers it. "Not built yet" marks a fix whose part comes with the logic, the
      - The CI budget was set in wall time on 8 cores and overran 2 cores.
      - Costs margin
      - Budget in core-minutes; transistor loop capped at 10 minutes a corner.
-     - Every command bench prints cpu_s; the loop's time at tt is in the README.
+     - Every command bench prints cpu_s; the loop's time at tt is in the README. The recorded
+       make target for a 2-core run is not built yet.
    * - R13
      - Halving a low DAC bit passes the overlap row, and f_high(k) - f_low(k+1) passes a fold-back.
      - Costs a row
      - Overlap is the intersection of adjacent ranges over a span, negative for a gap or fold-back;
        the planted fault halves the MSB.
-     - Unit test on a folded band table (test_measure.py). The planted fault is not built yet.
+     - Unit test on a folded band table, and the planted fault dac_msb_half, which must fail the
+       band_overlap row at every corner.
    * - R14
      - The jitter budget holds only with a stated oscillator noise target.
      - Costs margin
@@ -139,14 +141,18 @@ A second reading of the plan found six cases. The table gives each, with what th
        search.
      - Costs a row
      - The bias bench measures settling from en with real loads.
-     - bias bench, settle_ns at every corner and once at slow and cold.
+     - bias bench, settle_ns at every corner (bias_settle row). One run at ss, 1.71 V and -40 C
+       outside CI settled in 70 ns. The model's bias wait is not built yet.
    * - S5
      - Kvco may double inside the window, so bandwidth can pass at the lock point and exceed 10 MHz
        after drift.
      - Costs a row
      - Icp R Kvco held within 1.6 times over the tracker window; bandwidth taken at 0.6, 0.9 and
        1.2 V.
-     - vco bench prints Kvco at both ends; the model bandwidth case is not built yet.
+     - vco bench prints Kvco at both ends, with rows on their ratio to mid window. Still open: Kvco
+       at mid window measures 122 MHz/V at ss_hot and 333 MHz/V at ff_cold (schematic), a spread
+       of 2.7 times across corners before the pump and resistor spreads. The model bandwidth case
+       is not built yet and stands in the pending list.
    * - S6
      - perr as a short pulse is never sampled by the reference-clocked lock detector.
      - Blocks the specification (the flags)

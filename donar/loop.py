@@ -18,7 +18,7 @@ TARGET = RATIO / REF_PERIOD
 STEP = 1e-9
 WINDOW = 50e-12
 HOLD_CYCLES = 16
-RUN_CYCLES = 70
+RUN_CYCLES = 66
 RELEASE = 12e-9
 TIME_STEP = 20e-12
 SWEEP_FIRST = 6
@@ -125,7 +125,7 @@ def choose_preset(header, netlist, folder, vdd):
     """The code just below 1.0 GHz at mid window, and the vctrl that gives 1.0 GHz in it."""
     vmid = vdd / 2
     coarse = oscillator_points(header, netlist, folder, vdd,
-                               [(code, vmid) for code in (0, 16, 32, 48, 63)], "coarse",
+                               [(code, vmid) for code in (0, 21, 42, 63)], "coarse",
                                slowest=0.4e9)
     codes = np.array(sorted(code for code, _ in coarse))
     freqs = np.array([coarse[(code, vmid)] for code in codes])

@@ -3,14 +3,11 @@
 # =============================================================================
 
 import csv
-import os
-import resource
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from donar import ngspice
 from donar.measure import MeasureError, kvco, overlap_pct
 
 CODES = range(64)
@@ -38,12 +35,11 @@ def typical_guess(code):
     return 400e6 + 19e6 * code
 
 
-def deck(points, header, netlist, vdd, temp, detail):
+def deck(points, header, netlist, vdd, detail):
     lines = [
         "* donar_osc band sweep",
         f".include {header}",
         f".include {netlist}",
-        f".temp {temp}",
         "",
         f"vdd     vdd     0  {vdd}",
         f"vddbuf  vddbuf  0  {vdd}",
@@ -106,19 +102,13 @@ def deck(points, header, netlist, vdd, temp, detail):
 # -----------------------------------------------------------------------------
 
 def simulate(name, points, detail=False):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    path = folder / f"{name}.sp"
-    path.write_text(deck(points, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                         float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), detail))
-    run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise BenchError(f"ngspice failed on {path.name} (exit {run.returncode})")
+    header, netlist, folder, vdd = ngspice.corner()
+    output = ngspice.run(deck(points, header, netlist, vdd, detail), folder, name)
 
     # A measure that fails leaves a field missing or unexpanded, and the point fails here.
     results = {}
     width = 4 if detail else 1
-    for line in run.stdout.splitlines():
+    for line in output.splitlines():
         fields = line.split()
         if not fields or fields[0] != "point":
             continue
@@ -141,8 +131,7 @@ def simulate(name, points, detail=False):
 # -----------------------------------------------------------------------------
 
 def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    _, _, folder, vdd = ngspice.corner()
 
     bands = simulate("bands", [(code, volts) for code in CODES for volts in BAND_VOLTS])
     with open(folder / "bands.csv", "w", newline="") as handle:
@@ -161,9 +150,6 @@ def main():
     f_gain = np.array([gain[(code, v)][0] for v in GAIN_VOLTS])
     _, idd, high, low = gain[(code, VMID)]
 
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    cpu = sum(use.ru_utime + use.ru_stime for use in usage)
-
     figures = [
         ("f_low_mhz", f_low[0] / 1e6),
         ("f_high_mhz", f_high[-1] / 1e6),
@@ -178,7 +164,7 @@ def main():
         ("osc_power_mw", -idd * vdd * 1e3),
         ("out_cm_v", (high + low) / 2),
         ("out_swing_v", high - low),
-        ("cpu_s", cpu),
+        ("cpu_s", ngspice.cpu_seconds()),
     ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
@@ -187,6 +173,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError, KeyError, OSError) as error:
+    except (BenchError, MeasureError, ngspice.SimulationError, KeyError, OSError) as error:
         print(f"vco: {error}", file=sys.stderr)
         sys.exit(1)
