@@ -125,7 +125,7 @@ def choose_preset(header, netlist, folder, vdd):
     """The code just below 1.0 GHz at mid window, and the vctrl that gives 1.0 GHz in it."""
     vmid = vdd / 2
     coarse = oscillator_points(header, netlist, folder, vdd,
-                               [(code, vmid) for code in (0, 21, 42, 63)], "coarse",
+                               [(code, vmid) for code in (0, 16, 32, 48, 63)], "coarse",
                                slowest=0.4e9)
     codes = np.array(sorted(code for code, _ in coarse))
     freqs = np.array([coarse[(code, vmid)] for code in codes])
