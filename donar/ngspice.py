@@ -28,9 +28,12 @@ def corner():
 
 
 def run(deck, folder, name):
-    """Write a deck, run it in batch mode and return its output; any error raises."""
+    """Write a deck, run it in batch mode and return its output; any error raises.
+
+    ngspice must find signoff's start-up file (SPICE_USERINIT_DIR), which sets the PDK's
+    compatibility mode, so no .spiceinit is written beside the deck.
+    """
     folder = Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"

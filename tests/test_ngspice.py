@@ -1,0 +1,35 @@
+# =============================================================================
+# test_ngspice.py  runner and figure parsing of the command benches
+# =============================================================================
+
+import pytest
+
+from donar import ngspice
+
+def test_figures_reads_name_value_lines_only():
+    output = "lock_error_ps = 12.5\n  power_mw=3.6\nNo. of Data Rows : 11151\nfirst_fb = 2.1e-08\n"
+    assert ngspice.figures(output) == {"lock_error_ps": 12.5, "power_mw": 3.6, "first_fb": 2.1e-08}
+
+
+def test_figures_skips_an_unexpanded_value():
+    assert ngspice.figures("point_0 = $&period0\n") == {}
+
+
+def test_corner_needs_signoff_environment(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.corner()
+
+
+def test_run_returns_output_of_a_good_deck(tmp_path):
+    deck = "divider\nv1 a 0 1.8\nr1 a b 1k\nr2 b 0 1k\n.control\nop\necho half = $&v(b)\n.endc\n.end\n"
+    assert ngspice.figures(ngspice.run(deck, tmp_path, "good"))["half"] == pytest.approx(0.9)
+    assert not (tmp_path / ".spiceinit").exists()
+
+
+def test_run_raises_on_a_failed_measure(tmp_path):
+    deck = ("step\nv1 a 0 pwl(0 0 1n 1)\nr1 a 0 1k\n.control\ntran 10p 2n\n"
+            "meas tran never when v(a)=5 rise=1\necho never = $&never\n.endc\n.end\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck, tmp_path, "bad")
