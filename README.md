@@ -28,17 +28,22 @@ typical corner (tt, 1.8 V, 27 C). CI runs every bench at tt, ss_hot and ff_cold 
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Phase error over the last 16 cycles, closed loop at 1.0 GHz | 12.1 ps | 50 ps | schematic | `signoff sim signoff/donar.toml loop --corner tt` |
-| Settling of a 1 ns reference step to 50 ps | 300 ns | | schematic | same |
-| Overshoot after the step | 16.4% | | schematic | same |
-| Supply power in lock at 1.0 GHz | 3.61 mW | 10 mW | schematic | same |
-| CPU time of the loop bench | 518 s | 10 minutes | schematic | same |
+| Phase error over the last 16 cycles, closed loop at 1.0 GHz | 8.9 ps | 50 ps | schematic | `signoff sim signoff/donar.toml loop --corner tt` |
+| Settling of a 1 ns reference step to 50 ps | 320 ns | | schematic | same |
+| Overshoot after the step | 17.9% | | schematic | same |
+| Supply power in lock at 1.0 GHz | 3.72 mW | 10 mW | schematic | same |
+| CPU time of the loop bench, presets included | 707 s | 10 minutes | schematic | same, with three other runs on the machine |
 | Lowest frequency (code 0, vctrl 0.5 V) | 371 MHz | 600 MHz at most | schematic | `signoff sim signoff/donar.toml vco --corner tt` |
 | Highest frequency (code 63, vctrl 1.3 V) | 1627 MHz | 1000 MHz at least | schematic | same |
 | Least band overlap | 85.7% | 10% | schematic | same |
 | Kvco at 0.55, 0.9 and 1.25 V (code 19) | 180, 209, 204 MHz/V | | schematic | same |
 | Settling of a 1 ns step, behavioural loop | 360 ns | | model | `ngspice -b model/loop.sp` |
 | Overshoot, behavioural loop | 17.5% | | model | same |
+
+The same loop bench at the other corners gave a phase error of 30.5 ps at ss_hot (settling in
+460 ns) and 0.6 ps at ff_cold (260 ns), one run each with the same command and `--corner`. The lock
+transient at tt is plotted in doc/img/lock_transient.png and the band curves in doc/img/bands_tt.png.
+The loop bench's CPU time is over its 10-minute aim at tt when the machine is shared.
 
 The rows on loop dynamics, jitter, spur and duty cycle of the specification are not measured yet.
 They stand in `signoff/pending` with their reasons, and CI prints that list.
