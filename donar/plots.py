@@ -42,6 +42,7 @@ def bands(csv_path, target):
         axis.plot(chosen[:, 1], chosen[:, 2], color="tab:blue", linewidth=0.7)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (MHz)")
+    axis.set_title("donar_osc bands 0 to 63 at tt, loaded by both buffers (schematic)")
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
