@@ -23,30 +23,34 @@ donar_vmon: vctrl against 0.6 V and 1.2 V (vlo, vhi)     donar_bias: currents, v
 ## 2 Results
 
 The figures below come from the transistor schematics with junction areas and estimated wire loads
-(no block is drawn yet), except where the source says model. Each was made by the run named, at the
-typical corner (tt, 1.8 V, 27 C). CI runs every bench at tt, ss_hot and ff_cold and prints the rest.
+(no block is drawn yet), except where the source says model. The three corner columns are from one
+run of `signoff run signoff/donar.toml` on a clean clone (tt is 1.8 V and 27 C, ss_hot 1.71 V and
+125 C, ff_cold 1.89 V and -40 C).
 
-| Figure | Value | Limit | Source | Run |
-|---|---|---|---|---|
-| Phase error over the last 16 cycles, closed loop at 1.0 GHz | 8.9 ps | 50 ps | schematic | `signoff sim signoff/donar.toml loop --corner tt` |
-| Settling of a 1 ns reference step to 50 ps | 320 ns | | schematic | same |
-| Overshoot after the step | 17.9% | | schematic | same |
-| Supply power in lock at 1.0 GHz | 3.72 mW | 10 mW | schematic | same |
-| CPU time of the loop bench, presets included | 707 s | 10 minutes | schematic | same, with three other runs on the machine |
-| Lowest frequency (code 0, vctrl 0.5 V) | 371 MHz | 600 MHz at most | schematic | `signoff sim signoff/donar.toml vco --corner tt` |
-| Highest frequency (code 63, vctrl 1.3 V) | 1627 MHz | 1000 MHz at least | schematic | same |
-| Least band overlap | 85.7% | 10% | schematic | same |
-| Kvco at 0.55, 0.9 and 1.25 V (code 19) | 180, 209, 204 MHz/V | | schematic | same |
-| Settling of a 1 ns step, behavioural loop | 360 ns | | model | `ngspice -b model/loop.sp` |
-| Overshoot, behavioural loop | 17.5% | | model | same |
+| Figure | tt | ss_hot | ff_cold | Limit | Source |
+|---|---|---|---|---|---|
+| Phase error over the last 16 cycles, closed loop at 1.0 GHz | 8.9 ps | 30.5 ps | 0.6 ps | 50 ps | schematic |
+| Settling of a 1 ns reference step to 50 ps | 320 ns | 460 ns | 260 ns | | schematic |
+| Overshoot after the step | 17.9% | 17.2% | 20.1% | | schematic |
+| Supply power in lock at 1.0 GHz | 3.72 mW | 3.98 mW | 3.69 mW | 10 mW at tt | schematic |
+| Band code and vctrl of the loop presets | 19, 0.913 V | 28, 0.897 V | 12, 0.926 V | | schematic |
+| CPU time of the loop bench, presets included | 961 s | 864 s | 1020 s | | schematic |
+| Lowest frequency (code 0, vctrl 0.5 V) | 371 MHz | 335 MHz | 402 MHz | 600 MHz at most | schematic |
+| Highest frequency (code 63, vctrl 1.3 V) | 1627 MHz | 1347 MHz | 1922 MHz | 1000 MHz at least | schematic |
+| Least band overlap | 85.7% | 83.4% | 86.4% | 10% | schematic |
+| Kvco at vctrl 0.55, 0.9 and 1.25 V (MHz/V) | 180, 209, 204 | 105, 122, 121 | 288, 333, 315 | | schematic |
 
-The same loop bench at the other corners gave a phase error of 30.5 ps at ss_hot (settling in
-460 ns) and 0.6 ps at ff_cold (260 ns), one run each with the same command and `--corner`. The lock
-transient at tt is plotted in doc/img/lock_transient.png and the band curves in doc/img/bands_tt.png.
-The loop bench's CPU time is over its 10-minute aim at tt when the machine is shared.
+The loop bench ran beside seven other benches in that run. Alone with three other runs on the
+machine it took 707 s at tt, against an aim of 10 minutes, so the aim is met only on a quiet machine.
+The behavioural loop (`ngspice -b model/loop.sp`, model) settles from the same 1 ns step in 360 ns
+with 17.5% overshoot, but it is not yet fitted to the blocks. The lock transient at tt is plotted in
+doc/img/lock_transient.png and the band curves in doc/img/bands_tt.png, both from
+`signoff sim signoff/donar.toml loop --corner tt` and `... vco --corner tt` runs of the same
+netlists.
 
 The rows on loop dynamics, jitter, spur and duty cycle of the specification are not measured yet.
-They stand in `signoff/pending` with their reasons, and CI prints that list.
+They stand in `signoff/pending` with their reasons, and CI prints that list. A planted fault that
+halves the band DAC's MSB folds the bands back and fails the overlap row at every corner.
 
 ## 3 Running it
 
