@@ -90,8 +90,10 @@ that covers it. "Not built yet" marks a fix whose part comes with the logic, the
      - The CI budget was set in wall time on 8 cores and overran 2 cores.
      - Costs margin
      - Budget in core-minutes; transistor loop capped at 10 minutes a corner.
-     - Every command bench prints cpu_s; the loop's time at tt is in the README. The recorded
-       make target for a 2-core run is not built yet.
+     - Every command bench prints cpu_s, and the loop's time at tt is in the README. Still open:
+       the loop bench took 961 s at tt in the clean-clone sign-off run, with the machine shared by
+       eight benches, against the 10-minute aim. The recorded make target for a 2-core run is not
+       built yet.
    * - R13
      - Halving a low DAC bit passes the overlap row, and f_high(k) - f_low(k+1) passes a fold-back.
      - Costs a row
