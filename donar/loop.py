@@ -36,21 +36,15 @@ def pins(vdd, code, ratio=RATIO, icp=4):
     return "\n".join(bits)
 
 
-def deck(header, netlist, vdd, code, body, control):
-    return f"""* donar closed loop
-.include {header}
-.include {netlist}
-.include {TOP}
+def frame(title, includes, vdd, code, circuit, body, control):
+    lines = "\n".join(f".include {path}" for path in includes)
+    return f"""* {title}
+{lines}
 .option method=gear
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vhold hold 0 0
-{pins(vdd, code)}
-xpll ref_in clk_out perr vlo vhi vctrl band5 band4 band3 band2 band1 band0
-+ p3 p2 p1 p0 icp2 icp1 icp0 hold div_rst pfd_clr en vdd 0 donar_pll
-cload clk_out 0 60f
-{body}
+{circuit}{body}
 .control
 {control}
 .endc
@@ -58,16 +52,20 @@ cload clk_out 0 60f
 """
 
 
+def deck(header, netlist, vdd, code, body, control):
+    """The PLL top with its control pins from sources."""
+    circuit = f"""vhold hold 0 0
+{pins(vdd, code)}
+xpll ref_in clk_out perr vlo vhi vctrl band5 band4 band3 band2 band1 band0
++ p3 p2 p1 p0 icp2 icp1 icp0 hold div_rst pfd_clr en vdd 0 donar_pll
+cload clk_out 0 60f
+"""
+    return frame("donar closed loop", (header, netlist, TOP), vdd, code, circuit, body, control)
+
+
 def oscillator_deck(header, netlist, vdd, code, body, control):
     """Bias, oscillator, both buffers and the divider, with vctrl from a source."""
-    return f"""* donar oscillator chain
-.include {header}
-.include {netlist}
-.option method=gear
-
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-{pins(vdd, code)}
+    circuit = f"""{pins(vdd, code)}
 xbias en ibosc ibbuf1 ibbuf2 ibcp ibvmon vmid vreflo vrefhi vdd 0 donar_bias
 xosc  vctrl vmid band5 band4 band3 band2 band1 band0 ibosc en outp outn vdd 0 donar_osc
 xbout outp outn ibbuf1 clk_out vdd 0 donar_outbuf
@@ -77,12 +75,8 @@ xvmon vctrl vreflo vrefhi ibvmon vlo vhi vdd 0 donar_vmon
 xcpin ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4
 cload clk_out 0 60f
 .ic v(outp)={vdd} v(outn)=0
-{body}
-.control
-{control}
-.endc
-.end
 """
+    return frame("donar oscillator chain", (header, netlist), vdd, code, circuit, body, control)
 
 
 def release(vdd, at=RELEASE):

@@ -150,15 +150,17 @@ def main():
     f_gain = np.array([gain[(code, v)][0] for v in GAIN_VOLTS])
     _, idd, high, low = gain[(code, VMID)]
 
+    gain_low, gain_mid, gain_high = (kvco(volts, f_gain, v) for v in (0.55, VMID, 1.25))
+
     figures = [
         ("f_low_mhz", f_low[0] / 1e6),
         ("f_high_mhz", f_high[-1] / 1e6),
         ("overlap_pct", overlap_pct(f_low, f_high)),
-        ("kvco_low_mhz_per_v", kvco(volts, f_gain, 0.55) / 1e6),
-        ("kvco_mid_mhz_per_v", kvco(volts, f_gain, 0.9) / 1e6),
-        ("kvco_high_mhz_per_v", kvco(volts, f_gain, 1.25) / 1e6),
-        ("kvco_low_ratio", kvco(volts, f_gain, 0.55) / kvco(volts, f_gain, 0.9)),
-        ("kvco_high_ratio", kvco(volts, f_gain, 1.25) / kvco(volts, f_gain, 0.9)),
+        ("kvco_low_mhz_per_v", gain_low / 1e6),
+        ("kvco_mid_mhz_per_v", gain_mid / 1e6),
+        ("kvco_high_mhz_per_v", gain_high / 1e6),
+        ("kvco_low_ratio", gain_low / gain_mid),
+        ("kvco_high_ratio", gain_high / gain_mid),
         ("code_1ghz", code),
         ("f_code_1ghz_mhz", f_mid[code] / 1e6),
         ("osc_power_mw", -idd * vdd * 1e3),
