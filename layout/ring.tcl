@@ -164,8 +164,9 @@ proc draw_ring {} {
     }
 
     # Track band: every ring node reaches all three stages, so each gets one
-    # full-length m3 track and the six nodes carry equal wire.
-    set nets   {on0 op0 on1 op1 outn outp}
+    # full-length m3 track and the six nodes carry equal wire. Tracks are in
+    # phase order, 60 degrees apart, so no neighbours swing in antiphase.
+    set nets   {on0 on1 outn op0 op1 outp}
     set stages {
         {on0  op0  outn outp on1  op1}
         {on1  op1  op0  on0  outn outp}
