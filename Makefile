@@ -9,8 +9,10 @@ VA        := $(wildcard model/*.va)
 OSDI      := $(VA:model/%.va=build/osdi/%.osdi)
 RTL       := $(wildcard rtl/*.sv)
 COSIM     := build/cosim/donar_ctrl_cosim.so
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists osdi cosim lint synth loop crossings check test signoff clean
+.PHONY: all netlists osdi cosim lint synth layout layout-png loop crossings check test signoff clean
 
 all: netlists osdi cosim
 
@@ -56,6 +58,25 @@ lint:
 synth:
 	@mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -c tests/logic/synth.tcl
+
+# -----------------------------------------------------------------------------
+# Oscillator core layout in Magic, and its picture
+# -----------------------------------------------------------------------------
+
+layout: build/layout/donar_osc.gds
+
+# Magic writes its cells and extraction files into the working folder, so it
+# runs inside build/layout.
+build/layout/donar_osc.gds: layout/donar_osc.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< >magic.log 2>&1 \
+	    || (cat magic.log; exit 1)
+	@test -f $@ || (cat build/layout/magic.log; echo "magic wrote no GDS"; exit 1)
+
+layout-png: doc/img/donar_osc_layout.png
+
+doc/img/donar_osc_layout.png: build/layout/donar_osc.gds doc/img/layout_png.py
+	$(PYTHON_EXE) doc/img/layout_png.py $< $@ --title "donar_osc drawn core, sky130A"
 
 # -----------------------------------------------------------------------------
 # Runs and checks

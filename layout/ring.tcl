@@ -295,7 +295,15 @@ proc draw_ring {} {
     # Well, tap and vdd strap carried on over the inverter
     apply $rect $snap nwell 57.6 37.2 61.5 45.9
     apply $tap $rect $snap nsd 57.9 44.6 61.2 45.2
-    apply $rect $snap m1 57.6 44.4 61.5 46.4
+    apply $rect $snap m1 57.6 44.4 62.8 46.4
+
+    # vdd drop on m2 to the bottom edge, over the guard ring's right side
+    foreach x {61.45 61.95 62.45} {
+        foreach y {44.7 45.2 45.7 46.1} {
+            apply $via1 $snap $x $y
+        }
+    }
+    apply $rect $snap m2 61.2 0 64.0 46.4
 
     # ------------------------------------------------------------------------
     # Guard ring and vss straps
@@ -317,7 +325,7 @@ proc draw_ring {} {
     # Pins
     # ------------------------------------------------------------------------
 
-    apply $pin $snap vdd   metal1 0 44.4 61.5 46.4
+    apply $pin $snap vdd   metal2 61.2 0 64.0 0.4
     apply $pin $snap vss   metal1 -2 0 64 2
     apply $pin $snap vtail metal3 [expr {$spine - 0.2}] 0 [expr {$spine + 0.2}] 0.4
     apply $pin $snap en    metal2 [expr {$en_x - 0.15}] 0 [expr {$en_x + 0.15}] 0.4
