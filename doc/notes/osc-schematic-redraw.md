@@ -37,3 +37,31 @@ The table gives the counts netgen reported.
 
 netgen reported "Circuits match uniquely" with no property errors. Beyond netgen, every device line of the two netlists is identical once continuation lines are
 joined, including the net names, and the .subckt and PININFO lines are unchanged.
+
+## 3 Wire loads removed
+
+The nine estimated wire loads (CP_0 to CP_2 and CN_0 to CN_2 at 5 fF on the ring nodes, CT on
+vtail, CV on vdac and CC on vcas at 10 fF) and their notes were then removed, because the
+capacitance extracted from the drawn layout takes their place. The wires that led only to them
+went with them. The new netlist was compared with the netlist of the previous sheet by the same
+netgen command. netgen finds 110 devices against 101 and 59 nets on both sides, and the only
+unmatched class is the capacitor class c with nine devices. With those nine capacitor lines deleted
+from the previous netlist, netgen reports "Circuits match uniquely" with no property errors, and
+every other device line is identical. Exactly these nine capacitors differ and nothing else.
+
+The vco bench still runs on the sheet without the loads, and its rows are met at tt. The table
+gives its frequency figures against the schematic figures with the loads (DONAR, section 3 Results).
+
+| Figure                              | With loads | Without loads |
+|-------------------------------------|-----------:|--------------:|
+| Lowest frequency, code 0 (MHz)      | 328.8      | 336.9         |
+| Highest frequency, code 63 (MHz)    | 1665       | 1697.5        |
+| Frequency at the 1.0 GHz code (MHz) |            | 1004.5 (code 17) |
+| Band overlap (%)                    | 85.2       | 85.2          |
+
+The ring runs about 2% faster without the loads, as expected.
+
+## 4 Run
+
+`make all`, then `signoff sim signoff/donar.toml vco --corner tt` (4 min 10 s), schematic with
+junction areas and without estimated wire loads.
