@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: all netlists osdi cosim lint synth layout layout-png loop crossings check test signoff clean
 
-all: netlists osdi cosim
+all: netlists osdi cosim layout
 
 # -----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -65,12 +65,11 @@ synth:
 
 layout: build/layout/donar_osc.gds
 
-# Magic writes its cells and extraction files into the working folder, so it
-# runs inside build/layout.
+# The script works in build/layout, where Magic also leaves its cells.
 build/layout/donar_osc.gds: layout/donar_osc.tcl
 	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< >magic.log 2>&1 \
-	    || (cat magic.log; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/magic.log 2>&1 \
+	    || (cat build/layout/magic.log; exit 1)
 	@test -f $@ || (cat build/layout/magic.log; echo "magic wrote no GDS"; exit 1)
 
 layout-png: doc/img/donar_osc_layout.png

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The cell `donar_osc_dac` is drawn by `draw_dac` in `layout/dac.tcl` from the kit's device generator, one finger per generated cell. It holds the 81 unit transistors of the band DAC (W = 1, L = 4) in a common-centroid array, the cascodes, the steering switches, the inverters that make bandb0..5, and MEN_B. The array sits on the left inside a p+ guard ring to vss. A row of ten metal3 collectors runs down its right side, and eight slices, one a leg, are stacked to the right of the collectors in bit order from the bottom (MB's cascode and MEN_B, then MD_BASE's cascode, then bits 0 to 5).
+The cell `donar_osc_dac` is drawn by `draw_dac` in `layout/donar_osc.tcl` from the kit's device generator, one finger per generated cell. It holds the 81 unit transistors of the band DAC (W = 1, L = 4) in a common-centroid array, the cascodes, the steering switches, the inverters that make bandb0..5, and MEN_B. The array sits on the left inside a p+ guard ring to vss. A row of ten metal3 collectors runs down its right side, and eight slices, one a leg, are stacked to the right of the collectors in bit order from the bottom (MB's cascode and MEN_B, then MD_BASE's cascode, then bits 0 to 5).
 
 Every array row carries its units' drains on eight metal2 tracks below it, one a drain net (dacm, dacb, dac0..dac5 from the top down), and two gate tracks above it. Note that the schematic ties the gate of MB to ibias (the diode through MDCAS_M) and the gates of the 71 leg units to vdac (behind MDF), so the MB units land on the upper gate track (ibias) and the others on the lower one (vdac). Sources, and the dummies' drains and gates, go to a tapped metal1 vss bus between the rows, which ends on the guard ring. Each track ends on its own collector. Each leg's collector reaches the cascode of its slice on a straight metal2 line laid in the free slot under the row above the slice.
 
@@ -56,7 +56,7 @@ The table lists every interface pin. The metal3 pins are 0.4 um wide and 0.6 um 
 
 ## 4 Checks
 
-`layout/check_dac.sh` draws the cell in Magic, runs Magic's full DRC, writes the GDS, runs the kit's KLayout deck with its FEOL, BEOL and off-grid groups, extracts the cell flat and compares it in netgen with the DAC's 41 devices cut from `build/xschem/donar_osc.spice`. It prints PASS only when both DRC counts are 0 and netgen reports "Circuits match uniquely" without property errors. The 40 dummies have gate, drain and source on vss and are left out by `ignore shorted`, as the sign-off LVS drops shorted dummies. A reference with MD5 set to W = 31 gives "Netlists match uniquely with property errors", so the widths are compared. Note that the KLayout deck checks a rule group only when it is switched on (`-rd feol=1 -rd beol=1 -rd offgrid=1`) and reads the top cell from `top_cell`, so the script passes all of them.
+Before the core was assembled, the cell was checked alone by a script that drew it in Magic, ran Magic's full DRC, wrote the GDS, ran the kit's KLayout deck with its FEOL, BEOL and off-grid groups, extracted the cell flat and compared it in netgen with the DAC's 41 devices cut from `build/xschem/donar_osc.spice`. It passed only when both DRC counts were 0 and netgen reported "Circuits match uniquely" without property errors. The 40 dummies have gate, drain and source on vss and are left out by `ignore shorted`, as the sign-off LVS drops shorted dummies. A reference with MD5 set to W = 31 gives "Netlists match uniquely with property errors", so the widths are compared. Note that the KLayout deck checks a rule group only when it is switched on (`-rd feol=1 -rd beol=1 -rd offgrid=1`) and reads the top cell from `top_cell`, so the script passed all of them.
 
 The table gives the result of the last run.
 
