@@ -1,0 +1,73 @@
+# osc-layout: drawn oscillator core (donar_osc)
+
+## 1 Floorplan
+
+The core is drawn in Magic on sky130A by `layout/donar_osc.tcl` (`make layout`), which holds one procedure for each part and one for the top cell `donar_osc`. The band DAC sits at the left, the V2I converter to its right beyond a 6.6 um routing channel, and the ring with its tail array on top of the V2I. The DAC is 90.6 um tall and the V2I 50.7 um, so the ring is placed in the space over the V2I and beside the upper DAC rather than over both parts, which saves about 10,000 um2. The picture is `doc/img/donar_osc_layout.png` (`make layout-png`).
+
+The table gives each part's place in the core's coordinates.
+
+| Part | Cell | x (um) | y (um) |
+|---|---|---|---|
+| Band DAC | donar_osc_dac | 0 to 110.9 | 0 to 90.6 |
+| V2I converter | donar_osc_v2i | 117.5 to 265.52 | 0 to 50.7 |
+| Ring, tail array, enable | donar_osc_ring | 148.26 to 214.26 | 54.7 to 102.7 |
+| Band and ibias pins | top | 67.3 to 93.6 | -4.0 to 0 |
+
+## 2 Ring part
+
+One delay stage (MN1, MN2 and MP1 to MP6) is a subcell, placed three times at a 19.2 um pitch. Its loads sit in one n-well along the top of the row, tapped under the 2 um vdd strap, with the diode load next to the pair's drain and the cross-coupled and feed-forward loads outside it. Every ring node reaches all three stages (its own drains, the next stage's inputs and the previous stage's feed-forward loads), so each node gets one metal3 track of the same 55 um length across the row, and the last stage's feedback is no longer than any other hop. The six tracks are in phase order (on0, on1, outn, op0, op1, outp), so neighbouring tracks are 60 degrees apart and none couples in antiphase. outn and outp continue to the right edge of the part for the output buffers.
+
+The tail mirror MM and the tails MT_0..2 are two rows of one 34-finger device (W = 8, L = 1 fingers). Each row holds a dummy finger at each end and four 8-finger units, placed T0 T1 M T2 over T2 M T1 T0, so every device's centroid is the array's centre. Each stage's tail reaches its units on a metal3 line over a source strip. The enable inverter (MEI_N, MEI_P) stands right of the stages and MEN_T beside the array. A p+ ring to vss encloses the part, with 2 um vss straps at the bottom and tapped vss straps between the array rows and under the stages. vdd leaves the part on a 2.8 um metal2 drop at its right edge.
+
+## 3 Crossing nets and supplies
+
+Every crossing between parts is metal2 against metal3, and each net keeps one layer per direction. The table lists the routes drawn in the top cell.
+
+| Net | From | To | Route |
+|---|---|---|---|
+| vtail | ring spine | V2I top pin | metal3, one 6 um jog in the gap over the V2I |
+| en | ring bottom pin | V2I top pin | metal2 jog, metal3 down |
+| enb | ring bottom pin | V2I left pin, DAC top pin | metal2 over the V2I, metal3 column in the channel, metal2 over the DAC |
+| sum, vcas, vdac | DAC top pins | V2I left pins | metal2 over the DAC, metal3 columns in the channel |
+| ibias | DAC bottom pin | V2I left pin, bottom edge | metal2 under the DAC, metal3 column |
+| vdd | ring drop, DAC top strap | V2I top strap | metal2 drop onto the strap; metal2 and metal3 from the DAC |
+| vss | ring bottom strap, DAC bottom strap | V2I pin and strap | metal3 stack down; metal2 and metal1 across the channel |
+
+## 4 Ports
+
+Every port is labelled on metal in the top cell, as the table gives.
+
+| Port | Layer | x (um) | y (um) |
+|---|---|---|---|
+| vctrl | metal2 | 265.12 to 265.52 | 17.34 to 17.84 |
+| vmid | metal2 | 265.12 to 265.52 | 18.14 to 18.64 |
+| iref | metal2 | 265.12 to 265.52 | 31.74 to 32.24 |
+| band0..band5 | metal3 | 88.7 + 0.9 k to 89.1 + 0.9 k | -4.0 to -3.4 |
+| ibias | metal3 | 67.3 to 67.7 | -4.0 to -3.4 |
+| en | metal3 | 203.01 to 203.51 | 51.0 to 51.6 |
+| outp | metal3 | 213.86 to 214.26 | 91.3 to 91.7 |
+| outn | metal3 | 213.86 to 214.26 | 88.9 to 89.3 |
+| vdd | metal2 | 211.46 to 214.26 | 51.0 to 51.6 |
+| vss | metal3 | 206.01 to 206.51 | 51.0 to 51.6 |
+
+## 5 Results
+
+`signoff run signoff/donar_osc.toml --only drc,lvs,pex` passes drc (Magic full rules and the KLayout deck), lvs and pex against the schematic without its estimated wire loads. The table gives the figures of that run.
+
+| Figure | Value |
+|---|---|
+| donar_osc.area_um2 | 28,344 |
+| donar_osc.wiring_fF | 2,126 |
+| Ring nodes on0, on1, outn, op0, op1, outp (fF) | 28.5, 31.3, 32.4, 31.2, 31.2, 29.6 |
+| Tail nodes tail0..tail2 (fF) | 44.9, 46.0, 45.9 |
+| vtail (fF) | 138.6 |
+
+The extracted core reaches 1518 MHz in its top band at tt (`signoff sim signoff/donar_osc.toml osc --corner tt`), against 1698 MHz for the schematic in the vco bench at tt. That is 0.89 of the schematic's speed, although the two benches bias the core differently (a 20 uA source against the bias block).
+
+Each ring node carries about 30 fF of wiring, six times the 5 fF that the schematic had estimated. About 7 fF of it is coupling inside the stage to vdd and 4 fF to the tail, and the rest is the track and its neighbours.
+
+## 6 Failures met
+
+1. RV and RR extracted as res_generic_po (sign-off lvs: "res_generic_po: 2 in the layout, res_high_po: 0"). The GDS had no high-resistance poly marker (86/20). Magic had been run in a folder holding cells saved by an earlier run, and a lone res_high_po_0p35 cell also lost the marker when `gds write` followed `drc style drc(full)` and `drc check` in the same session. The script now empties its output folder of cells before drawing and writes the GDS before anything else, and the checks run DRC on the written GDS. The marker is back and lvs passes.
+2. The ring part alone had one device too many in netgen: the four dummy fingers of the tail array, all terminals on vss, merge into one shorted device. The part's own reference carried them as one shorted nfet (W = 32, L = 1). The sign-off LVS drops shorted dummies, so the core's reference needs nothing.
+3. The KLayout deck reported 0 items while checking nothing, because its rule groups run only when switched on. Every KLayout run is made with `-rd feol=1 -rd beol=1 -rd offgrid=1`.
