@@ -64,7 +64,7 @@ proc draw_v2i {} {
         MDLI1_N nfet_01v8           0.42   0.5   1    early  dly    vss    {slow threshold on dly}
         MDLI2_N nfet_01v8           0.42   0.15  1    late   early  vss    {minimum inverter}
     }
-    set prow {
+    set pupper {
         MPS     pfet_01v8_lvt       3      0.75  5    sum    sum    vdd    {sum diode, mirror unit}
         MPO     pfet_01v8_lvt       3      0.75  22   vtail  sum    vdd    {tail copy of MPS}
         MPI     pfet_01v8_lvt       3      0.75  9    ic     sum    vdd    {iref copy of MPS}
@@ -72,15 +72,17 @@ proc draw_v2i {} {
         MPR2    pfet_01v8_lvt       5      1     2    sum    rep    vdd    {replica copy into sum}
         MDV_P   pfet_01v8_lvt       5      1     2    vcas   rep    vdd    {replica copy into divider}
         MEP_S   pfet_01v8           1      0.15  1    sum    en     vdd    {holds sum high when off}
-        MPB1    pfet_01v8_lvt       3      0.75  5    casn   casn   vdd    {cascode bias diode}
-        MPB2    pfet_01v8_lvt       5      0.5   2    vbc    vbc    casn   {cascode bias level shift}
-        MPC     pfet_01v8_lvt       5      0.5   16   iref   vbc    ic     {iref cascode, low drop}
-        MDF     pfet_01v8_lvt       0.42   10    1    vdac   vss    ibias  {filter resistor, 2.6 MOhm}
-        MDB_P   pfet_01v8_lvt       4      0.35  1    vdac   late   ibias  {MDF bypass, charge-matched}
-        MDLR    pfet_01v8_lvt       0.42   6     1    dly    vss    en     {delay resistor}
-        MDLC    pfet_01v8_lvt       12     12    1    vdd    dly    vdd    {delay capacitor, ~200 ns}
-        MDLI1_P pfet_01v8           0.84   0.5   1    early  dly    vdd    {slow threshold on dly}
+    }
+    set plower {
         MDLI2_P pfet_01v8           0.84   0.15  1    late   early  vdd    {minimum inverter}
+        MDLI1_P pfet_01v8           0.84   0.5   1    early  dly    vdd    {slow threshold on dly}
+        MDB_P   pfet_01v8_lvt       4      0.35  1    vdac   late   ibias  {MDF bypass, charge-matched}
+        MPB2    pfet_01v8_lvt       5      0.5   2    vbc    vbc    casn   {cascode bias level shift}
+        MDLR    pfet_01v8_lvt       0.42   6     1    dly    vss    en     {delay resistor}
+        MPB1    pfet_01v8_lvt       3      0.75  5    casn   casn   vdd    {cascode bias diode}
+        MDF     pfet_01v8_lvt       0.42   10    1    vdac   vss    ibias  {filter resistor, 2.6 MOhm}
+        MPC     pfet_01v8_lvt       5      0.5   16   iref   vbc    ic     {iref cascode, low drop}
+        MDLC    pfet_01v8_lvt       12     12    1    vdd    dly    vdd    {delay capacitor, ~200 ns}
     }
     # channel tracks, bottom to top
     set tracks {vss vctrl vmid vsv vsr vev ver en enb vcm vcas vdac ibias early late dly
@@ -122,36 +124,50 @@ proc draw_v2i {} {
     }
     set chantop [expr {$ybase + ($index - 1) * $pitch}]
 
-    # ---------------------------------------------------------------- pmos row
-    # Placed at y = 0 first, then lifted so that every guard ring top is 1 um under the cell top.
-    set x 400
-    set pdevices {}
-    set ptall 0
-    foreach {name kind w l nf drain gate source reason} $prow {
-        set ring [apply $place $name sky130_fd_pr__$kind $x 0 \
-                      [list w $w l $l nf $nf guard 1 topc 0 botc 1 viagt 100]]
-        lappend pdevices $name $ring $nf $drain $gate $source
-        set ptall [expr {max($ptall, [lindex $ring 3])}]
-        set x [expr {[lindex $ring 2] + $gap}]
+    # ---------------------------------------------------------------- pmos rows
+    # Both rows are placed at y = 0 first and then lifted. The upper row's guard
+    # rings end 1 um under the cell top on the vdd strap, the lower row's on a vdd
+    # rail of its own, 2 um under the upper row.
+    # Two identical cells may not share a spot, so the rows start apart.
+    set pright 400
+    foreach row {upper lower} start {0 -6000} {
+        set x 400
+        set placed($row) {}
+        set tall($row) 0
+        foreach {name kind w l nf drain gate source reason} [set p$row] {
+            set ring [apply $place $name sky130_fd_pr__$kind $x $start \
+                          [list w $w l $l nf $nf guard 1 topc 0 botc 1 viagt 100]]
+            lappend placed($row) $name $ring $nf $drain $gate $source
+            set tall($row) [expr {max($tall($row), [lindex $ring 3] - $start)}]
+            set x [expr {[lindex $ring 2] + $gap}]
+        }
+        set pright [expr {max($pright, $x)}]
+        set rowright($row) $x
     }
-    set pright $x
-    set ytop [expr {$chantop + 400 + $ptall + 200}]
-    foreach {name ring nf drain gate source} $pdevices {
-        set lift [expr {$ytop - 200 - [lindex $ring 3]}]
-        select clear
-        select cell $name
-        move n $lift
-        select clear
-        lset ring 1 [expr {[lindex $ring 1] + $lift}]
-        lset ring 3 [expr {[lindex $ring 3] + $lift}]
-        lappend devices $name p $ring $nf $drain $gate $source
+    set ytop [expr {$chantop + 400 + $tall(lower) + 400 + $tall(upper) + 200}]
+    set ringtop(upper) [expr {$ytop - 200}]
+    set ringtop(lower) [expr {$ytop - 200 - $tall(upper) - 400}]
+    foreach row {upper lower} {
+        foreach {name ring nf drain gate source} $placed($row) {
+            set lift [expr {$ringtop($row) - [lindex $ring 3]}]
+            select clear
+            select cell $name
+            move n $lift
+            select clear
+            lset ring 1 [expr {[lindex $ring 1] + $lift}]
+            lset ring 3 [expr {[lindex $ring 3] + $lift}]
+            lappend devices $name p $ring $nf $drain $gate $source
+        }
     }
     set width [expr {max($nright, $pright)}]
 
     # ---------------------------------------------------------------- supplies
     apply $rect m1 0 0 $width 240
     apply $rect m1 0 [expr {$ytop - 240}] $width $ytop
-    # shared n-well over the whole pmos row
+    # lower pmos rail, fed from the top strap down the left edge
+    apply $rect m1 80 [expr {$ringtop(lower) - 40}] $rowright(lower) [expr {$ringtop(lower) + 200}]
+    apply $rect m1 80 [expr {$ringtop(lower) - 40}] 280 $ytop
+    # one n-well over both pmos rows
     set wellx1 $width; set wellx2 0; set welly1 $ytop
     foreach {name side ring nf drain gate source} $devices {
         if {$side ne "p"} continue
@@ -163,16 +179,20 @@ proc draw_v2i {} {
 
     # ---------------------------------------------------------------- vertical tracks
     set used {}
-    set alloc {{x1 x2} {
+    # first free column from x1 up, or from x2 down
+    set alloc {{x1 x2 {direction up}} {
         upvar used used
-        for {set x [expr {int($x1)}]} {$x <= $x2} {incr x 10} {
+        set xs {}
+        for {set x [expr {int($x1)}]} {$x <= $x2} {incr x 10} {lappend xs $x}
+        if {$direction eq "down"} {set xs [lreverse $xs]}
+        foreach x $xs {
             set free 1
             foreach u $used {
                 if {abs($x - $u) < 160} {set free 0; break}
             }
             if {$free} {lappend used $x; return $x}
         }
-        error "no free metal3 column between $x1 and $x2"
+        error "no free metal3 column between $x1 and $x2 (taken [lsort -integer [lmap u $used {expr {abs($u - $x1) < 400 ? $u : [continue]}}]])"
     }}
     array set span {}
     # metal3 from a terminal at x y down or up to its channel track
@@ -215,7 +235,13 @@ proc draw_v2i {} {
     }
 
     # ---------------------------------------------------------------- mos wiring
+    # narrow devices choose their metal3 columns first
+    set records {}
     foreach {name side ring nf drain gate source} $devices {
+        lappend records [list [expr {[lindex $ring 2] - [lindex $ring 0]}] $name $side $ring $nf $drain $gate $source]
+    }
+    foreach record [lsort -integer -index 0 $records] {
+        lassign $record size name side ring nf drain gate source
         set kind [expr {$side eq "n" ? "ndiff" : "pdiff"}]
         set diff [apply $find $kind $ring]
         set poly [apply $find polycont $ring]
@@ -229,7 +255,9 @@ proc draw_v2i {} {
         set gy [expr {($py1 + $py2) / 2}]
         apply $rect m1 [expr {min($dx1, $px1 - 12)}] [expr {$py1 - 6}] \
                        [expr {max($dx2, $px2 + 12)}] [expr {$py2 + 6}]
-        set gx [apply $alloc [expr {min($dx1, $px1) + 40}] [expr {max($dx2, $px2) - 40}]]
+        set gate1 [expr {min($dx1, $px1) + 40}]
+        set gate2 [expr {max($dx2, $px2) - 40}]
+        set gx [apply $alloc $gate1 $gate2]
         apply $via1 $gx $gy 0
         if {$gate ne $drain} {apply $drop $gx $gy $gate}
 
@@ -260,20 +288,28 @@ proc draw_v2i {} {
             foreach sx $mine {apply $via1 $sx $by 1}
             set bx1 [lindex $stripes 0]
             set bx2 [lindex $stripes end]
-            # a single finger's terminals leave sideways, drain left and source right
+            # A single finger's terminals leave sideways, the drain up to 0.9 um left and
+            # the source up to 1.7 um right, so facing bars of two neighbours never meet.
+            # A long source bar may also run back over the gate towards the drain.
+            set ax1 $bx1
+            set ax2 $bx2
             if {$nf == 1} {
                 set bx1 [lindex $mine 0]
                 set bx2 $bx1
-                if {$parity == 0} {set bx1 [expr {$bx1 - 180}]} else {set bx2 [expr {$bx2 + 180}]}
+                if {$parity == 0} {set ax1 [expr {$bx1 - 180}]; set ax2 $bx1} else {set ax1 [expr {min($bx1, [lindex $stripes 0] + 120)}]; set ax2 [expr {$bx1 + 340}]}
             }
-            apply $rect m2 [expr {$bx1 - 26}] [expr {$by - 32}] [expr {$bx2 + 26}] [expr {$by + 32}]
             if {$parity == 0 && $gate eq $drain} {
                 # diode: the gate column also carries the drain
                 apply $rect m2 [expr {$gx - 37}] [expr {min($by, $gy)}] [expr {$gx + 37}] [expr {max($by, $gy)}]
                 set tx $gx
+            } elseif {$nf == 1 && $parity == 0} {
+                set tx [apply $alloc $ax1 $ax2 down]
             } else {
-                set tx [apply $alloc $bx1 $bx2]
+                set tx [apply $alloc $ax1 $ax2]
             }
+            set bx1 [expr {min($bx1, $tx)}]
+            set bx2 [expr {max($bx2, $tx)}]
+            apply $rect m2 [expr {$bx1 - 26}] [expr {$by - 32}] [expr {$bx2 + 26}] [expr {$by + 32}]
             apply $drop $tx $by $net
         }
     }
