@@ -125,10 +125,10 @@ proc draw_v2i {} {
     set chantop [expr {$ybase + ($index - 1) * $pitch}]
 
     # ---------------------------------------------------------------- pmos rows
-    # Both rows are placed at y = 0 first and then lifted. The upper row's guard
-    # rings end 1 um under the cell top on the vdd strap, the lower row's on a vdd
-    # rail of its own, 2 um under the upper row.
-    # Two identical cells may not share a spot, so the rows start apart.
+    # Both rows are drawn low first, 30 um apart because two identical generated
+    # cells may not share a spot, and are then lifted. The upper row's guard rings
+    # end 1 um under the cell top on the vdd strap, the lower row's on a vdd rail
+    # of their own, 2 um under the upper row.
     set pright 400
     foreach row {upper lower} start {0 -6000} {
         set x 400
