@@ -873,7 +873,7 @@ proc draw_v2i {} {
         MDLI1_N nfet_01v8           0.42   0.5   1    early  dly    vss    {slow threshold on dly}
         MDLI2_N nfet_01v8           0.42   0.15  1    late   early  vss    {minimum inverter}
     }
-    set prow {
+    set pupper {
         MPS     pfet_01v8_lvt       3      0.75  5    sum    sum    vdd    {sum diode, mirror unit}
         MPO     pfet_01v8_lvt       3      0.75  22   vtail  sum    vdd    {tail copy of MPS}
         MPI     pfet_01v8_lvt       3      0.75  9    ic     sum    vdd    {iref copy of MPS}
@@ -881,15 +881,17 @@ proc draw_v2i {} {
         MPR2    pfet_01v8_lvt       5      1     2    sum    rep    vdd    {replica copy into sum}
         MDV_P   pfet_01v8_lvt       5      1     2    vcas   rep    vdd    {replica copy into divider}
         MEP_S   pfet_01v8           1      0.15  1    sum    en     vdd    {holds sum high when off}
-        MPB1    pfet_01v8_lvt       3      0.75  5    casn   casn   vdd    {cascode bias diode}
-        MPB2    pfet_01v8_lvt       5      0.5   2    vbc    vbc    casn   {cascode bias level shift}
-        MPC     pfet_01v8_lvt       5      0.5   16   iref   vbc    ic     {iref cascode, low drop}
-        MDF     pfet_01v8_lvt       0.42   10    1    vdac   vss    ibias  {filter resistor, 2.6 MOhm}
-        MDB_P   pfet_01v8_lvt       4      0.35  1    vdac   late   ibias  {MDF bypass, charge-matched}
-        MDLR    pfet_01v8_lvt       0.42   6     1    dly    vss    en     {delay resistor}
-        MDLC    pfet_01v8_lvt       12     12    1    vdd    dly    vdd    {delay capacitor, ~200 ns}
-        MDLI1_P pfet_01v8           0.84   0.5   1    early  dly    vdd    {slow threshold on dly}
+    }
+    set plower {
         MDLI2_P pfet_01v8           0.84   0.15  1    late   early  vdd    {minimum inverter}
+        MDLI1_P pfet_01v8           0.84   0.5   1    early  dly    vdd    {slow threshold on dly}
+        MDB_P   pfet_01v8_lvt       4      0.35  1    vdac   late   ibias  {MDF bypass, charge-matched}
+        MPB2    pfet_01v8_lvt       5      0.5   2    vbc    vbc    casn   {cascode bias level shift}
+        MDLR    pfet_01v8_lvt       0.42   6     1    dly    vss    en     {delay resistor}
+        MPB1    pfet_01v8_lvt       3      0.75  5    casn   casn   vdd    {cascode bias diode}
+        MDF     pfet_01v8_lvt       0.42   10    1    vdac   vss    ibias  {filter resistor, 2.6 MOhm}
+        MPC     pfet_01v8_lvt       5      0.5   16   iref   vbc    ic     {iref cascode, low drop}
+        MDLC    pfet_01v8_lvt       12     12    1    vdd    dly    vdd    {delay capacitor, ~200 ns}
     }
     # channel tracks, bottom to top
     set tracks {vss vctrl vmid vsv vsr vev ver en enb vcm vcas vdac ibias early late dly
@@ -931,36 +933,50 @@ proc draw_v2i {} {
     }
     set chantop [expr {$ybase + ($index - 1) * $pitch}]
 
-    # ---------------------------------------------------------------- pmos row
-    # Placed at y = 0 first, then lifted so that every guard ring top is 1 um under the cell top.
-    set x 400
-    set pdevices {}
-    set ptall 0
-    foreach {name kind w l nf drain gate source reason} $prow {
-        set ring [apply $place $name sky130_fd_pr__$kind $x 0 \
-                      [list w $w l $l nf $nf guard 1 topc 0 botc 1 viagt 100]]
-        lappend pdevices $name $ring $nf $drain $gate $source
-        set ptall [expr {max($ptall, [lindex $ring 3])}]
-        set x [expr {[lindex $ring 2] + $gap}]
+    # ---------------------------------------------------------------- pmos rows
+    # Both rows are drawn low first, 30 um apart because two identical generated
+    # cells may not share a spot, and are then lifted. The upper row's guard rings
+    # end 1 um under the cell top on the vdd strap, the lower row's on a vdd rail
+    # of their own, 2 um under the upper row.
+    set pright 400
+    foreach row {upper lower} start {0 -6000} {
+        set x 400
+        set placed($row) {}
+        set tall($row) 0
+        foreach {name kind w l nf drain gate source reason} [set p$row] {
+            set ring [apply $place $name sky130_fd_pr__$kind $x $start \
+                          [list w $w l $l nf $nf guard 1 topc 0 botc 1 viagt 100]]
+            lappend placed($row) $name $ring $nf $drain $gate $source
+            set tall($row) [expr {max($tall($row), [lindex $ring 3] - $start)}]
+            set x [expr {[lindex $ring 2] + $gap}]
+        }
+        set pright [expr {max($pright, $x)}]
+        set rowright($row) $x
     }
-    set pright $x
-    set ytop [expr {$chantop + 400 + $ptall + 200}]
-    foreach {name ring nf drain gate source} $pdevices {
-        set lift [expr {$ytop - 200 - [lindex $ring 3]}]
-        select clear
-        select cell $name
-        move n $lift
-        select clear
-        lset ring 1 [expr {[lindex $ring 1] + $lift}]
-        lset ring 3 [expr {[lindex $ring 3] + $lift}]
-        lappend devices $name p $ring $nf $drain $gate $source
+    set ytop [expr {$chantop + 400 + $tall(lower) + 400 + $tall(upper) + 200}]
+    set ringtop(upper) [expr {$ytop - 200}]
+    set ringtop(lower) [expr {$ytop - 200 - $tall(upper) - 400}]
+    foreach row {upper lower} {
+        foreach {name ring nf drain gate source} $placed($row) {
+            set lift [expr {$ringtop($row) - [lindex $ring 3]}]
+            select clear
+            select cell $name
+            move n $lift
+            select clear
+            lset ring 1 [expr {[lindex $ring 1] + $lift}]
+            lset ring 3 [expr {[lindex $ring 3] + $lift}]
+            lappend devices $name p $ring $nf $drain $gate $source
+        }
     }
     set width [expr {max($nright, $pright)}]
 
     # ---------------------------------------------------------------- supplies
     apply $rect m1 0 0 $width 240
     apply $rect m1 0 [expr {$ytop - 240}] $width $ytop
-    # shared n-well over the whole pmos row
+    # lower pmos rail, fed from the top strap down the left edge
+    apply $rect m1 80 [expr {$ringtop(lower) - 40}] $rowright(lower) [expr {$ringtop(lower) + 200}]
+    apply $rect m1 80 [expr {$ringtop(lower) - 40}] 280 $ytop
+    # one n-well over both pmos rows
     set wellx1 $width; set wellx2 0; set welly1 $ytop
     foreach {name side ring nf drain gate source} $devices {
         if {$side ne "p"} continue
@@ -972,16 +988,20 @@ proc draw_v2i {} {
 
     # ---------------------------------------------------------------- vertical tracks
     set used {}
-    set alloc {{x1 x2} {
+    # first free column from x1 up, or from x2 down
+    set alloc {{x1 x2 {direction up}} {
         upvar used used
-        for {set x [expr {int($x1)}]} {$x <= $x2} {incr x 10} {
+        set xs {}
+        for {set x [expr {int($x1)}]} {$x <= $x2} {incr x 10} {lappend xs $x}
+        if {$direction eq "down"} {set xs [lreverse $xs]}
+        foreach x $xs {
             set free 1
             foreach u $used {
                 if {abs($x - $u) < 160} {set free 0; break}
             }
             if {$free} {lappend used $x; return $x}
         }
-        error "no free metal3 column between $x1 and $x2"
+        error "no free metal3 column between $x1 and $x2 (taken [lsort -integer [lmap u $used {expr {abs($u - $x1) < 400 ? $u : [continue]}}]])"
     }}
     array set span {}
     # metal3 from a terminal at x y down or up to its channel track
@@ -1024,7 +1044,13 @@ proc draw_v2i {} {
     }
 
     # ---------------------------------------------------------------- mos wiring
+    # narrow devices choose their metal3 columns first
+    set records {}
     foreach {name side ring nf drain gate source} $devices {
+        lappend records [list [expr {[lindex $ring 2] - [lindex $ring 0]}] $name $side $ring $nf $drain $gate $source]
+    }
+    foreach record [lsort -integer -index 0 $records] {
+        lassign $record size name side ring nf drain gate source
         set kind [expr {$side eq "n" ? "ndiff" : "pdiff"}]
         set diff [apply $find $kind $ring]
         set poly [apply $find polycont $ring]
@@ -1038,7 +1064,9 @@ proc draw_v2i {} {
         set gy [expr {($py1 + $py2) / 2}]
         apply $rect m1 [expr {min($dx1, $px1 - 12)}] [expr {$py1 - 6}] \
                        [expr {max($dx2, $px2 + 12)}] [expr {$py2 + 6}]
-        set gx [apply $alloc [expr {min($dx1, $px1) + 40}] [expr {max($dx2, $px2) - 40}]]
+        set gate1 [expr {min($dx1, $px1) + 40}]
+        set gate2 [expr {max($dx2, $px2) - 40}]
+        set gx [apply $alloc $gate1 $gate2]
         apply $via1 $gx $gy 0
         if {$gate ne $drain} {apply $drop $gx $gy $gate}
 
@@ -1069,20 +1097,28 @@ proc draw_v2i {} {
             foreach sx $mine {apply $via1 $sx $by 1}
             set bx1 [lindex $stripes 0]
             set bx2 [lindex $stripes end]
-            # a single finger's terminals leave sideways, drain left and source right
+            # A single finger's terminals leave sideways, the drain up to 0.9 um left and
+            # the source up to 1.7 um right, so facing bars of two neighbours never meet.
+            # A long source bar may also run back over the gate towards the drain.
+            set ax1 $bx1
+            set ax2 $bx2
             if {$nf == 1} {
                 set bx1 [lindex $mine 0]
                 set bx2 $bx1
-                if {$parity == 0} {set bx1 [expr {$bx1 - 180}]} else {set bx2 [expr {$bx2 + 180}]}
+                if {$parity == 0} {set ax1 [expr {$bx1 - 180}]; set ax2 $bx1} else {set ax1 [expr {min($bx1, [lindex $stripes 0] + 120)}]; set ax2 [expr {$bx1 + 340}]}
             }
-            apply $rect m2 [expr {$bx1 - 26}] [expr {$by - 32}] [expr {$bx2 + 26}] [expr {$by + 32}]
             if {$parity == 0 && $gate eq $drain} {
                 # diode: the gate column also carries the drain
                 apply $rect m2 [expr {$gx - 37}] [expr {min($by, $gy)}] [expr {$gx + 37}] [expr {max($by, $gy)}]
                 set tx $gx
+            } elseif {$nf == 1 && $parity == 0} {
+                set tx [apply $alloc $ax1 $ax2 down]
             } else {
-                set tx [apply $alloc $bx1 $bx2]
+                set tx [apply $alloc $ax1 $ax2]
             }
+            set bx1 [expr {min($bx1, $tx)}]
+            set bx2 [expr {max($bx2, $tx)}]
+            apply $rect m2 [expr {$bx1 - 26}] [expr {$by - 32}] [expr {$bx2 + 26}] [expr {$by + 32}]
             apply $drop $tx $by $net
         }
     }
@@ -1191,12 +1227,15 @@ proc draw_osc {} {
     load donar_osc
     box 0um 0um 0um 0um
 
-    # dac from x 0, v2i past a 6.6 um channel, ring over the v2i beside the dac
-    set dac_x  3.9
-    set dac_y  11.1
-    set v2i_x  117.5
-    set ring_x 150.26
-    set ring_y 54.7
+    # dac from x 0, v2i past a 6.6 um channel, ring over the v2i beside the
+    # dac with a 4 um gap; the ring's vss via at its x 56.0 sits over the
+    # v2i's vss pin.
+    set dac_x   3.9
+    set dac_y   11.1
+    set v2i_x   117.5
+    set top_v2i 59.01
+    set ring_x  [expr {$v2i_x + 59.89 - 56.0}]
+    set ring_y  [expr {$top_v2i + 4.0}]
     getcell donar_osc_dac  child 0 0 parent [apply $snap $dac_x] [apply $snap $dac_y]
     identify dac
     getcell donar_osc_v2i  child 0 0 parent [apply $snap $v2i_x] 0um
@@ -1209,34 +1248,35 @@ proc draw_osc {} {
     # Ring to v2i, in the 4 um gap above the v2i
     # ------------------------------------------------------------------------
 
-    set top_v2i 50.7
-
     # vtail: spine down, jog left onto the v2i pin
     set spine [expr {$ring_x + 48.795}]
-    set vtail [expr {$v2i_x + 75.46}]
-    apply $rect $snap m3 [expr {$spine - 0.2}] 52.5 [expr {$spine + 0.2}] $ring_y
-    apply $rect $snap m3 [expr {$vtail - 0.25}] 52.5 [expr {$spine + 0.2}] 52.9
-    apply $rect $snap m3 [expr {$vtail - 0.25}] $top_v2i [expr {$vtail + 0.25}] 52.9
+    set vtail [expr {$v2i_x + 43.94}]
+    set jog   [expr {$top_v2i + 2.0}]
+    apply $rect $snap m3 [expr {$spine - 0.2}] [expr {$jog - 0.2}] [expr {$spine + 0.2}] $ring_y
+    apply $rect $snap m3 [expr {$vtail - 0.25}] [expr {$jog - 0.2}] [expr {$spine + 0.2}] [expr {$jog + 0.2}]
+    apply $rect $snap m3 [expr {$vtail - 0.25}] $top_v2i [expr {$vtail + 0.25}] [expr {$jog + 0.2}]
 
     # en: metal2 from the ring, metal3 down onto the v2i pin
     set en_ring [expr {$ring_x + 58.4}]
-    set en_v2i  [expr {$v2i_x + 85.76}]
-    apply $rect $snap m2 [expr {$en_ring - 0.15}] 53.35 [expr {$en_ring + 0.15}] $ring_y
-    apply $rect $snap m2 [expr {$en_v2i - 0.2}] 53.35 [expr {$en_ring + 0.15}] 53.65
-    apply $via2 $snap $en_v2i 53.5
-    apply $rect $snap m3 [expr {$en_v2i - 0.25}] $top_v2i [expr {$en_v2i + 0.25}] 53.69
+    set en_v2i  [expr {$v2i_x + 56.89}]
+    set en_y    [expr {$top_v2i + 2.8}]
+    apply $rect $snap m2 [expr {$en_ring - 0.15}] [expr {$en_y - 0.15}] [expr {$en_ring + 0.15}] $ring_y
+    apply $rect $snap m2 [expr {$en_v2i - 0.2}] [expr {$en_y - 0.15}] [expr {$en_ring + 0.15}] [expr {$en_y + 0.15}]
+    apply $via2 $snap $en_v2i $en_y
+    apply $rect $snap m3 [expr {$en_v2i - 0.25}] $top_v2i [expr {$en_v2i + 0.25}] [expr {$en_y + 0.19}]
 
     # vss: from the ring's bottom strap straight down onto the v2i pin
-    set vss_x [expr {$v2i_x + 88.76}]
+    set vss_x [expr {$v2i_x + 59.89}]
     apply $via1 $snap $vss_x [expr {$ring_y + 1.0}]
     apply $via2 $snap $vss_x [expr {$ring_y + 1.0}]
     apply $rect $snap m3 [expr {$vss_x - 0.25}] $top_v2i [expr {$vss_x + 0.25}] [expr {$ring_y + 1.165}]
 
     # vdd: the ring's metal2 drop lands on the v2i's top strap
     set drop [expr {$ring_x + 61.2}]
-    apply $rect $snap m2 $drop 49.6 [expr {$drop + 2.8}] $ring_y
+    set strap [expr {$top_v2i - 0.6}]
+    apply $rect $snap m2 $drop [expr {$strap - 0.5}] [expr {$drop + 2.8}] $ring_y
     for {set x [expr {$drop + 0.35}]} {$x < $drop + 2.6} {set x [expr {$x + 0.5}]} {
-        apply $via1 $snap $x 50.1
+        apply $via1 $snap $x $strap
     }
 
     # ------------------------------------------------------------------------
@@ -1268,9 +1308,10 @@ proc draw_osc {} {
     # enb from the ring, left over the v2i to its column
     set enb_ring [expr {$ring_x + 60.6}]
     set enb_x    [dict get $column enb]
-    apply $rect $snap m2 [expr {$enb_ring - 0.15}] 51.95 [expr {$enb_ring + 0.15}] $ring_y
-    apply $rect $snap m2 [expr {$enb_x - 0.2}] 51.95 [expr {$enb_ring + 0.15}] 52.25
-    apply $via2 $snap $enb_x 52.1
+    set enb_y    [expr {$top_v2i + 1.4}]
+    apply $rect $snap m2 [expr {$enb_ring - 0.15}] [expr {$enb_y - 0.15}] [expr {$enb_ring + 0.15}] $ring_y
+    apply $rect $snap m2 [expr {$enb_x - 0.2}] [expr {$enb_y - 0.15}] [expr {$enb_ring + 0.15}] [expr {$enb_y + 0.15}]
+    apply $via2 $snap $enb_x $enb_y
 
     # ibias from the dac's bottom pin under the dac to its column, and out
     set ibias_dac 67.5
@@ -1291,14 +1332,15 @@ proc draw_osc {} {
     # Supplies between dac and v2i
     # ------------------------------------------------------------------------
 
-    # vdd: the dac's top strap carried right, then metal3 down to the v2i strap
-    set vdd_x [expr {$v2i_x + 20.0}]
+    # vdd: the dac's top strap carried right, then metal3 down to the v2i
+    # strap between the channel and the ring
+    set vdd_x [expr {$v2i_x + 0.9}]
     apply $rect $snap m2 110.9 89.4 [expr {$vdd_x + 0.4}] 90.6
     apply $via2 $snap $vdd_x 90.0
-    apply $rect $snap m3 [expr {$vdd_x - 0.3}] 49.935 [expr {$vdd_x + 0.3}] 90.165
-    apply $via2 $snap $vdd_x 50.1
-    apply $rect $snap m2 [expr {$vdd_x - 0.2}] 49.9 [expr {$vdd_x + 0.8}] 50.3
-    apply $via1 $snap [expr {$vdd_x + 0.6}] 50.1
+    apply $rect $snap m3 [expr {$vdd_x - 0.3}] [expr {$strap - 0.165}] [expr {$vdd_x + 0.3}] 90.165
+    apply $via2 $snap $vdd_x $strap
+    apply $rect $snap m2 [expr {$vdd_x - 0.2}] [expr {$strap - 0.2}] [expr {$vdd_x + 0.8}] [expr {$strap + 0.2}]
+    apply $via1 $snap [expr {$vdd_x + 0.6}] $strap
 
     # vss: the dac's bottom vss strap meets the v2i's bottom strap
     apply $rect $snap m2 110.9 1.8 117.2 3.0
@@ -1310,7 +1352,7 @@ proc draw_osc {} {
     # Ports
     # ------------------------------------------------------------------------
 
-    set right [expr {$v2i_x + 148.02}]
+    set right [expr {$v2i_x + 85.08}]
     apply $pin $snap $rect vctrl m2 [expr {$right - 0.4}] 17.34 $right 17.84
     apply $pin $snap $rect vmid  m2 [expr {$right - 0.4}] 18.14 $right 18.64
     for {set bit 5} {$bit >= 0} {incr bit -1} {
@@ -1318,13 +1360,14 @@ proc draw_osc {} {
         apply $pin $snap $rect band$bit m3 [expr {$x - 0.2}] -4.0 [expr {$x + 0.2}] -3.4
     }
     apply $pin $snap $rect ibias m3 [expr {$ibias_dac - 0.2}] -4.0 [expr {$ibias_dac + 0.2}] -3.4
-    apply $pin $snap $rect en    m3 [expr {$en_v2i - 0.25}] 51.0 [expr {$en_v2i + 0.25}] 51.6
+    set label_y [expr {$top_v2i + 0.3}]
+    apply $pin $snap $rect en    m3 [expr {$en_v2i - 0.25}] $label_y [expr {$en_v2i + 0.25}] [expr {$label_y + 0.6}]
     set outer [expr {$ring_x + 64.0}]
     apply $pin $snap $rect outp  m3 [expr {$outer - 0.4}] [expr {$ring_y + 36.6}] $outer [expr {$ring_y + 37.0}]
     apply $pin $snap $rect outn  m3 [expr {$outer - 0.4}] [expr {$ring_y + 34.2}] $outer [expr {$ring_y + 34.6}]
     apply $pin $snap $rect iref  m2 [expr {$right - 0.4}] 31.74 $right 32.24
-    apply $pin $snap $rect vdd   m2 $drop 51.0 [expr {$drop + 2.8}] 51.6
-    apply $pin $snap $rect vss   m3 [expr {$vss_x - 0.25}] 51.0 [expr {$vss_x + 0.25}] 51.6
+    apply $pin $snap $rect vdd   m2 $drop $label_y [expr {$drop + 2.8}] [expr {$label_y + 0.6}]
+    apply $pin $snap $rect vss   m3 [expr {$vss_x - 0.25}] $label_y [expr {$vss_x + 0.25}] [expr {$label_y + 0.6}]
 }
 
 # ============================================================================

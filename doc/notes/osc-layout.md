@@ -2,15 +2,15 @@
 
 ## 1 Floorplan
 
-The core is drawn in Magic on sky130A by `layout/donar_osc.tcl` (`make layout`), which holds one procedure for each part and one for the top cell `donar_osc`. The band DAC sits at the left, the V2I converter to its right beyond a 6.6 um routing channel, and the ring with its tail array on top of the V2I. The DAC is 90.6 um tall and the V2I 50.7 um, so the ring is placed in the space over the V2I and beside the upper DAC rather than over both parts, which saves about 10,000 um2. The picture is `doc/img/donar_osc_layout.png` (`make layout-png`).
+The core is drawn in Magic on sky130A by `layout/donar_osc.tcl` (`make layout`), which holds one procedure for each part and one for the top cell `donar_osc`. The band DAC sits at the left, the V2I converter to its right beyond a 6.6 um routing channel, and the ring with its tail array on top of the V2I. The DAC is 90.6 um tall and the V2I 59.0 um, so the ring is placed over the V2I and beside the upper DAC rather than over both parts, which saves about 5,000 um2. The picture is `doc/img/donar_osc_layout.png` (`make layout-png`).
 
 The table gives each part's place in the core's coordinates.
 
 | Part | Cell | x (um) | y (um) |
 |---|---|---|---|
 | Band DAC | donar_osc_dac | 0 to 110.9 | 0 to 90.6 |
-| V2I converter | donar_osc_v2i | 117.5 to 265.52 | 0 to 50.7 |
-| Ring, tail array, enable | donar_osc_ring | 148.26 to 214.26 | 54.7 to 102.7 |
+| V2I converter | donar_osc_v2i | 117.5 to 202.58 | 0 to 59.01 |
+| Ring, tail array, enable | donar_osc_ring | 119.39 to 185.39 | 63.01 to 111.01 |
 | Band and ibias pins | top | 67.3 to 93.6 | -4.0 to 0 |
 
 ## 2 Ring part
@@ -25,30 +25,30 @@ Every crossing between parts is metal2 against metal3, and each net keeps one la
 
 | Net | From | To | Route |
 |---|---|---|---|
-| vtail | ring spine | V2I top pin | metal3, one 6 um jog in the gap over the V2I |
+| vtail | ring spine | V2I top pin | metal3, one 8.7 um jog in the gap over the V2I |
 | en | ring bottom pin | V2I top pin | metal2 jog, metal3 down |
 | enb | ring bottom pin | V2I left pin, DAC top pin | metal2 over the V2I, metal3 column in the channel, metal2 over the DAC |
 | sum, vcas, vdac | DAC top pins | V2I left pins | metal2 over the DAC, metal3 columns in the channel |
 | ibias | DAC bottom pin | V2I left pin, bottom edge | metal2 under the DAC, metal3 column |
-| vdd | ring drop, DAC top strap | V2I top strap | metal2 drop onto the strap; metal2 and metal3 from the DAC |
+| vdd | ring drop, DAC top strap | V2I top strap | metal2 drop onto the strap; metal2 from the DAC, metal3 down between channel and ring |
 | vss | ring bottom strap, DAC bottom strap | V2I pin and strap | metal3 stack down; metal2 and metal1 across the channel |
 
 ## 4 Ports
 
-Every port is labelled on metal in the top cell, as the table gives.
+Every port is labelled on metal in the top cell, as the table gives. The band, ibias, vctrl, vmid and iref labels are on the core's edge, the others on the routes next to the ring.
 
 | Port | Layer | x (um) | y (um) |
 |---|---|---|---|
-| vctrl | metal2 | 265.12 to 265.52 | 17.34 to 17.84 |
-| vmid | metal2 | 265.12 to 265.52 | 18.14 to 18.64 |
-| iref | metal2 | 265.12 to 265.52 | 31.74 to 32.24 |
+| vctrl | metal2 | 202.18 to 202.58 | 17.34 to 17.84 |
+| vmid | metal2 | 202.18 to 202.58 | 18.14 to 18.64 |
+| iref | metal2 | 202.18 to 202.58 | 31.74 to 32.24 |
 | band0..band5 | metal3 | 88.7 + 0.9 k to 89.1 + 0.9 k | -4.0 to -3.4 |
 | ibias | metal3 | 67.3 to 67.7 | -4.0 to -3.4 |
-| en | metal3 | 203.01 to 203.51 | 51.0 to 51.6 |
-| outp | metal3 | 213.86 to 214.26 | 91.3 to 91.7 |
-| outn | metal3 | 213.86 to 214.26 | 88.9 to 89.3 |
-| vdd | metal2 | 211.46 to 214.26 | 51.0 to 51.6 |
-| vss | metal3 | 206.01 to 206.51 | 51.0 to 51.6 |
+| en | metal3 | 174.14 to 174.64 | 59.31 to 59.91 |
+| outp | metal3 | 184.99 to 185.39 | 99.61 to 100.01 |
+| outn | metal3 | 184.99 to 185.39 | 97.21 to 97.61 |
+| vdd | metal2 | 182.59 to 185.39 | 59.31 to 59.91 |
+| vss | metal3 | 177.14 to 177.64 | 59.31 to 59.91 |
 
 ## 5 Results
 
@@ -56,11 +56,11 @@ Every port is labelled on metal in the top cell, as the table gives.
 
 | Figure | Value |
 |---|---|
-| donar_osc.area_um2 | 28,344 |
-| donar_osc.wiring_fF | 2,126 |
+| donar_osc.area_um2 | 23,313 |
+| donar_osc.wiring_fF | 2,078 |
 | Ring nodes on0, on1, outn, op0, op1, outp (fF) | 28.5, 31.3, 32.4, 31.2, 31.2, 29.6 |
 | Tail nodes tail0..tail2 (fF) | 44.9, 46.0, 45.9 |
-| vtail (fF) | 138.6 |
+| vtail (fF) | 139.3 |
 
 The extracted core reaches 1518 MHz in its top band at tt (`signoff sim signoff/donar_osc.toml osc --corner tt`), against 1698 MHz for the schematic in the vco bench at tt. That is 0.89 of the schematic's speed, although the two benches bias the core differently (a 20 uA source against the bias block).
 
