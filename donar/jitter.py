@@ -41,6 +41,8 @@ NOISE_STOP = 1e8
 PULSE_STEP = 10e-12
 PULSE_CYCLES = 2
 
+SCHEMATIC = Path(__file__).resolve().parent.parent / "build" / "xschem" / "donar_osc.spice"
+
 RING = ("on0", "op0", "on1", "op1", "outn", "outp", "tail0", "tail1", "tail2")
 SENSE = {"on": 1, "tail": 3}
 
@@ -410,6 +412,67 @@ def impulse_sensitivity(kicks, end, waves, period):
     return classes, gain, check, rising
 
 
+def subcircuit_devices(netlist, cell="donar_osc"):
+    """Instance name, terminal nets, model and length of every device line of one subcircuit."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    body = re.search(rf"^\.subckt\s+{cell}\s+(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise JitterError(f"{netlist}: no {cell} subcircuit")
+    found = []
+    for line in body.group(1).lower().splitlines()[1:]:
+        words = line.split()
+        if len(words) < 4 or words[0][0] != "x":
+            continue
+        model = next((i for i, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            raise JitterError(f"{netlist}: no kit model on device line {words[0]}")
+        length = next((word.split("=")[1] for word in words[model + 1:] if word.startswith("l=")), None)
+        found.append((words[0], words[1:model], words[model], length))
+    return found
+
+
+def schematic_names(netlist, schematic):
+    """The schematic device that each device of an extracted donar_osc belongs to.
+
+    A transistor finger belongs to the schematic device of the same model, gate, body and pair
+    of source and drain nets. A resistor segment belongs to the schematic resistor whose two
+    ends lie on the segment's chain of segments. Shorted dummies map to None, and any other device
+    that belongs to none fails.
+    """
+    reference = subcircuit_devices(schematic)
+    names = {}
+    chains = {}
+
+    def chain(net):
+        while chains.get(net, net) != net:
+            net = chains[net]
+        return net
+
+    drawn = subcircuit_devices(netlist)
+    for name, nets, model, _ in drawn:
+        if "res_" in model:
+            chains[chain(nets[0])] = chain(nets[1])
+    for name, nets, model, length in drawn:
+        if "res_" in model:
+            ends = chain(nets[0])
+            owners = {ref for ref, ref_nets, ref_model, _ in reference
+                      if "res_" in ref_model and chain(ref_nets[0]) == ends and chain(ref_nets[1]) == ends}
+        elif len(set(nets)) == 1:
+            owners = set()
+        else:
+            owners = {ref for ref, ref_nets, ref_model, ref_length in reference
+                      if ref_model == model and ref_nets[1] == nets[1] and ref_nets[3] == nets[3]
+                      and {ref_nets[0], ref_nets[2]} == {nets[0], nets[2]}
+                      and ref_length is not None and length is not None
+                      and abs(float(ref_length) - float(length)) < 1e-3}
+        if len(owners) > 1:
+            raise JitterError(f"{netlist}: {name} could belong to {', '.join(sorted(owners))}")
+        if not owners and len(set(nets)) > 1:
+            raise JitterError(f"{netlist}: {name} belongs to no schematic device")
+        names[name] = owners.pop() if owners else None
+    return names
+
+
 def ring_devices(netlist):
     """Every ring device of donar_osc by its terminals: kind, stage and side.
 
@@ -688,13 +751,19 @@ def ring_sources(freq, table, samples):
     return [noise.Source(names[kind], "high", white, flicker) for kind, (white, flicker) in parts.items()]
 
 
-def side_sources(freq, samples, gain, ring):
-    """Phase noise of the tail's other sources through the oscillator's current gain."""
+def side_sources(freq, samples, gain, ring, names=None):
+    """Phase noise of the tail's other sources through the oscillator's current gain.
+
+    names maps the oscillator's device instances to their schematic devices, which name the groups.
+    """
     groups = {}
     for key in samples[0]:
         if key[0] == "xosc" and key[1] in ring:
             continue
-        group = group_of(key)
+        if key[0] == "xosc" and names is not None:
+            group = group_of((key[0], names.get(key[1]) or key[1]))
+        else:
+            group = group_of(key)
         if group == "bench":
             continue
         # The same slow current reaches every phase, so its amplitude averages before squaring.
@@ -752,7 +821,8 @@ def estimate(header, netlist, folder, vdd, open_loop, ratio, code=None):
     freq = frozen[0]["frequency"]
     samples = [devices(spectra) for spectra in frozen]
     ring = ring_sources(freq, table, samples)
-    sources = ring + side_sources(freq, samples, gain, set(table))
+    names = schematic_names(netlist, SCHEMATIC)
+    sources = ring + side_sources(freq, samples, gain, set(table), names)
     sources += pump_sources(freq, pump, icp, width, ratio)
     figures, spectra = noise.budget(freq, sources, open_loop, carrier)
     alone = sum(source.white + source.flicker for source in ring)

@@ -201,3 +201,43 @@ def test_ring_without_tails_fails(tmp_path):
         jitter.ring_devices(path)
     with pytest.raises(JitterError):
         jitter.ring_devices(CASES / "folded_bands.csv")
+
+
+# -----------------------------------------------------------------------------
+# Extracted devices by their schematic names
+# -----------------------------------------------------------------------------
+
+def test_extracted_fingers_take_schematic_names():
+    names = jitter.schematic_names(CASES / "osc_drawn_extracted.spice", CASES / "osc_drawn_reference.spice")
+    assert names == {"x0": "xmv", "x1": "xmv", "x2": "xmr", "x3": "xrv", "x4": "xrv", "x5": "xmd0", "x6": None}
+    assert jitter.group_of(("xosc", names["x1"])) == "v2i"
+    assert jitter.group_of(("xosc", names["x5"])) == "dac"
+
+
+def test_schematic_names_itself():
+    names = jitter.schematic_names(CASES / "osc_drawn_reference.spice", CASES / "osc_drawn_reference.spice")
+    assert names == {"xmv": "xmv", "xmr": "xmr", "xrv": "xrv", "xmd0": "xmd0"}
+
+
+def test_finger_on_wrong_gate_fails(tmp_path):
+    text = (CASES / "osc_drawn_extracted.spice").read_text().replace("X5 dac0 vdac", "X5 dac0 vmid")
+    path = tmp_path / "wrong_gate.spice"
+    path.write_text(text)
+    with pytest.raises(JitterError):
+        jitter.schematic_names(path, CASES / "osc_drawn_reference.spice")
+
+
+def test_ambiguous_finger_fails(tmp_path):
+    text = (CASES / "osc_drawn_reference.spice").read_text().replace(
+        "XMD0 dac0", "XMD1 dac0 vdac vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1\nXMD0 dac0")
+    path = tmp_path / "twin.spice"
+    path.write_text(text)
+    with pytest.raises(JitterError):
+        jitter.schematic_names(CASES / "osc_drawn_extracted.spice", path)
+
+
+def test_schematic_names_without_subcircuit_fails(tmp_path):
+    path = tmp_path / "empty.spice"
+    path.write_text("* nothing here\n")
+    with pytest.raises(JitterError):
+        jitter.schematic_names(path, CASES / "osc_drawn_reference.spice")
