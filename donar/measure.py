@@ -71,6 +71,33 @@ def crossings(t, v, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def first_crossing(t, v, level, after, rising=True):
+    """Time of the first crossing of level in the given direction after a time."""
+    edges = crossings(t, v, level, rising)
+    edges = edges[edges > after]
+    if edges.size == 0:
+        direction = "rising" if rising else "falling"
+        raise MeasureError(f"no {direction} crossing of {level:g} after {after:.6g} s")
+    return float(edges[0])
+
+
+def stays(t, v, level, start, high=True):
+    """Whether v stays on one side of level from start to the end of the waveform."""
+    t, v = _checked(t, v)
+    if not t[0] <= start <= t[-1]:
+        raise MeasureError(f"start {start:.6g} s lies outside the waveform")
+    tail = v[t >= start]
+    return bool(np.all(tail >= level) if high else np.all(tail < level))
+
+
+def logic_level(t, v, level, at):
+    """1 if v lies at or above level at a time within the waveform, else 0."""
+    t, v = _checked(t, v)
+    if not t[0] <= at <= t[-1]:
+        raise MeasureError(f"time {at:.6g} s lies outside the waveform")
+    return int(np.interp(at, t, v) >= level)
+
+
 def frequency(t, v, level, after=0.0, rising=True):
     """Mean frequency from the rising crossings after a start-up time."""
     edges = crossings(t, v, level, rising)

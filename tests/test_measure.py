@@ -61,6 +61,65 @@ def test_waveform_with_nan_fails():
 
 
 # -----------------------------------------------------------------------------
+# Logic flags
+# -----------------------------------------------------------------------------
+
+def flag(rise, fall=None, stop=100e-9, step=10e-12, edge=80e-12):
+    """A 1.8 V flag that rises at `rise` and falls at `fall`, with linear edges centred on them."""
+    t = np.arange(0, stop, step)
+    v = np.clip((t - rise) / edge + 0.5, 0, 1)
+    if fall is not None:
+        v = np.minimum(v, np.clip((fall - t) / edge + 0.5, 0, 1))
+    return t, 1.8 * v
+
+
+def test_first_crossing_after_a_time_and_by_direction():
+    t, v = flag(30e-9, 60e-9)
+    assert measure.first_crossing(t, v, 0.9, after=10e-9) == pytest.approx(30e-9, abs=1e-12)
+    assert measure.first_crossing(t, v, 0.9, after=10e-9, rising=False) == pytest.approx(60e-9, abs=1e-12)
+    t, v = flag(20e-9, 40e-9)
+    t2, v2 = flag(70e-9)
+    assert measure.first_crossing(t, np.maximum(v, v2), 0.9, after=25e-9) == pytest.approx(70e-9, abs=1e-12)
+
+
+def test_first_crossing_that_never_comes_fails():
+    t, v = flag(30e-9)
+    with pytest.raises(MeasureError):
+        measure.first_crossing(t, v, 0.9, after=40e-9)
+    with pytest.raises(MeasureError):
+        measure.first_crossing(t, v, 0.9, after=0.0, rising=False)
+
+
+def test_stays_high_and_low():
+    t, v = flag(30e-9)
+    assert measure.stays(t, v, 0.9, 31e-9)
+    assert not measure.stays(t, v, 0.9, 29e-9)
+    t, v = flag(30e-9, 80e-9)
+    assert not measure.stays(t, v, 0.9, 31e-9)
+    assert measure.stays(t, v, 0.9, 81e-9, high=False)
+    assert not measure.stays(t, v, 0.9, 79e-9, high=False)
+
+
+def test_logic_level_at_either_side_of_an_edge():
+    t, v = flag(30e-9, 60e-9)
+    assert [measure.logic_level(t, v, 0.9, at) for at in (29.9e-9, 30.1e-9, 59.9e-9, 60.1e-9)] == [0, 1, 1, 0]
+
+
+def test_flags_outside_the_waveform_fail():
+    t, v = flag(30e-9)
+    with pytest.raises(MeasureError):
+        measure.stays(t, v, 0.9, 200e-9)
+    with pytest.raises(MeasureError):
+        measure.logic_level(t, v, 0.9, -1e-9)
+    with pytest.raises(MeasureError):
+        measure.logic_level(t[:1], v[:1], 0.9, 0.0)
+    bad = v.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.stays(t, bad, 0.9, 10e-9)
+
+
+# -----------------------------------------------------------------------------
 # Phase error and settling
 # -----------------------------------------------------------------------------
 
