@@ -212,3 +212,24 @@ steady perr, takes three steps and a band write, and compares the stored codes w
 section 6 as donar/tracking.py computes it. `make lint` runs Verilator with all warnings and
 `make synth` maps the design onto sky130_fd_sc_hd with Yosys (19,437 um2 of cells and 288
 flip-flops at tt before placement). Timing and routing belong to the flow, which is not built yet.
+
+The logic also runs in the transistor loop bench (`python3 -m donar.loop`, bench loop), through the
+same d_cosim wrapper around the PLL top donar_pll. It is clocked by ref_in and by the top's fb node
+(xpll.fb), reads perr, vlo and vhi, and drives band, p, icp, div_rst and pfd_clr. Each of these
+five inputs from the loop is loaded with 5 fF for one hd input and its wire. After reset the bench
+writes the band code of N = 10 with bit 7 set to address 10 and the pump current to address 0, so
+the sequencer leaves the hold settle for the release without a search, as in a relock from a
+stored code. hold and en come from sources, because the logic's hold ties vctrl to vmid until the
+release and the run starts from the preset vctrl with the bias running.
+
+The divider's first edge after the release depends on the oscillator's phase at that moment. A
+first run of the deck therefore stops just after that edge, and the second run repeats it exactly
+up to the release and moves the next reference rise to 1 ns ahead of the edge, which is the step
+that the model is compared on. The bench reads the figures below from the logic's outputs, and a
+missing waveform or a lock that never rises stops it with an error.
+
+| Figure | Meaning | tt (schematic) |
+|---|---|---|
+| lock_assert_ns | lock rises, from the first reference rise after the release | 580.4 |
+| lock_held | 1 when lock stays high from then to the end of the run (850 ns) | 1 |
+| lol_end | lol at the end of the run | 0 |
