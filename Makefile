@@ -12,9 +12,9 @@ COSIM     := build/cosim/donar_ctrl_cosim.so
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists osdi cosim lint synth layout layout-png loop crossings check test signoff clean
+.PHONY: all netlists osdi cosim lint synth layout extracted layout-png loop crossings check test signoff clean
 
-all: netlists osdi cosim layout
+all: netlists osdi cosim layout extracted
 
 # -----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -72,6 +72,17 @@ build/layout/donar_osc.gds: layout/donar_osc.tcl
 	    || (cat build/layout/magic.log; exit 1)
 	@test -f $@ || (cat build/layout/magic.log; echo "magic wrote no GDS"; exit 1)
 
+# Magic's extraction through the sign-off's own match, then one device a
+# transistor as the schematic has it, for the benches of signoff/donar.toml.
+extracted: build/extracted/donar_osc_merged.spice
+
+build/extracted/donar_osc.spice: build/layout/donar_osc.gds build/xschem/donar_osc.spice
+	signoff extract signoff/donar_osc.toml donar_osc >build/layout/extract.log 2>&1 \
+	    || (cat build/layout/extract.log; exit 1)
+
+build/extracted/donar_osc_merged.spice: build/extracted/donar_osc.spice donar/extracted.py
+	$(PYTHON) -m donar.extracted $< $@
+
 layout-png: doc/img/donar_osc_layout.png
 
 doc/img/donar_osc_layout.png: build/layout/donar_osc.gds doc/img/layout_png.py
@@ -102,8 +113,12 @@ crossings: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run, and the target fails if either does.
 signoff: all
-	signoff run signoff/donar.toml
+	status=0; \
+	signoff run signoff/donar_osc.toml || status=1; \
+	signoff run signoff/donar.toml || status=1; \
+	exit $$status
 
 check: test signoff
 
