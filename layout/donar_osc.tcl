@@ -894,8 +894,10 @@ proc draw_v2i {} {
         MDLC    pfet_01v8_lvt       12     12    1    vdd    dly    vdd    {delay capacitor, ~200 ns}
     }
     # channel tracks, bottom to top
-    set tracks {vss vctrl vmid vsv vsr vev ver en enb vcm vcas vdac ibias early late dly
-                vbc casn ic iref rep sum vtail}
+    # The start-up delay's swinging nets sit three quiet bias tracks away from
+    # the DAC gate line and ibias, which they would kick at release.
+    set tracks {vss vctrl vmid vsv vsr vev ver en enb vcm vcas vdac ibias vbc casn ic
+                early late dly iref rep sum vtail}
 
     # ---------------------------------------------------------------- nmos row
     # Guard rings sit on the vss strap, so their lower sides are all at y = 1 um.
