@@ -38,10 +38,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=C1g model=cap_mim_m3_1 W=29.7
 C {lab_pin.sym} 2800 -30 0 1 {name=l16 lab=c1}
 C {lab_pin.sym} 2800 30 0 1 {name=l17 lab=vss}
 T {C1 slice 7 of 7, 30 um unit limit, m3 plate on vss} 2840 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=C2 model=cap_mim_m3_1 W=17.2 L=17.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=C2 model=cap_mim_m3_1 W=14.6 L=14.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 270 0 1 {name=l22 lab=vctrl}
 C {lab_pin.sym} 800 330 0 1 {name=l23 lab=vss}
-T {0.6 pF ripple pole, m3 plate on vss} 840 230 0 0 0.2 0.2 {}
+T {0.43 pF ripple pole, C1 / 29 keeps the margin at the slow end, m3 plate on vss} 840 230 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vctrl}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=c1}
 C {iopin.sym} -400 -160 0 0 {name=p3 lab=vss}

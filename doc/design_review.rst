@@ -290,3 +290,29 @@ Simulation found the following faults, which no review had reported. Each has it
      - tests test_a_fast_ring_is_fitted_from_its_lowest_points and
        test_other_temperature_fit_of_a_fast_ring_takes_its_lowest_points; the faults check of the
        whole CI run.
+   * - L6
+     - Magic extracts each finger of the drawn core as a device of its own (454 against 99
+       transistors), and the vco bench's band sweep took 13 minutes at tt where the schematic's whole
+       bench took 4.4.
+     - Costs run time
+     - Parallel fingers are merged into one device with nf and the summed width and areas, and
+       shorted dummies left out, before the benches of signoff/donar.toml simulate the core
+       (note osc-extracted-fingers).
+     - tests/test_extracted.py; the sign-off's own check that the merged netlist matches the
+       schematic and holds Magic's capacitance.
+   * - L7
+     - On the drawn core the start-up delay's early and late tracks ran beside ibias and the DAC
+       gate line, and their swing at the bypass release left vdac 0.86 mV low, so the frequency
+       left its 0.5 % band again at 249 ns (osc_settle 239 ns at tt).
+     - Costs a row
+     - The channel tracks were reordered, three quiet bias tracks between the delay's nets and
+       ibias (note osc-settle-extracted).
+     - vco bench, row osc_settle at every corner on the extracted core.
+   * - L8
+     - Faults written into the donar_osc schematic alone fail the layout match once the core is
+       drawn, which is not the row that they aim at.
+     - Costs a check
+     - dac_msb_half and v2i_resistor change the layout script and the schematic alike; the new
+       layout_contact fault leaves one via out of the core (note faults-drawn-core).
+     - faults check of both configurations in the whole CI run.
+
