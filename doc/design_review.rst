@@ -104,6 +104,9 @@ the pending list that CI prints.
      - Every command bench prints cpu_s, and the README gives the CPU of each bench and the wall
        and CPU time of the whole CI run. The loop bench integrates with trap and KLU over 85
        reference cycles. The recorded make target for a 2-core run is not built yet (pending).
+       Still open: with donar_ctrl in the transistor loop through d_cosim the loop bench took 815
+       to 983 CPU s a corner in the CI run at 965bc6c, over the 10-minute cap (pending row
+       loop_bench_cpu).
    * - R13
      - Halving a low DAC bit passes the overlap row, and f_high(k) - f_low(k+1) passes a fold-back.
      - Costs a row
