@@ -244,6 +244,25 @@ def overlap_pct(f_low, f_high):
     return float(worst)
 
 
+def msb_step_lsb(frequencies, msb=32):
+    """Frequency step from code msb - 1 to msb over the mean of the steps on either side of it.
+
+    frequencies maps the codes msb - 2 to msb + 1 to their frequencies at one vctrl. A DAC leg of
+    the right weight gives about 1, and a short MSB a negative step.
+    """
+    codes = range(msb - 2, msb + 2)
+    missing = [code for code in codes if code not in frequencies]
+    if missing:
+        raise MeasureError(f"DAC step needs codes {msb - 2} to {msb + 1}, code {missing[0]} is missing")
+    f = np.array([frequencies[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise MeasureError("DAC step needs a positive finite frequency at each code")
+    lsb = (f[1] - f[0] + f[3] - f[2]) / 2
+    if lsb <= 0:
+        raise MeasureError("the codes on either side of the MSB do not rise in frequency")
+    return float((f[2] - f[1]) / lsb)
+
+
 def kvco(v, f, at):
     """Slope of frequency against control voltage at a point, from its neighbours in the sweep."""
     v = np.asarray(v, dtype=float)

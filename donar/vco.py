@@ -149,15 +149,10 @@ def deck(points, header, netlist, vdd, detail, expected=None, shared=False):
     return "\n".join(lines) + "\n"
 
 
-def enable_deck(header, netlist, vdd, code, step, stop, rising):
-    """The oscillator with both buffers, fed by donar_bias, vctrl and vmid on the bias ladder's
-    vmid, en rising at EN_AT through 50 ohm or held high from the operating point."""
-    enable = f"pwl(0 0 {EN_AT:.4g} 0 {EN_AT + 100e-12:.4g} {vdd})" if rising else f"{vdd}"
+def bias_fed_ring(vdd, code, enable):
+    """The oscillator with both buffers and their loads, fed by donar_bias, vctrl on the bias
+    ladder's vmid, en from a source through 50 ohm and the band code from six sources."""
     lines = [
-        "* donar_osc frequency settling from en",
-        f".include {header}",
-        f".include {netlist}",
-        "",
         f"vdd     vdd     0  {vdd}",
         "vss     vss     0  0",
         f"vens    ens     0  {enable}",
@@ -184,6 +179,21 @@ def enable_deck(header, netlist, vdd, code, step, stop, rising):
         ".ends",
         "",
         ".ic v(outp)=1.5 v(outn)=1.0",
+    ]
+    return lines
+
+
+def enable_deck(header, netlist, vdd, code, step, stop, rising):
+    """The bias-fed oscillator with en rising at EN_AT or held high from the operating point."""
+    enable = f"pwl(0 0 {EN_AT:.4g} 0 {EN_AT + 100e-12:.4g} {vdd})" if rising else f"{vdd}"
+    lines = [
+        "* donar_osc frequency settling from en",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+    ]
+    lines += bias_fed_ring(vdd, code, enable)
+    lines += [
         "",
         ".control",
         "set num_threads=1",

@@ -272,6 +272,35 @@ def test_overlap_rejects_a_garbled_table():
         measure.overlap_pct([500.0, 520.0], [500.0, 680.0])
 
 
+def test_msb_step_of_a_law_that_follows_the_current():
+    # f = a (units)^0.54 with one unit a code: the step at the MSB is the mean of its neighbours
+    table = {code: 165e6 * (8 + code) ** 0.54 for code in range(30, 34)}
+    assert measure.msb_step_lsb(table) == pytest.approx(1.0, abs=0.01)
+
+
+def test_msb_step_of_a_short_msb_is_negative():
+    # MSB leg of 16 units where it should be 32: code 32 holds 16 units, code 31 holds 31
+    units = {30: 30, 31: 31, 32: 16, 33: 17}
+    table = {code: 1e6 * count for code, count in units.items()}
+    assert measure.msb_step_lsb(table) == pytest.approx(-15.0)
+
+
+def test_msb_step_of_a_double_msb():
+    units = {30: 30, 31: 31, 32: 64, 33: 65}
+    table = {code: 1e6 * count for code, count in units.items()}
+    assert measure.msb_step_lsb(table) == pytest.approx(33.0)
+
+
+def test_msb_step_rejects_a_missing_or_garbled_table():
+    table = {30: 1.0e9, 31: 1.01e9, 32: 1.02e9}
+    with pytest.raises(MeasureError):
+        measure.msb_step_lsb(table)
+    with pytest.raises(MeasureError):
+        measure.msb_step_lsb({**table, 33: float("nan")})
+    with pytest.raises(MeasureError):
+        measure.msb_step_lsb({30: 1.03e9, 31: 1.02e9, 32: 1.01e9, 33: 1.0e9})
+
+
 def test_kvco_slope():
     v = np.array([0.5, 0.55, 0.9, 1.25, 1.3])
     f = 800e6 + 200e6 * (v - 0.9) + 100e6 * (v - 0.9) ** 2
