@@ -108,15 +108,17 @@ the pending list that CI prints.
        about 800 CPU s a corner with donar_ctrl in its deck, because the logic's input bridges
        double the cost of each simulated nanosecond, over the 10-minute cap after three attempts
        (pending row loop_bench_cpu). The CI on 8 cores took 40 min 42 s at abf1ca1 and 49 min
-       23 s at eb4a41a, the same benches running 1.1 to 1.6 times slower, against 45 minutes
-       (pending row ci_wall_time, note ci-cpu section 5).
+       23 s at eb4a41a, the same benches running 1.1 to 1.6 times slower, against 45 minutes.
+       With the loop's rows first in the locked limits and the DAC fault on its own short bench
+       it took 29 min 47 s and 160 CPU minutes at aefc516 (note ci-cpu section 5).
    * - R13
      - Halving a low DAC bit passes the overlap row, and f_high(k) - f_low(k+1) passes a fold-back.
      - Costs a row
      - Overlap is the intersection of adjacent ranges over a span, negative for a gap or fold-back;
        the planted fault halves the MSB.
-     - Unit test on a folded band table, and the planted fault dac_msb_half, which must fail the
-       band_overlap row at every corner.
+     - Unit test on a folded band table; the planted fault dac_msb_half, which must fail the
+       project's dac_msb_step row (dac bench, the band step across code 32) at every corner
+       (note fault-dac-step). band_overlap judges the whole table in the spec check.
    * - R14
      - The jitter budget holds only with a stated oscillator noise target.
      - Costs margin
