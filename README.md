@@ -82,11 +82,12 @@ the register addressed at the previous edge. Addresses 3 to 5 and 11 to 15 read 
 
 ## 3 Results
 
-The figures below come from the clean-clone CI run at abf1ca1 (`.ci/run`, that is `make check` with
-`signoff run` on both configurations, on the 8 cores of this machine). Both configurations ended
-SIGNOFF PASS: `signoff/donar_osc.toml` (DRC, LVS, extraction, the core's top band and the layout
-fault) and `signoff/donar.toml` (all 49 rows of the specification at their corners, and the three
-faults on it). donar_osc is simulated from its extracted layout (Magic, capacitance only, parallel
+The figures below come from the clean-clone CI run at aefc516 (`.ci/run`, that is `make check` with
+`signoff run` on both configurations, on the 8 cores of this machine). `signoff/donar_osc.toml`
+(DRC, LVS, extraction, the core's top band and the layout fault) ended SIGNOFF PASS.
+`signoff/donar.toml` ended SIGNOFF OPEN: 50 of its 53 binding rows were met at their corners and the
+three faults on it were caught, and the three rows left are those of the quadrature pair for the
+lanes, which is not built yet and stands in `signoff/pending`. donar_osc is simulated from its extracted layout (Magic, capacitance only, parallel
 fingers merged) in every bench that holds it, and every other block from its schematic with
 junction areas and estimated wire loads. Transistors means those benches, and model means the
 behavioural loop fitted to them at the corner. tt is 1.8 V and 27 C, ss_hot 1.71 V and 125 C,
@@ -133,12 +134,13 @@ The block benches gave the figures below (transistor schematics, same run).
 | Window trip against 0.6 V and 1.2 V (mV) | -6.0, -8.5 | 6.4, -9.0 | -5.8, -7.7 | -20 to 20 | vmon |
 | Bias settling after en (ns) | 60.5 | 63.5 | 68.5 | at most 200 | bias |
 | vmid (mV); bias current (uA) | 900.1; 19.99 | 855.7; 20.96 | 944.6; 20.17 | 850 to 950; 17 to 23 | bias |
+| Band DAC step from code 31 to 32 over its neighbours' mean step (LSB, extracted core) | 0.998 | 1.114 | 0.836 | 0.5 to 1.5 | dac |
 
 In the closed transistor loop donar_ctrl asserted lock and held it to the end of every run, with
 lol low at the end. Lock was asserted 580, 420 and 590 ns after the first reference edge after the
 logic's release at tt, ss_hot and ff_cold. Every planted fault was caught: dac_msb_half
-(band_overlap), race_inverted (logic_bench), v2i_resistor (bandwidth_high) and layout_contact (lvs
-of `signoff/donar_osc.toml`).
+(dac_msb_step, note fault-dac-step), race_inverted (logic_bench), v2i_resistor (bandwidth_high)
+and layout_contact (lvs of `signoff/donar_osc.toml`).
 
 ### 3.1 Drawn oscillator core
 
@@ -185,9 +187,10 @@ tenth of its clock, gives the higher figure and is reported only.
 
 ### 3.3 Open items
 
-`signoff/pending` holds only rows that three recorded attempts show out of reach, each with its best
-figure and its note. None of them is a row of the specification's locked limits, except the
-jitter's stretch aim, which gates nothing.
+`signoff/pending` holds the rows that three recorded attempts show out of reach, each with its best
+figure and its note, and the four rows of the quadrature pair, which is not built yet. Of the
+former, only the jitter's stretch aim is a row of the specification's locked limits, and it gates
+nothing.
 
 | Item | Best figure | Aim | Note |
 |---|---|---|---|
@@ -197,7 +200,7 @@ jitter's stretch aim, which gates nothing.
 | crossing_phase_margin | 46.2 deg at ss_rc_low | 50 deg at the crossings | crossings |
 | crossing_loop_product | 1.30 and 1.18 mA MHz/V | plan's range at the crossings | crossings |
 | loop_bench_cpu | about 800 CPU s a corner | 600 s (review finding R12) | ci-cpu |
-| ci_wall_time | 40 min 42 s at abf1ca1, 49 min 23 s at eb4a41a | under 45 min on 8 cores | ci-cpu |
+| quadrature_error, quadrature_duty_i, quadrature_duty_q, quadrature_error_stretch | not built | 3 deg, 45 to 55 %, 1.5 deg (stretch) | |
 
 ### 3.4 Run time
 
@@ -208,6 +211,7 @@ signoff/donar.toml` printed.
 
 | Run | Commit | Cores | Wall | CPU | Spec check | Fault check | Verdicts |
 |---|---|---|---|---|---|---|---|
+| `.ci/run` | aefc516 | 8 | 29 min 47 s | 160 min (9,334 s user, 284 s system) | 1049 s | 694 s | PASS, OPEN (quadrature rows not built) |
 | `.ci/run` | eb4a41a | 8 | 49 min 23 s | 246 min (14,378 s user, 382 s system) | 2027 s | 870 s | PASS, PASS |
 | `.ci/run` | abf1ca1 | 8 | 40 min 42 s | 200 min (11,650 s user, 346 s system) | 1532 s | 853 s | PASS, PASS |
 | `make check-two-cores` (pip install before it, untimed) | e252c43 | 2 (taskset to two cores, `signoff run -j 2`) | 1 h 40 min 40 s | 193 min (11,278 s user, 324 s system) | 4523 s | 1445 s | PASS, PASS |
@@ -216,36 +220,37 @@ signoff/donar.toml` printed.
 The run on two cores took less than the plan's 120 minutes of wall time on two cores, and more than
 its 150 core-minutes. It was made before the logic's smaller clock tree and clock gates (abf1ca1 differs
 from e252c43 in the logic, the flow bench's gate-level simulation in lock and the documents), which
-add about a minute and a half of CPU to the flow bench. On 8 cores the spec check waits on the
-transistor loop, which the sign-off starts after the block benches of the rows before it, and the
-fault check on the vco and model benches, which each fault reruns at three corners on two cores.
-Each command bench prints its CPU seconds; in the run at abf1ca1 they were as follows (seconds, one
-ngspice thread each).
+add about a minute and a half of CPU to the flow bench, and before the DAC step bench.
+
+The sign-off starts the runs of its rows in the order of the locked limits, which list the
+transistor loop's rows first and the flow's next, so the loop bench's three corners, the logic and
+the flow start at once and the loop at ff_cold is no longer on the critical path. The fault
+dac_msb_half reruns the dac bench (about 11 CPU s a corner) where it reran the vco bench (about 340
+s a corner). In the run at aefc516 the spec check took 1049 s and the fault check 694 s, which is
+two rounds of the model bench under v2i_resistor. Each command bench prints its CPU seconds; in that
+run they were as follows (seconds, one ngspice thread each).
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| duty, 10 samples a corner | 895 in all, about 30 a sample | | |
-| flow (no corners) | 783 | | |
-| logic (no corners) | 291 | | |
-| loop | 778 | 731 | 922 |
-| model | 360 | 362 | 372 |
-| pump | 48 | 53 | 54 |
-| ripple | 95 | 92 | 105 |
-| spur, 8 samples a corner | 1799 in all, about 75 a sample | | |
-| vco | 304 | 312 | 408 |
+| dac | 11 | 10 | 12 |
+| duty, 10 samples a corner | 875 in all, about 29 a sample | | |
+| flow (no corners) | 706 | | |
+| logic (no corners) | 277 | | |
+| loop | 671 | 605 | 773 |
+| model | 327 | 330 | 346 |
+| pump | 48 | 45 | 50 |
+| ripple | 90 | 88 | 103 |
+| spur, 8 samples a corner | 1551 in all, about 65 a sample | | |
+| vco | 295 | 292 | 379 |
 
 The loop bench is over the 10-minute cap that the design review record sets for the transistor
 loop, because the logic's input bridges double the cost of each simulated nanosecond (note ci-cpu),
 and it stands in `signoff/pending` as loop_bench_cpu.
 
-The run at eb4a41a ran the same benches, logic and netlists as the run at abf1ca1 (the commits differ
-only in documents and in the reasons of `signoff/pending`) and gave the same figures in every row,
-yet each bench took 1.1 to 1.6 times the CPU seconds of the earlier run (the loop bench 1005, 1026
-and 1255 s), so the machine ran slower. That run took 49 min 23 s, over the 45 minutes that the CI
-must stay under. The spec check's wall time is about the time until the loop bench starts (13 min
-in that run) plus the loop bench at ff_cold (21 min), so the margin of about 4 minutes in the faster
-run is lost whenever the machine is about a fifth slower. The CI's wall time stands in
-`signoff/pending` as ci_wall_time (note ci-cpu, section 5).
+The run at eb4a41a ran the same benches, logic and netlists as the run at abf1ca1 and gave the same
+figures in every row, yet each bench took 1.1 to 1.6 times the CPU seconds of the earlier run, so
+the machine ran slower. Scaled by the 1.23 of that run's CPU over the earlier one's, the run at
+aefc516 would take about 37 minutes, which is an estimate and not a run (note ci-cpu, section 5).
 
 ## 4 Running it
 

@@ -118,9 +118,23 @@ The CI must stay under 45 minutes on the 8 cores of this machine. The table give
 | f21b348 | 43 min 31 s | 210 min | 1758 s | 798 s | 970, 744, 884 |
 | abf1ca1 | 40 min 42 s | 200 min | 1532 s | 853 s | 778, 731, 922 |
 | eb4a41a | 49 min 23 s | 246 min | 2027 s | 870 s | 1005, 1026, 1255 |
+| aefc516 | 29 min 47 s | 160 min | 1049 s | 694 s | 671, 605, 773 |
 
 abf1ca1 and eb4a41a differ only in documents and in the reasons of `signoff/pending`, and their values.csv files agree in every row, corner and sample. In the run at eb4a41a every bench took 1.1 to 1.6 times its CPU seconds at abf1ca1 (vco 1.2, model 1.2, spur 1.37, duty 1.23, loop 1.29 to 1.40, pump 1.6, flow 1.17), with no other work on the machine and no steal time in vmstat during the run, so the machine itself ran slower.
 
 In the run at eb4a41a the benches started in the order of the specification's rows: vco, model and spur at 0 min (the first bench started at 04:02:05), duty at 10 min, ripple, loop, logic and flow at 13 min. Every bench but the loop had ended by 29 min (flow last), and the loop at ff_cold ran until 34 min (file times of the run's folders). The spec check's wall time is therefore the wait for a free slot after the rows before the loop (vco, model, 24 spur and 30 duty samples and ripple, about 13 min at that speed) plus the loop bench at ff_cold (about 21 min), and the fault check adds about 15 min.
 
 The attempts at the CI's time are those of section 3: the spur and duty benches were shortened (kept, about half their CPU seconds), and three attempts at the loop bench did not keep its figures (section 3.3). The order in which signoff starts the benches follows the locked rows, and the loop bench cannot run its corners in parallel threads under the rule of one thread an ngspice run, so the loop bench's time at ff_cold stays on the critical path. The CI meets its 45 minutes with about 4 minutes to spare on the faster runs and misses it when the machine runs about a fifth slower; ci_wall_time stands in `signoff/pending` with both figures.
+
+The locked limits were then reordered to list the transistor loop's rows first and the flow's next,
+and the fault dac_msb_half was aimed at the dac bench, which reads the band step across the MSB at
+four codes in about 11 CPU s a corner (note fault-dac-step), instead of the vco bench. In the
+clean-clone run at aefc516 the loop bench's three corners, the logic and the flow started together
+at the start of the spec check (11:34:18), every bench had ended by 11:51:42, and the loop at
+ff_cold ended at 11:47:25, so it was no longer the last to end. The fault check ran dac_msb_half
+and race_inverted beside v2i_resistor, whose model bench ran its three corners two at a time
+(11:51:52 to 12:03:21), so the model bench under that fault now sets the fault check's time. The
+whole run took 29 min 47 s and 160 CPU minutes, and gave the same figure in every row as the run at
+abf1ca1. Its benches took 0.83 to 1.0 times their CPU seconds at abf1ca1, and at the speed of the run
+at eb4a41a (1.23 times the CPU of abf1ca1) the same run is estimated at about 37 minutes. The
+ci_wall_time row was removed from `signoff/pending`.
