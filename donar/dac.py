@@ -35,7 +35,7 @@ def deck(header, netlist, vdd):
         "option method=trap",
     ]
     for code in CODES:
-        lines += [f"alter vband{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(6)]
+        lines += ngspice.band_alters(code, vdd)
         lines += [
             f"tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
             "let diff = v(outp) - v(outn)",
@@ -76,8 +76,7 @@ def main():
         ("msb_step_lsb", msb_step_lsb(found, MSB)),
         ("cpu_s", ngspice.cpu_seconds()),
     ]
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    ngspice.print_figures(figures)
 
 
 if __name__ == "__main__":

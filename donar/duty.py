@@ -99,7 +99,7 @@ def chain(header, netlist, vdd, control, ripple=None, vctrl_hold=None):
 
 
 def set_code(code, vdd):
-    return "\n".join(f"alter vband{b} dc={vdd if code >> b & 1 else 0}" for b in range(6))
+    return "\n".join(ngspice.band_alters(code, vdd))
 
 
 # -----------------------------------------------------------------------------
@@ -248,8 +248,7 @@ def main():
         ("kvco_mhz_per_v", slope / 1e6),
         ("cpu_s", ngspice.cpu_seconds()),
     ]
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    ngspice.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -891,8 +891,7 @@ def main(arguments):
     loop = linear.Loop(icp=100e-6, kvco=200e6, ratio=10, r=10e3, c1=16e-12, c2=0.6e-12)
     figures = estimate(header, netlist, folder, float(lines[0].split("=")[1]), loop.open_loop, 10)
     print("# estimate from impulse sensitivity and .noise, typical loop, N = 10 (schematic)")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    ngspice.print_figures(figures.items())
     print(f"cpu_s = {ngspice.cpu_seconds():.6g}")
 
 

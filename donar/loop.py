@@ -122,7 +122,7 @@ vrst div_rst 0 0
 """
     steps = []
     for index, (code, voltage) in enumerate(points):
-        bits = "\n".join(f"alter vband{b} dc={vdd if code >> b & 1 else 0}" for b in range(6))
+        bits = "\n".join(ngspice.band_alters(code, vdd))
         steps.append(f"""{bits}
 alter vctrl dc={voltage}
 tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}
@@ -304,8 +304,7 @@ def main():
 
     result.update({"preset_code": code, "preset_vctrl_v": vctrl, "model_vctrl_v": model_vctrl,
                    "kvco_preset_mhz_per_v": slope / 1e6, "cpu_s": ngspice.cpu_seconds()})
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    ngspice.print_figures(result.items())
     return 0
 
 

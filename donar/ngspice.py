@@ -57,6 +57,17 @@ def figures(output):
     return found
 
 
+def band_alters(code, vdd):
+    """alter lines that set the six band sources, vband0 to vband5, to a code."""
+    return [f"alter vband{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(6)]
+
+
+def print_figures(pairs):
+    """Each (name, value) pair as a figure line that signoff reads."""
+    for name, value in pairs:
+        print(f"{name} = {value:.6g}")
+
+
 def cpu_seconds():
     """CPU time of this process and its finished children."""
     own = resource.getrusage(resource.RUSAGE_SELF)

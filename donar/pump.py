@@ -317,8 +317,7 @@ def main():
     for (iref, level), value in zip(pulses, dummy):
         print(f"# iref {iref * 1e6:5.0f} uA  vctrl {level * vdd:.3f} V  dummy {value * 1e3:6.1f} mV")
     result["cpu_s"] = ngspice.cpu_seconds()
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    ngspice.print_figures(result.items())
     return 0
 
 

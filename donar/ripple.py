@@ -105,8 +105,7 @@ def main():
         ("vctrl_v", vctrl),
         ("cpu_s", ngspice.cpu_seconds()),
     ]
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    ngspice.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -137,7 +137,7 @@ vfbsrc  fbs  0 0
 vclrsrc clrs 0 {vdd}"""
     steps = ["save v(clk_out)"]
     for index, (code, volts) in enumerate(points):
-        steps += [f"alter vband{b} dc={vdd if code >> b & 1 else 0}" for b in range(6)]
+        steps += ngspice.band_alters(code, vdd)
         steps += [f"alter vforcesrc dc={volts}",
                   f"tran {OSC_STEP} {OSC_STOP} 0 {OSC_STEP}",
                   f"wrdata {name}{index}.wrdata v(clk_out)",
@@ -268,8 +268,7 @@ def main():
         ("iref_ua", 1e6 * iref),
         ("cpu_s", ngspice.cpu_seconds()),
     ]
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    ngspice.print_figures(figures)
     return 0
 
 

@@ -121,7 +121,7 @@ def deck(points, header, netlist, vdd, detail, expected=None, shared=False):
     ]
     for code, volts in points:
         step, stop = timing((code, volts), window(vdd)[1], expected, shared)
-        lines += [f"alter vband{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(6)]
+        lines += ngspice.band_alters(code, vdd)
         lines += [
             f"alter vctrl dc={volts}",
             f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
@@ -360,8 +360,7 @@ def main():
         ("out_swing_v", detail.high - detail.low),
         ("cpu_s", ngspice.cpu_seconds()),
     ]
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    ngspice.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -33,3 +33,13 @@ def test_run_raises_on_a_failed_measure(tmp_path):
             "meas tran never when v(a)=5 rise=1\necho never = $&never\n.endc\n.end\n")
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(deck, tmp_path, "bad")
+
+
+def test_band_alters_put_the_msb_on_vband5():
+    assert ngspice.band_alters(33, 1.8) == ["alter vband0 dc=1.8"] + [
+        f"alter vband{bit} dc=0" for bit in range(1, 5)] + ["alter vband5 dc=1.8"]
+
+
+def test_print_figures_gives_lines_that_parse_back(capsys):
+    ngspice.print_figures([("f_mhz", 1234.5678), ("offset_ps", -0.00012345)])
+    assert ngspice.figures(capsys.readouterr().out) == {"f_mhz": 1234.57, "offset_ps": -0.00012345}
