@@ -211,6 +211,7 @@ signoff/donar.toml` printed.
 
 | Run | Commit | Cores | Wall | CPU | Spec check | Fault check | Verdicts |
 |---|---|---|---|---|---|---|---|
+| `.ci/run` | 6267383 | 8 | 32 min 56 s | 180 min (10,524 s user, 300 s system) | 1201 s | 732 s | PASS, OPEN (quadrature rows not built) |
 | `.ci/run` | aefc516 | 8 | 29 min 47 s | 160 min (9,334 s user, 284 s system) | 1049 s | 694 s | PASS, OPEN (quadrature rows not built) |
 | `.ci/run` | eb4a41a | 8 | 49 min 23 s | 246 min (14,378 s user, 382 s system) | 2027 s | 870 s | PASS, PASS |
 | `.ci/run` | abf1ca1 | 8 | 40 min 42 s | 200 min (11,650 s user, 346 s system) | 1532 s | 853 s | PASS, PASS |
@@ -249,8 +250,11 @@ and it stands in `signoff/pending` as loop_bench_cpu.
 
 The run at eb4a41a ran the same benches, logic and netlists as the run at abf1ca1 and gave the same
 figures in every row, yet each bench took 1.1 to 1.6 times the CPU seconds of the earlier run, so
-the machine ran slower. Scaled by the 1.23 of that run's CPU over the earlier one's, the run at
+the machine ran slower. Scaled by the 1.23 of the CPU of eb4a41a over that of abf1ca1, the run at
 aefc516 would take about 37 minutes, which is an estimate and not a run (note ci-cpu, section 5).
+The run at 6267383, whose benches take their band and figure lines from shared helpers, gave the
+same value in every row and sample as the run at aefc516 and took 32 min 56 s, its loop bench
+886, 733 and 791 CPU s.
 
 ## 4 Running it
 

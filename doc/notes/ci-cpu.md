@@ -119,6 +119,7 @@ The CI must stay under 45 minutes on the 8 cores of this machine. The table give
 | abf1ca1 | 40 min 42 s | 200 min | 1532 s | 853 s | 778, 731, 922 |
 | eb4a41a | 49 min 23 s | 246 min | 2027 s | 870 s | 1005, 1026, 1255 |
 | aefc516 | 29 min 47 s | 160 min | 1049 s | 694 s | 671, 605, 773 |
+| 6267383 | 32 min 56 s | 180 min | 1201 s | 732 s | 886, 733, 791 |
 
 abf1ca1 and eb4a41a differ only in documents and in the reasons of `signoff/pending`, and their values.csv files agree in every row, corner and sample. In the run at eb4a41a every bench took 1.1 to 1.6 times its CPU seconds at abf1ca1 (vco 1.2, model 1.2, spur 1.37, duty 1.23, loop 1.29 to 1.40, pump 1.6, flow 1.17), with no other work on the machine and no steal time in vmstat during the run, so the machine itself ran slower.
 
@@ -138,3 +139,7 @@ whole run took 29 min 47 s and 160 CPU minutes, and gave the same figure in ever
 abf1ca1. Its benches took 0.83 to 1.0 times their CPU seconds at abf1ca1, and at the speed of the run
 at eb4a41a (1.23 times the CPU of abf1ca1) the same run is estimated at about 37 minutes. The
 ci_wall_time row was removed from `signoff/pending`.
+
+The run at 6267383, whose benches take their band and figure lines from shared helpers (the band
+lines checked equal to the former ones for every code, and the vco, dac and duty deck text checked
+identical), gave the same values.csv as the run at aefc516 and took 32 min 56 s and 180 CPU minutes.
