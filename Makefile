@@ -138,14 +138,17 @@ plots: layout-png
 	$(PYTHON) -m donar.plots_noise $(MODEL_RUN) $(IMG)/phase_noise_tt.png \
 		"Phase noise by source at tt, N = 10 (estimate, model bench, extracted core, $(RUN_NAME))"
 
-# Every block's shortest bench at the crossings of the corner ranges. It runs
-# once before the corners are closed, and is left out of check.
+# Every block's shortest bench at the crossings of the corner ranges, and the
+# model at the two passive crossings. It runs once before the corners are
+# closed, and is left out of check.
 CROSSINGS        := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := outbuf div pfd pump vmon bias vco
+CROSSING_MODEL   := ss_rc_low,ff_rc_high
 
 crossings: all
 	signoff validate benches/crossings.toml
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2
+	signoff sim benches/crossings.toml model --corner $(CROSSING_MODEL) -j 2
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -27,8 +27,8 @@ xdbuf2 dbuf2 dbuf2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4
 xdcp   dcp   dcp   0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
 xdvmon dvmon dvmon 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
 
-* vmid drives the pump buffer and the oscillator's V2I gate
-cmid vmid 0 20f
+* vmid drives the pump's hold buffer (68 fF) and the oscillator's vmid pin (103 fF)
+cmid vmid 0 171f
 
 .control
 set num_threads=1

@@ -243,7 +243,117 @@ that change reported four findings. The table gives each with the fix and its co
      - Logic bench cases below_code_0 and cal_impossible; model bench cold start in every mode at
        every corner.
 
-4 Later findings
+4 Review of the landed design
+=============================
+
+A third review read the specification, the plan and the project as built, ran ac decks of the vctrl
+node at ff_cold on the netlists of a clean CI run, and recomputed the loop with the project's linear
+model. The table gives its findings with the fix and the cover. A finding marked open belongs to a
+later step of the plan, named by its section of the architecture document.
+
+.. list-table:: Findings of the review of the landed design
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - At ff_cold, code 16, icp 3 and vctrl 0.631 V the vctrl node carries 438 fF at 1 MHz beyond
+       donar_lpf's C2, 316 fF of it the gates of the pump's dummy buffer, and -10.4 uS at 20 MHz.
+       With the model fitted to the whole node the least margin at ff_cold is 48.0 deg, against
+       51.0 deg from the filter alone (note loop-margin-node).
+     - Blocks the specification
+     - The model's R, C1, C2 and g2 are fitted to ac runs of the whole node over the tracker
+       window; the buffer's vctrl pair narrowed to 8 by 1 and 16 by 1 um (69 fF on the node).
+     - Model bench rows node_c2 (model C2 within 10% of the node's at the least-margin lock point)
+       and phase_margin_corners at every corner; tests of the node fit in tests/test_fit.py and of
+       the conductance in tests/test_linear.py.
+   * - R20
+     - The vco bench, the osc bench and the spur bench fed the oscillator and buffers from ideal
+       20 uA sources and vmid from an ideal source, so their rows did not see donar_bias.
+     - Costs a row's truth
+     - Each of them takes its currents and vmid from donar_bias with the real loads on its other
+       outputs (note bench-bias-loads).
+     - vco, osc and spur benches at every corner, rows range_low, range_high, band_overlap,
+       osc_settle, kvco_flat_low, kvco_flat_high, osc_range_high and reference_spur.
+   * - R21
+     - The vco, osc, spur and jitter benches loaded the divider clock with a 1 by 2 um inverter,
+       3 um of gate against donar_div's 10.44 um.
+     - Costs margin
+     - One helper gives the divider's clock input (its TSPC gates and 4 fF of clk wire) to
+       every bench that drives the divider clock (note bench-bias-loads).
+     - Those benches at every corner; tests/test_loads.py.
+   * - R22
+     - The transistor loop takes hold and en from sources, so the handover of the hold switches
+       never runs on transistors.
+     - Costs a row's truth
+     - Open: the transistor loop with its logic (architecture, section 8.5).
+     - Loop bench, with hold and en from donar_ctrl, when that step is built.
+   * - R28
+     - A run of the transistor loop through a band search driven by its logic stopped with
+       "Timestep too small" in four of five tries, in the search after a change to N = 6.
+     - Blocks a run
+     - Open: the cause is to be found and mended at the logic's answer to the fb edge, its
+       bridges or the circuit (architecture, section 8.5).
+     - A make target that runs the sequence at the three corners, recorded in a note.
+
+5 Review of the plan beyond the specification
+=============================================
+
+The fourth review read section 8 of the architecture document and worked its cases by hand and with
+small models. Each finding changed that section.
+
+.. list-table:: Findings of the review of the plan beyond the specification
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - A 100 kHz filter on the band current takes 1.6 us to follow a band change, so relock and the
+       search fail.
+     - Blocks relock and cold start
+     - Open: only a constant reference line is filtered, with the code legs steered after it
+       (architecture, section 8.2).
+     - Model bench relock_ns and cold_lock_ns on the quieter core, when it is built.
+   * - R24
+     - An I taken from one ring phase keeps the ring's third harmonic (2.1 to 2.4 deg), and the two
+       buffers' mismatch alone gives 7.5 to 8.9 ps of sigma.
+     - Fails the quadrature row
+     - Open: I as a 2:1:1 interpolation of three phases, and a calibration by an I/Q phase
+       detector and a trim (architecture, section 8.3).
+     - The quadrature rows, listed as not built in signoff/pending.
+   * - R25
+     - With the total C2 held at 384 fF and R C1 fixed, the margin at ff_cold peaks at 53.0 deg,
+       and a longer R C1 slowed relock at ss_hot to 855 and 905 ns.
+     - Costs margin
+     - No drawn C2 (the node's own 200 fF remain), R 1.35 times (1 by 40 um) and C1 five slices
+       for seven, R C1 held within 4%: 60.0, 63.4 and 55.3 deg at tt, ss_hot and ff_cold, 50.8 deg
+       at ss_rc_low, relock 755 ns at worst (note loop-margin-node).
+     - Model bench rows phase_margin_corners, relock_held, bandwidth_high; make crossings with the
+       model at ss_rc_low and ff_rc_high.
+   * - R26
+     - A doubled core and the quadrature pair's buffers put the power at 10.42 mW before the
+       interpolators.
+     - Fails the power row
+     - Open: the core gets quieter by its tail path, not by current, and the budget of 8.7 mW
+       holds with the pair on (architecture, sections 8.2 and 8.3).
+     - Loop bench power row with the pair on, when it is built.
+   * - R27
+     - Clean CI runs took 200 to 246 CPU minutes by the review's count (160 and 180 in the runs at
+       aefc516 and 6267383), close to or over the budget before anything is added.
+     - Costs run time
+     - Open: the pair runs at 1.0 GHz only in CI, and the decks with XSPICE devices restore the
+       truncation tolerance once R28 is mended (architecture, sections 8.3 and 8.5).
+     - README, run time of the clean-clone CI runs.
+
+6 Later findings
 ================
 
 Simulation found the following faults, which no review had reported. Each has its note.

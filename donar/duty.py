@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from donar import measure, ngspice
+from donar import loads, measure, ngspice
 from donar.measure import MeasureError
 
 TARGET         = 1.0e9
@@ -72,13 +72,11 @@ def chain(header, netlist, vdd, control, ripple=None, vctrl_hold=None):
         "xbout outp outn ibbuf1 clk_out vdd 0 donar_outbuf",
         "xbdiv outp outn ibbuf2 divclk vdd 0 donar_outbuf",
         "",
-        "* spine, divider clock gates, the pump's iref diode and the bias inputs",
+        "* spine, divider clock input, and the pump's and monitor's inputs",
         "cspine clk_out 0 60f",
-        "xdivp divq divclk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=5.52 ad=1.60 as=1.60 pd=11.62 ps=11.62",
-        "xdivn divq divclk 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4.92 ad=1.43 as=1.43 pd=10.42 ps=10.42",
-        "xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 l=4 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22",
-        "xcpb  ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 l=2 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16",
-        "xvmb  ibvmon ibvmon 0 0 sky130_fd_pr__nfet_01v8 l=2 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        *loads.divider_clock("divclk", "vdd", "0"),
+        *loads.pump_inputs("ibcp", "iref", "vmid", "0"),
+        *loads.monitor_input("ibvmon", "0"),
         "",
     ]
     start = [f"v(outp)={vdd}", "v(outn)=0"]

@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from donar import measure, ngspice, vco
 
@@ -35,7 +36,12 @@ PUMP_IREF      = 100e-6
 PUMP_IREFS     = (40e-6, 160e-6)
 PUMP_VOLTS     = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
 HOLD_OFFSET    = 0.1
-FILTER_HZ      = 1e6
+# The node is fitted where the loop crosses over and where its ripple pole sits.
+NODE_BLOCKS    = ("cp", "osc", "lpf", "vmon")
+NODE_HZ        = (1e5, 2e8)
+NODE_POINTS    = 10
+NODE_FIT_HZ    = (3e5, 6e7)
+NODE_START     = {"r": 10e3, "c1": 12e-12, "c2": 0.5e-12}
 
 PFD_PERIOD     = 5e-9
 PFD_EDGE       = 150e-12
@@ -259,21 +265,6 @@ def temperature(celsius, folder):
         os.environ["SIGNOFF_HEADER"] = original
 
 
-@contextmanager
-def oscillator_bias(amps):
-    """Run donar.vco's decks with the oscillator current that donar_bias gives at this corner.
-
-    Their decks feed an ideal 20 uA, and the band DAC scales with it, so 5% more from the bias
-    block (as at ss_hot) would put the fitted bands 2% slow.
-    """
-    nominal = vco.IBIAS
-    vco.IBIAS = amps
-    try:
-        yield
-    finally:
-        vco.IBIAS = nominal
-
-
 def other_temperature(corner_celsius):
     """The far end of the temperature range from a corner."""
     return -40.0 if corner_celsius > 42.5 else 125.0
@@ -286,7 +277,7 @@ def other_temperature(corner_celsius):
 def pump_deck(header, netlist, vdd):
     mid = vdd / 2
     lines = [
-        "* donar_cp currents, hold and donar_lpf impedance",
+        "* donar_cp currents and hold",
         f".include {header}",
         f".include {netlist}",
         "",
@@ -306,14 +297,6 @@ def pump_deck(header, netlist, vdd):
         "vicp0  icp0   0  0",
         "xcp    up upb dn dnb icp2 icp1 icp0 hold vmid ibias iref vctrl c1 vdd 0 donar_cp",
         "xlpf   vctrl c1 0 donar_lpf",
-        "",
-        "* filter: one plate driven, the other held, for each capacitor",
-        f"vaa    fa     0  dc {mid} ac 1",
-        f"vab    fc1a   0  {mid}",
-        "xlpfa  fa fc1a 0 donar_lpf",
-        f"vba    fb     0  {mid}",
-        f"vbb    fc1b   0  dc {mid} ac 1",
-        "xlpfb  fb fc1b 0 donar_lpf",
         "",
         ".control",
         "set num_threads=1",
@@ -343,26 +326,15 @@ def pump_deck(header, netlist, vdd):
 
     lines += steer(False, False) + [f"alter vhold dc={vdd}"]
     lines += point("hold 4 0", mid + HOLD_OFFSET) + point("hold 4 0", mid)
-    lines += [
-        f"ac lin 1 {FILTER_HZ} {FILTER_HZ}",
-        "let ya = -i(vaa)",
-        "let yb = -i(vbb)",
-        "let ga = real(ya)",
-        "let ba = imag(ya)",
-        "let gb = real(yb)",
-        "let bb = imag(yb)",
-        'echo "filter $&ga $&ba $&gb $&bb"',
-        ".endc",
-        ".end",
-    ]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def fit_pump(output, vdd):
-    """Gains and slopes of the up and down currents, hold resistance and R, C1, C2."""
+def fit_pump(output, vdd, r):
+    """Gains and slopes of the up and down currents, and the hold switches' resistance in
+    parallel with the filter's R."""
     mid = vdd / 2
     currents = {}
-    filter_values = None
     for line in output.splitlines():
         fields = line.split()
         if not fields:
@@ -371,8 +343,6 @@ def fit_pump(output, vdd):
             if fields[0] == "pump" and len(fields) == 6:
                 key = (fields[1], int(fields[2]), float(fields[3]), round(float(fields[4]), 6))
                 currents[key] = float(fields[5])
-            elif fields[0] == "filter" and len(fields) == 5:
-                filter_values = [float(f) for f in fields[1:]]
         except ValueError:
             raise FitError(f"pump run gave an unreadable line: {line}") from None
 
@@ -406,18 +376,155 @@ def fit_pump(output, vdd):
     # A source that pushes current into the circuit reads negative.
     conductance = (get("hold", 4, 0.0, round(mid, 6))
                    - get("hold", 4, 0.0, round(mid + HOLD_OFFSET, 6))) / HOLD_OFFSET
-    if filter_values is None:
-        raise FitError("pump run gave no filter admittance")
-    ga, ba, gb, bb = filter_values
-    omega = 2 * math.pi * FILTER_HZ
-    r = 2 / (ga + gb)
-    params.update({"r": r, "c2": ba / omega, "c1": bb / omega})
-    if not (conductance > 0 and r > 0 and ba > 0 and bb > 0):
-        raise FitError("pump run gave a hold or filter value that is not positive")
+    if not (conductance > 0 and r > 0):
+        raise FitError("pump run gave a hold conductance or R that is not positive")
     # g = 1/ron + 1/(r + ron), solved for ron
     a, b, c = conductance, conductance * r - 2, -r
     params["ron"] = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
     return params, residuals
+
+
+# -----------------------------------------------------------------------------
+# Whole vctrl node
+# -----------------------------------------------------------------------------
+
+def node_deck(header, netlist, vdd, code, vctrl, trim=4, ratio=10, wrdata="node.wrdata"):
+    """Admittance of vctrl with every block attached at a lock point, pump idle.
+
+    Each block's vctrl pin hangs on its own 0 V source, so that the run also gives each
+    block's share of the node.
+    """
+    lines = [
+        "* vctrl node admittance with every block attached",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* supply, enable and pins",
+        f"vdd    vdd    0  {vdd}",
+        f"ven    en     0  {vdd}",
+        "vrst   div_rst 0 0",
+    ]
+    lines += [f"vband{b} band{b} 0 {vdd if code >> b & 1 else 0}" for b in range(6)]
+    lines += [f"vp{b}    p{b}   0  {vdd if ratio >> b & 1 else 0}" for b in range(4)]
+    lines += [f"vicp{b}  icp{b} 0  {vdd if trim >> b & 1 else 0}" for b in range(3)]
+    lines += [
+        "",
+        "* driven node and one sensing source a block",
+        f"vnode  vctrl  0  dc {vctrl} ac 1",
+    ]
+    lines += [f"vs{block:<5} vctrl  vctrl_{block} 0" for block in NODE_BLOCKS]
+    lines += [
+        "",
+        "* blocks",
+        "xbias  en ibosc ibbuf1 ibbuf2 ibcp ibvmon vmid vreflo vrefhi vdd 0 donar_bias",
+        "xosc   vctrl_osc vmid band5 band4 band3 band2 band1 band0 ibosc en outp outn iref vdd 0 donar_osc",
+        "xbout  outp outn ibbuf1 clk_out vdd 0 donar_outbuf",
+        "xbdiv  outp outn ibbuf2 divclk vdd 0 donar_outbuf",
+        "xdiv   divclk p3 p2 p1 p0 div_rst fb vdd 0 donar_div",
+        "xcp    0 vdd 0 vdd icp2 icp1 icp0 0 vmid ibcp iref vctrl_cp c1 vdd 0 donar_cp",
+        "xlpf   vctrl_lpf c1 0 donar_lpf",
+        "xvmon  vctrl_vmon vreflo vrefhi ibvmon vlo vhi vdd 0 donar_vmon",
+        "cload  clk_out 0 60f",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"ac dec {NODE_POINTS} {NODE_HZ[0]} {NODE_HZ[1]}",
+        "let y = -i(vnode)",
+        "let g = real(y)",
+        "let b = imag(y)",
+    ]
+    names = ["g", "b"]
+    for block in NODE_BLOCKS:
+        lines += [f"let g_{block} = real(i(vs{block}))", f"let b_{block} = imag(i(vs{block}))"]
+        names += [f"g_{block}", f"b_{block}"]
+    lines += [f"wrdata {wrdata} {' '.join(names)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_node(path):
+    """Frequency, conductance, capacitance and each block's capacitance from node.wrdata."""
+    names = ["g", "b"]
+    for block in NODE_BLOCKS:
+        names += [f"g_{block}", f"b_{block}"]
+    hz, columns = measure.read_wrdata(path, names)
+    if np.any(hz <= 0):
+        raise FitError(f"{path}: a frequency that is not positive")
+    omega = 2 * math.pi * hz
+    found = {"g": columns["g"], "c": columns["b"] / omega}
+    for block in NODE_BLOCKS:
+        found[f"g_{block}"] = columns[f"g_{block}"]
+        found[f"c_{block}"] = columns[f"b_{block}"] / omega
+    return hz, found
+
+
+def node_admittance(hz, r, c1, c2, g):
+    """G + jw C2 + jw C1 / (1 + jw R C1)."""
+    jw = 2j * math.pi * np.asarray(hz, dtype=float)
+    return g + jw * c2 + jw * c1 / (1 + jw * r * c1)
+
+
+def fit_node(hz, g, c, start):
+    """R, C1, C2 and a conductance that fit the node's admittance over the loop's band.
+
+    start holds first guesses of r, c1 and c2. The fit weighs every point by its own magnitude.
+    """
+    hz = np.asarray(hz, dtype=float)
+    inside = (hz >= NODE_FIT_HZ[0]) & (hz <= NODE_FIT_HZ[1])
+    if np.count_nonzero(inside) < 5:
+        raise FitError("fewer than five node points inside the fitted band")
+    hz = hz[inside]
+    measured = np.asarray(g)[inside] + 2j * math.pi * hz * np.asarray(c)[inside]
+    if not np.all(np.isfinite(measured)):
+        raise FitError("node admittance is not finite")
+    scale = np.array([start["r"], start["c1"], start["c2"]])
+    if np.any(scale <= 0):
+        raise FitError("node fit needs positive first guesses")
+    weight = 1 / np.abs(measured)
+
+    def error(x):
+        r, c1, c2 = scale * np.exp(x[:3])
+        model = node_admittance(hz, r, c1, c2, x[3] * 1e-6)
+        difference = (model - measured) * weight
+        return np.concatenate([difference.real, difference.imag])
+
+    solution = optimize.least_squares(error, np.zeros(4), method="lm")
+    if not solution.success:
+        raise FitError(f"node fit did not converge: {solution.message}")
+    r, c1, c2 = (float(v) for v in scale * np.exp(solution.x[:3]))
+    params = {"r": r, "c1": c1, "c2": c2, "g2": float(solution.x[3] * 1e-6)}
+    model = node_admittance(hz, r, c1, c2, params["g2"])
+    residual = float(np.max(np.abs(model / measured - 1)) * 100)
+    return params, residual
+
+
+def lock_point(fit, frequency, vctrl=None):
+    """The band code and vctrl of a loop locked at a frequency. Without vctrl, the code that
+    runs nearest the frequency at vmid and its own lock vctrl; with it, the code that runs nearest
+    the frequency at that vctrl."""
+    at = fit.vmid if vctrl is None else vctrl
+    code = int(np.argmin(np.abs(fit.frequency(np.arange(64), at) - frequency)))
+    if vctrl is None:
+        vctrl = fit.vctrl_for(code, frequency)
+    if not math.isfinite(vctrl):
+        raise FitError(f"code {code} has no lock point at {frequency / 1e6:.0f} MHz")
+    return code, float(vctrl)
+
+
+def measure_node(header, netlist, folder, vdd, code, vctrl, trim=4, ratio=10, name="node"):
+    """R, C1, C2 and g2 of the vctrl node fitted from its ac runs at one vctrl or several, and the
+    fit's worst residual. Several points are fitted together, so the gate capacitances that move
+    with vctrl are taken at their mean over them."""
+    points = [vctrl] if np.isscalar(vctrl) else list(vctrl)
+    hz, g, c = [], [], []
+    for index, volts in enumerate(points):
+        label = name if len(points) == 1 else f"{name}_{index}"
+        ngspice.run(node_deck(header, netlist, vdd, code, volts, trim, ratio, wrdata=f"{label}.wrdata"),
+                    folder, label)
+        found_hz, columns = read_node(Path(folder) / f"{label}.wrdata")
+        hz.append(found_hz)
+        g.append(columns["g"])
+        c.append(columns["c"])
+    return fit_node(np.concatenate(hz), np.concatenate(g), np.concatenate(c), NODE_START)
 
 
 # -----------------------------------------------------------------------------
@@ -633,7 +740,7 @@ def bias_deck(header, netlist, vdd):
                   f"xd{name:<5} d{name} d{name} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 "
                   "ad=0.58 as=0.58 pd=4.58 ps=4.58"]
     lines += [
-        "cmid   vmid   0  20f",
+        "cmid   vmid   0  171f",
         "",
         ".control",
         "set num_threads=1",
@@ -686,15 +793,21 @@ def fit_corner(other=True):
     params.update(bias_params)
     residuals.update(bias_figures)
 
-    # The oscillator is measured against vdd/2, which stands in for vmid in its bench.
-    with oscillator_bias(bias_figures["bias_osc_ua"] * 1e-6):
-        table = vco.simulate("fit_osc", oscillator_points(vdd), detail=True)
-    osc_params, osc_residuals = fit_oscillator(table, vdd / 2)
-    osc_params["vmid"] = bias_params["vmid"]
+    # donar_bias feeds the oscillator's bench, so its table is taken against the ladder's vmid.
+    table = vco.simulate("fit_osc", oscillator_points(vdd), detail=True)
+    osc_params, osc_residuals = fit_oscillator(table, bias_params["vmid"])
     params.update(osc_params)
     residuals.update(osc_residuals)
 
-    pump_params, pump_residuals = fit_pump(ngspice.run(pump_deck(header, netlist, vdd), folder, "fit_pump"), vdd)
+    # whole vctrl node over the tracker window at the 1.0 GHz code
+    code, _ = lock_point(Fit(params), 1e9)
+    window = (params["v_low"], params["vmid"], params["v_high"])
+    node_params, node_residual = measure_node(header, netlist, folder, vdd, code, window, name="fit_node")
+    params.update(node_params)
+    residuals["fit_node_pct"] = node_residual
+
+    pump_params, pump_residuals = fit_pump(ngspice.run(pump_deck(header, netlist, vdd), folder, "fit_pump"),
+                                           vdd, params["r"])
     params.update(pump_params)
     residuals.update(pump_residuals)
 
@@ -721,10 +834,9 @@ def fit_corner(other=True):
         with temperature(celsius, folder):
             header_other = os.environ["SIGNOFF_HEADER"]
             output = ngspice.run(bias_deck(header_other, netlist, vdd), folder, "fit_bias_other")
-            _, figures = fit_bias(output)
-            with oscillator_bias(figures["bias_osc_ua"] * 1e-6):
-                table = vco.simulate("fit_osc_other", [(c, round(vdd / 2, 6)) for c in OTHER_CODES],
-                                     detail=True)
+            bias_other, _ = fit_bias(output)
+            vmid_other = round(bias_other["vmid"], 6)
+            table = vco.simulate("fit_osc_other", [(c, vmid_other) for c in OTHER_CODES], detail=True)
         stale = other_fit(fit, table)
         stale.residuals["other_celsius"] = celsius
     return fit, stale

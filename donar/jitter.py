@@ -10,14 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from donar import linear, ngspice, noise
+from donar import linear, loads, ngspice, noise
 
 TARGET = 1.0e9
 REFERENCE = 100e6
 IBIAS = 20e-6
 IREF = 100e-6
-IBIAS_LOAD = "L=2 W=8 nf=2"
-IREF_LOAD = "L=2 W=64 nf=16"
 
 SEARCH_STEPS = 50
 SEARCH_SKIP = 4
@@ -222,8 +220,8 @@ def bands(vdd, code):
 
 
 def chain(header, netlist, vdd, code, buffers=True, pump=False):
-    """Bias, oscillator at vctrl = vmid and loop filter, with iref and ibcp into the pump or into
-    loads like its inputs, and for transients both output buffers."""
+    """Bias, oscillator at vctrl = vmid and loop filter, with iref, ibcp and vmid into the pump or
+    into its input devices, and for transients both output buffers and the divider's clock input."""
     lines = [
         f".include {header}",
         f".include {netlist}",
@@ -240,18 +238,16 @@ def chain(header, netlist, vdd, code, buffers=True, pump=False):
         "* which leaves the filter's own noise at vctrl as it is in the loop above 1 kHz.",
         "rdc    vctrl vmid 1e12 noisy=0",
         "",
-        f"xlvm   ibvmon ibvmon 0 0 sky130_fd_pr__nfet_01v8 {IBIAS_LOAD}",
+        *loads.monitor_input("ibvmon", "0"),
     ]
     if not pump:
-        lines += [f"xlcp   ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 {IBIAS_LOAD}",
-                  f"xliref iref iref 0 0 sky130_fd_pr__nfet_01v8 {IREF_LOAD}"]
+        lines += loads.pump_inputs("ibcp", "iref", "vmid", "0")
     if buffers:
         lines += [
             "xclk   outp outn ibbuf1 clk_out vdd 0 donar_outbuf",
             "xdbuf  outp outn ibbuf2 divclk vdd 0 donar_outbuf",
             "cclk   clk_out 0 60f",
-            "xdivn  divload divclk 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1",
-            "xdivp  divload divclk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1",
+            *loads.divider_clock("divclk", "vdd", "0"),
         ]
     else:
         lines += ["xlb1   ibbuf1 ibbuf1 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1",

@@ -27,7 +27,8 @@ class LoopError(ValueError):
 @dataclass
 class Loop:
     """Pump current (A), oscillator gain (Hz/V), ratio and filter, with the detector's
-    sampling taken as a delay of half a reference period."""
+    sampling taken as a delay of half a reference period. g2 is a conductance on vctrl, which
+    may be negative where the pump's dummy buffer feeds back."""
 
     icp: float
     kvco: float
@@ -36,15 +37,25 @@ class Loop:
     c1: float
     c2: float
     tref: float = 1 / REFERENCE_HZ
+    g2: float = 0.0
 
     def __post_init__(self):
         values = (self.icp, self.kvco, self.ratio, self.r, self.c1, self.c2, self.tref)
         if not all(np.isfinite(v) and v > 0 for v in values):
             raise LoopError(f"loop values must be finite and positive: {values}")
+        if not np.isfinite(self.g2):
+            raise LoopError(f"conductance on vctrl must be finite: {self.g2}")
+
+    def filter_polynomials(self, scale=1.0):
+        """Numerator and denominator of the filter impedance in s times scale."""
+        zero = self.r * self.c1 / scale
+        numerator = [zero, 1.0]
+        denominator = [self.c2 * zero / scale, (self.c1 + self.c2) / scale + self.g2 * zero, self.g2]
+        return numerator, denominator
 
     def filter_impedance(self, s):
-        series = self.r * self.c1 * self.c2 / (self.c1 + self.c2)
-        return (1 + s * self.r * self.c1) / (s * (self.c1 + self.c2) * (1 + s * series))
+        numerator, denominator = self.filter_polynomials()
+        return np.polyval(numerator, s) / np.polyval(denominator, s)
 
     def open_loop(self, hz, delay=True):
         """G at frequencies in Hz; output phase over phase error, divider included."""
@@ -88,13 +99,12 @@ class Loop:
         scale = self.tref
         pade_num = [-tau ** 3 / 120, tau ** 2 / 10, -tau / 2, 1.0]
         pade_den = [tau ** 3 / 120, tau ** 2 / 10, tau / 2, 1.0]
-        series = self.r * self.c1 * self.c2 / (self.c1 + self.c2) / scale
-        zero = self.r * self.c1 / scale
-        gain = self.icp * self.kvco / self.ratio * scale ** 2 / (self.c1 + self.c2)
+        numerator, denominator = self.filter_polynomials(scale)
+        gain = self.icp * self.kvco / self.ratio * scale
 
-        # G = gain (1 + s zero) D(s) / (s^2 (1 + s series))
-        forward = np.polymul(gain * np.array([zero, 1.0]), pade_num)
-        loop = np.polymul(np.polymul([1.0, 0.0, 0.0], [series, 1.0]), pade_den)
+        # G = gain Zn(s) D(s) / (s Zd(s))
+        forward = np.polymul(gain * np.array(numerator), pade_num)
+        loop = np.polymul(np.polymul([1.0, 0.0], denominator), pade_den)
         cycles_axis = np.arange(cycles, dtype=float)
         _, response = signal.step((loop, np.polyadd(loop, forward)), T=cycles_axis)
         return cycles_axis * self.tref, step * response
@@ -113,7 +123,7 @@ def step_figures(times, errors, window=50e-12, hold=16):
 def loop_at(fit, code, vctrl, ratio, trim=4):
     """The fitted loop at one band code, vctrl, ratio and icp trim."""
     return Loop(float(fit.pump_current(code, vctrl, trim)), float(fit.kvco(code, vctrl)), ratio,
-                fit.r, fit.c1, fit.c2)
+                fit.r, fit.c1, fit.c2, g2=fit.params.get("g2", 0.0))
 
 
 def sweep(fit, codes, window, trims=TRIMS, ratios=RATIOS):
@@ -132,7 +142,7 @@ def sweep(fit, codes, window, trims=TRIMS, ratios=RATIOS):
         for vctrl, code in points:
             for trim in trims:
                 icp, kvco = fit.locked(frequency, vctrl, trim)
-                loop = Loop(icp, kvco, ratio, fit.r, fit.c1, fit.c2)
+                loop = Loop(icp, kvco, ratio, fit.r, fit.c1, fit.c2, g2=fit.params.get("g2", 0.0))
                 rows.append({
                     "ratio": ratio, "code": code, "vctrl": vctrl, "trim": trim,
                     "product": loop.icp * 1e3 * loop.kvco / 1e6 / ratio,

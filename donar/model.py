@@ -397,7 +397,7 @@ def show(name, value, note=None):
     print(f"{name} = {value:.6g}")
 
 
-def report_loop(fit, codes):
+def report_loop(fit, codes, header, netlist, folder):
     rows = linear.sweep(fit, codes, (fit.v_low, fit.vmid, fit.v_high))
     for name, key, highest, scale, label in (
             ("bandwidth_min_mhz", "bandwidth", False, 1e-6, "fitted linear loop"),
@@ -407,6 +407,25 @@ def report_loop(fit, codes):
             ("loop_product_max", "product", True, 1, "Icp Kvco / N in mA MHz/V")):
         row = linear.worst(rows, key, highest)
         show(name, row[key] * scale, f"model, {label}: " + linear.where(row))
+    report_node(fit, linear.worst(rows, "margin"), header, netlist, folder)
+
+
+def report_node(fit, row, header, netlist, folder):
+    """The vctrl node measured at the loop's least-margin point, against the model's filter."""
+    frequency = row["ratio"] * REFERENCE_HZ
+    code = row["code"]
+    if code is None:
+        code, _ = fitting.lock_point(fit, frequency, row["vctrl"])
+    node, residual = fitting.measure_node(header, netlist, folder, fit.vdd, code, row["vctrl"],
+                                          row["trim"], row["ratio"])
+    where = f"N = {row['ratio']}, code {code}, vctrl {row['vctrl']:.3f} V, icp {row['trim']}"
+    show("node_c2_ff", node["c2"] * 1e15, f"transistors, ac run of vctrl with every block: {where}")
+    show("node_c2_error_pct", (fit.c2 / node["c2"] - 1) * 100, "model C2 over the node's")
+    show("node_g2_us", node["g2"] * 1e6)
+    show("node_fit_pct", residual)
+    icp, kvco = fit.locked(frequency, row["vctrl"], row["trim"])
+    loop = linear.Loop(icp, kvco, row["ratio"], node["r"], node["c1"], node["c2"], g2=node["g2"])
+    show("node_phase_margin_deg", loop.phase_margin(), "model loop with the node's own filter there")
 
 
 def report_step(fit, params, folder, code):
@@ -502,7 +521,7 @@ def main():
          "model, greatest frequency error at vmid of those codes here, before the tracker")
 
     # loop, step, relock
-    report_loop(fit, codes)
+    report_loop(fit, codes, header, netlist, folder)
     report_step(fit, params, folder, codes[STEP_RATIO])
     report_relock(relock(fit, params, folder, relock_cases(fit, codes, stale_codes)))
 

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from donar import ngspice
+from donar import loads, ngspice
 from donar.measure import MeasureError, band_code, frequency, kvco, read_wrdata
 from donar.pump_measure import (detrended, drift_per_cycle, samples_at, spur_dbc,
                                 tone_amplitude, zero_drift_offset)
@@ -16,7 +16,6 @@ REF_PERIOD = 10e-9
 RATIO = 10
 TARGET = RATIO / REF_PERIOD
 EDGE = 150e-12
-IBIAS = 20e-6
 FIRST_REF = 3e-9
 CLEAR = 1.5e-9
 
@@ -60,22 +59,15 @@ def edges(times, vdd):
 
 
 def circuit(vdd, code):
-    """Detector, pump, filter, window monitor and oscillator with both buffers.
+    """Bias, detector, pump, filter, window monitor and oscillator with both buffers and the
+    divider's clock input.
 
     Every run uses this same netlist, so a mismatch sample draws the same devices alike.
     """
     bits = "\n".join(f"vband{b} band{b} 0 {vdd if code >> b & 1 else 0}" for b in range(6))
+    divider = "\n".join(loads.divider_clock("div_in", "vdd", "0"))
     return f"""vdd    vdd    0  {vdd}
 ven    en     0  {vdd}
-vmids  vmsrc  0  {vdd / 2}
-rmid   vmsrc  vmid  50k
-vlo    vreflo 0  {vdd / 3:.4f}
-vhi    vrefhi 0  {2 * vdd / 3:.4f}
-ibosc  vdd    ibosc   {IBIAS}
-ibclk  vdd    ibclk   {IBIAS}
-ibdiv  vdd    ibdiv   {IBIAS}
-ibcp   vdd    ibcp    {IBIAS}
-ibvmon vdd    ibvmon  {IBIAS}
 {bits}
 vicp2  icp2   0  {vdd}
 vicp1  icp1   0  0
@@ -94,17 +86,13 @@ xosc  vctrl vmid band5 band4 band3 band2 band1 band0 ibosc en outp outn iref vdd
 xclk  outp outn ibclk clk_out vdd 0 donar_outbuf
 xdivb outp outn ibdiv div_in vdd 0 donar_outbuf
 cclk  clk_out 0 60f
-xload div_in div_load vdd 0 load_inverter
+{divider}
 xpfd  ref fb clr up upb dn dnb perr vdd 0 donar_pfd
 xperr ref perr vdd 0 0 vdd vdd perrq sky130_fd_sc_hd__dfrtp_1
 xcp   up upb dn dnb icp2 icp1 icp0 hold vmid ibcp iref vctrl c1 vdd 0 donar_cp
 xlpf  vctrl c1 0 donar_lpf
 xvmon vctrl vreflo vrefhi ibvmon vlo vhi vdd 0 donar_vmon
-
-.subckt load_inverter a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends
+xbias en ibosc ibclk ibdiv ibcp ibvmon vmid vreflo vrefhi vdd 0 donar_bias
 """
 
 

@@ -8,7 +8,7 @@ from collections import namedtuple
 
 import numpy as np
 
-from donar import ngspice
+from donar import loads, ngspice
 from donar.measure import (MeasureError, alpha_gm, crossings, frequency_settling, loop_products,
                            nearest_codes, overlap_pct, read_wrdata)
 
@@ -17,7 +17,6 @@ BAND_EDGES = (0.5, 1.3)
 KVCO_VOLTS = (0.55, 1.25)
 PRODUCT_VOLTS = (0.6, 0.9, 1.2)
 DELTA = 0.05
-IBIAS = 20e-6
 TARGET_HZ = 1.0e9
 REFERENCE_HZ = 100e6
 RATIOS = range(6, 11)
@@ -77,40 +76,39 @@ def timing(point, vmid, expected=None, shared=False):
     return 1 / (STEPS * fast * top), (SETTLE + PERIODS + 1.5) / (slow * estimate[point])
 
 
+def outside_loads(supply, vss, iref):
+    """The clock spine, the divider's clock input and the pump's and monitor's bias inputs."""
+    return [
+        f"cclk  clk_out {vss} 60f",
+        *loads.divider_clock("div_in", supply, vss),
+        *loads.pump_inputs("ibcp", iref, "vmid", vss),
+        *loads.monitor_input("ibvmon", vss),
+    ]
+
+
 def deck(points, header, netlist, vdd, detail, expected=None, shared=False):
     lines = [
         "* donar_osc band sweep",
         f".include {header}",
         f".include {netlist}",
         "",
+        "* oscillator on a supply of its own, bias and buffers on another",
         f"vdd     vdd     0  {vdd}",
         f"vddbuf  vddbuf  0  {vdd}",
         "vss     vss     0  0",
         f"vctrl   vctrl   0  {window(vdd)[1]}",
-        f"vmid    vmid    0  {window(vdd)[1]}",
         f"ven     en      0  {vdd}",
-        f"ibosc   vdd     ibosc   {IBIAS}",
-        f"ibclk   vddbuf  ibclk   {IBIAS}",
-        f"ibdiv   vddbuf  ibdiv   {IBIAS}",
     ]
     lines += [f"vband{bit} band{bit} 0 0" for bit in range(6)]
     lines += [
         "",
+        "xbias en    ibias ibclk ibdiv ibcp ibvmon vmid vreflo vrefhi vddbuf vss donar_bias",
+        "vsosc ibias ibosc 0",
         "xosc  vctrl vmid band5 band4 band3 band2 band1 band0 ibosc en outp outn iref vdd vss donar_osc",
         "xclk  outp outn ibclk clk_out vddbuf vss donar_outbuf",
         "xdiv  outp outn ibdiv div_in  vddbuf vss donar_outbuf",
-        "cclk  clk_out vss 60f",
-        "xload div_in div_load vddbuf vss load_inverter",
-        "",
-        "* pump input: an NMOS diode at the density of the pump's ibias diode (W = 8, L = 2 at 20 uA)",
         "viref iref iref_pump 0",
-        "xpump iref_pump iref_pump vss vss sky130_fd_pr__nfet_01v8 L=2 W=40 nf=10",
-        "+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.0725 nrs=0.0725",
-        "",
-        ".subckt load_inverter a y vdd vss",
-        "xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        ".ends",
+        *outside_loads("vddbuf", "vss", "iref_pump"),
         "",
         "* differential kick so that the ring leaves its balanced operating point at once",
         ".ic v(outp)=1.5 v(outn)=1.0",
@@ -131,10 +129,12 @@ def deck(points, header, netlist, vdd, detail, expected=None, shared=False):
             "let span = end - start",
         ]
         if detail:
-            # Averages and extremes over the same whole cycles as the period.
+            # Averages and extremes over the same whole cycles as the period. The supply
+            # current counts the reference current that the oscillator takes from donar_bias.
             window_args = "from=$&start to=$&end"
             lines += [
-                f"meas tran idd avg i(vdd) {window_args}",
+                "let supply = i(vdd) - i(vsosc)",
+                f"meas tran idd avg supply {window_args}",
                 f"meas tran high max v(outp) {window_args}",
                 f"meas tran low min v(outp) {window_args}",
                 f"meas tran top max diff {window_args}",
@@ -165,18 +165,7 @@ def bias_fed_ring(vdd, code, enable):
         "xosc  vmid vmid band5 band4 band3 band2 band1 band0 ibosc en outp outn iref vdd vss donar_osc",
         "xclk  outp outn ibclk clk_out vdd vss donar_outbuf",
         "xdiv  outp outn ibdiv div_in  vdd vss donar_outbuf",
-        "cclk  clk_out vss 60f",
-        "cmid  vmid vss 20f",
-        "xload div_in div_load vdd vss load_inverter",
-        "xpump iref iref vss vss sky130_fd_pr__nfet_01v8 L=2 W=40 nf=10",
-        "+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.0725 nrs=0.0725",
-        "xcp   ibcp ibcp vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2",
-        "xvmon ibvmon ibvmon vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2",
-        "",
-        ".subckt load_inverter a y vdd vss",
-        "xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        ".ends",
+        *outside_loads("vdd", "vss", "iref"),
         "",
         ".ic v(outp)=1.5 v(outn)=1.0",
     ]
@@ -263,9 +252,9 @@ def parse(output, points, detail):
 def simulate(name, points, detail=False, expected=None, shared=False):
     """Frequency at each (code, vctrl) point, with supply current, swing and iref when detailed.
 
-    vmid is vdd/2, as the bias ladder gives it. expected maps every point to a frequency estimate
-    in Hz, which sets its time step and length; shared gives every point of a code one time step.
-    Keys of the result are rounded to 6 decimal places of vctrl.
+    donar_bias feeds the oscillator and its buffers, and vmid is its ladder's. expected maps every
+    point to a frequency estimate in Hz, which sets its time step and length; shared gives every
+    point of a code one time step. Keys of the result are rounded to 6 decimal places of vctrl.
     """
     header, netlist, folder, vdd = ngspice.corner()
     output = ngspice.run(deck(points, header, netlist, vdd, detail, expected, shared), folder, name)

@@ -35,6 +35,7 @@ npump  up dn icp2 icp1 icp0 hold vmid iref vctrl c1                  pump_model
 +                             vdd={donar_vdd})
 .model pump_model donar_pump (up_gain={donar_up_gain} up_slope={donar_up_slope}
 +                             dn_gain={donar_dn_gain} dn_slope={donar_dn_slope}
-+                             r={donar_r} c1={donar_c1} c2={donar_c2} ron={donar_ron}
++                             r={donar_r} c1={donar_c1} c2={donar_c2} g2={donar_g2}
++                             ron={donar_ron}
 +                             vdd={donar_vdd})
 .ends donar_pll_model

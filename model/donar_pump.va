@@ -22,6 +22,7 @@ module donar_pump(up, dn, icp2, icp1, icp0, hold, vmid, iref, vctrl, vc1);
   parameter real c1       = 16e-12  from (0:inf);
   parameter real c2       = 0.6e-12 from (0:inf);
   parameter real ron      = 200     from (0:inf);
+  parameter real g2       = 0;
   parameter real gleak    = 1e-12   from (0:inf);
 
   parameter real vdd      = 1.8;
@@ -52,6 +53,9 @@ module donar_pump(up, dn, icp2, icp1, icp0, hold, vmid, iref, vctrl, vc1);
     I(vctrl, vc1) <+ V(vctrl, vc1)/r;
     I(vc1)        <+ ddt(c1*V(vc1));
     I(vctrl)      <+ ddt(c2*V(vctrl));
+
+    // conductance that the blocks on vctrl add, fitted over the loop's band
+    I(vctrl, vmid) <+ g2*V(vctrl, vmid);
 
     // hold ties both plates to vmid
     I(vctrl, vmid) <+ s_hold*V(vctrl, vmid)/ron;

@@ -10,6 +10,7 @@ import pytest
 
 from donar import fit
 from donar.fit import Fit, FitError
+from donar.measure import MeasureError
 
 # the fields of an oscillator run that the fit reads
 Point = namedtuple("Point", "hz iref")
@@ -91,8 +92,7 @@ def test_other_temperature_fit_of_a_fast_ring_takes_its_lowest_points():
 # Pump and filter
 # -----------------------------------------------------------------------------
 
-def pump_output(up=0.99, up_slope=-0.02, down=1.01, down_slope=0.03, conductance=1e-3,
-                r=10e3, c1=16e-12, c2=0.6e-12):
+def pump_output(up=0.99, up_slope=-0.02, down=1.01, down_slope=0.03, conductance=1e-3):
     lines = []
     for side, sign, gain, slope in (("up", 1, up, up_slope), ("dn", -1, down, down_slope)):
         for v in fit.PUMP_VOLTS:
@@ -103,20 +103,15 @@ def pump_output(up=0.99, up_slope=-0.02, down=1.01, down_slope=0.03, conductance
         for current in fit.PUMP_IREFS:
             lines.append(f"pump {side} 4 {current} 0.9 {sign * gain * current:.9e}")
     lines += ["pump hold 4 0 1.0 %.9e" % (-conductance * 0.1), "pump hold 4 0 0.9 0"]
-    omega = 2 * math.pi * fit.FILTER_HZ
-    lines.append(f"filter {1 / r:.9e} {omega * c2:.9e} {1 / r:.9e} {omega * c1:.9e}")
     return "\n".join(lines)
 
 
-def test_pump_fit_recovers_gains_and_filter():
-    params, residuals = fit.fit_pump(pump_output(), 1.8)
+def test_pump_fit_recovers_gains_and_hold():
+    params, residuals = fit.fit_pump(pump_output(), 1.8, 10e3)
     assert params["up_gain"] == pytest.approx(0.99, rel=1e-6)
     assert params["dn_gain"] == pytest.approx(1.01, rel=1e-6)
     assert params["up_slope"] == pytest.approx(-0.02, rel=1e-4)
     assert params["dn_slope"] == pytest.approx(0.03, rel=1e-4)
-    assert params["c1"] == pytest.approx(16e-12, rel=1e-6)
-    assert params["c2"] == pytest.approx(0.6e-12, rel=1e-6)
-    assert params["r"] == pytest.approx(10e3, rel=1e-6)
     ron = params["ron"]
     assert 1 / ron + 1 / (10e3 + ron) == pytest.approx(1e-3, rel=1e-6)
     assert residuals["fit_pump_pct"] < 1e-3
@@ -125,15 +120,87 @@ def test_pump_fit_recovers_gains_and_filter():
 def test_pump_fit_fails_on_a_missing_or_garbled_line():
     good = pump_output().splitlines()
     with pytest.raises(FitError):
-        fit.fit_pump("\n".join(good[1:]), 1.8)
+        fit.fit_pump("\n".join(good[1:]), 1.8, 10e3)
     with pytest.raises(FitError):
-        fit.fit_pump("\n".join(good + ["pump up 4 0.0001 0.5 nan?"]), 1.8)
+        fit.fit_pump("\n".join(good + ["pump up 4 0.0001 0.5 nan?"]), 1.8, 10e3)
 
 
 def test_pump_fit_rejects_swapped_directions():
     swapped = pump_output().replace("pump up", "pump tmp").replace("pump dn", "pump up")
     with pytest.raises(FitError):
-        fit.fit_pump(swapped.replace("pump tmp", "pump dn"), 1.8)
+        fit.fit_pump(swapped.replace("pump tmp", "pump dn"), 1.8, 10e3)
+
+
+# -----------------------------------------------------------------------------
+# Whole vctrl node
+# -----------------------------------------------------------------------------
+
+NODE = {"r": 12.3e3, "c1": 10.8e-12, "c2": 0.21e-12, "g2": -0.3e-6}
+NODE_HZ = np.logspace(5, math.log10(2e8), 34)
+
+
+def node_file(path, node=NODE, hz=NODE_HZ):
+    """A node.wrdata of the form ngspice writes: frequency and value for g, b and each block's g, b."""
+    y = fit.node_admittance(hz, node["r"], node["c1"], node["c2"], node["g2"])
+    rows = []
+    for f, value in zip(hz, y):
+        columns = [value.real, value.imag]
+        for block in fit.NODE_BLOCKS:
+            share = value / len(fit.NODE_BLOCKS)
+            columns += [share.real, share.imag]
+        rows.append(" ".join(f"{f:.10e} {c:.10e}" for c in columns))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_node_fit_recovers_the_filter_and_a_negative_conductance(tmp_path):
+    hz, columns = fit.read_node(node_file(tmp_path / "node.wrdata"))
+    found, residual = fit.fit_node(hz, columns["g"], columns["c"], fit.NODE_START)
+    for name in ("r", "c1", "c2"):
+        assert found[name] == pytest.approx(NODE[name], rel=1e-4)
+    assert found["g2"] == pytest.approx(-0.3e-6, rel=1e-3)
+    assert residual < 1e-3
+    shares = sum(columns[f"c_{block}"] for block in fit.NODE_BLOCKS)
+    assert np.allclose(shares, columns["c"])
+
+
+def test_node_fit_tells_c2_from_c1_in_both_orders(tmp_path):
+    swapped = dict(NODE, c2=0.9e-12, c1=6e-12)
+    hz, columns = fit.read_node(node_file(tmp_path / "node.wrdata", swapped))
+    found, _ = fit.fit_node(hz, columns["g"], columns["c"], fit.NODE_START)
+    assert found["c2"] == pytest.approx(0.9e-12, rel=1e-4)
+    assert found["c1"] == pytest.approx(6e-12, rel=1e-4)
+
+
+def test_node_read_fails_on_a_short_or_garbled_file(tmp_path):
+    good = node_file(tmp_path / "node.wrdata").read_text().splitlines()
+    short = tmp_path / "short.wrdata"
+    short.write_text("\n".join(line.rsplit(" ", 2)[0] for line in good) + "\n")
+    with pytest.raises(MeasureError):
+        fit.read_node(short)
+    garbled = tmp_path / "garbled.wrdata"
+    garbled.write_text("\n".join(good[:3] + ["1e6 nan? 0"] + good[4:]) + "\n")
+    with pytest.raises(MeasureError):
+        fit.read_node(garbled)
+    with pytest.raises(OSError):
+        fit.read_node(tmp_path / "missing.wrdata")
+
+
+def test_node_fit_needs_points_in_the_band():
+    hz = np.array([1e4, 2e4, 3e4, 1e9])
+    with pytest.raises(FitError):
+        fit.fit_node(hz, np.ones(4) * 1e-6, np.ones(4) * 1e-12, fit.NODE_START)
+
+
+def test_lock_point_takes_the_code_nearest_the_frequency():
+    known = Fit(KNOWN)
+    code, vctrl = fit.lock_point(known, 1e9)
+    nearest = np.argmin(np.abs(known.frequency(np.arange(64), known.vmid) - 1e9))
+    assert code == nearest
+    assert float(known.frequency(code, vctrl)) == pytest.approx(1e9, rel=1e-6)
+    low, _ = fit.lock_point(known, 1e9, vctrl=known.vmid - 0.2)
+    high, _ = fit.lock_point(known, 1e9, vctrl=known.vmid + 0.2)
+    assert low > code > high
 
 
 # -----------------------------------------------------------------------------
@@ -187,15 +254,6 @@ def test_bias_fit_known_answer():
     assert params["tau_bias"] == pytest.approx(60e-9 / math.log(50))
     assert (params["vmid"], params["v_low"], params["v_high"]) == (0.9, 0.6, 1.2)
     assert figures["bias_osc_ua"] == pytest.approx(20)
-
-
-def test_oscillator_runs_take_the_bias_current_and_give_it_back():
-    from donar import vco
-    nominal = vco.IBIAS
-    with fit.oscillator_bias(21e-6):
-        assert vco.IBIAS == 21e-6
-        assert "ibosc   vdd     ibosc   2.1e-05" in vco.deck([(0, 0.9)], "h", "n", 1.8, False)
-    assert vco.IBIAS == nominal
 
 
 def test_bias_fit_fails_dead_or_unsettled():

@@ -52,6 +52,35 @@ def test_bandwidth_of_a_second_order_loop():
     assert loop.bandwidth() == pytest.approx(expected, rel=2e-3)
 
 
+def test_conductance_on_vctrl_adds_in_parallel_with_the_filter():
+    plain = Loop(100e-6, 200e6, 10, R, C1, 0.6e-12)
+    s = 2j * math.pi * np.logspace(3, 9, 13)
+    for g2 in (-11e-6, 3e-6):
+        leaky = Loop(100e-6, 200e6, 10, R, C1, 0.6e-12, g2=g2)
+        expected = 1 / (g2 + 1 / plain.filter_impedance(s))
+        assert np.allclose(leaky.filter_impedance(s), expected, rtol=1e-9)
+    assert abs(Loop(100e-6, 200e6, 10, R, C1, 0.6e-12, g2=3e-6).filter_impedance(1e-3)) \
+        == pytest.approx(1 / 3e-6, rel=1e-3)
+
+
+def test_plain_filter_matches_its_closed_form():
+    loop = Loop(100e-6, 200e6, 10, R, C1, 0.6e-12)
+    s = 2j * math.pi * np.logspace(3, 9, 13)
+    series = R * C1 * 0.6e-12 / (C1 + 0.6e-12)
+    closed = (1 + s * R * C1) / (s * (C1 + 0.6e-12) * (1 + s * series))
+    assert np.allclose(loop.filter_impedance(s), closed, rtol=1e-9)
+
+
+def test_negative_conductance_costs_margin_and_steps_agree():
+    plain = Loop(100e-6, 200e6, 10, R, C1, 0.6e-12)
+    leaky = Loop(100e-6, 200e6, 10, R, C1, 0.6e-12, g2=-20e-6)
+    assert leaky.phase_margin() < plain.phase_margin() - 0.5
+    tiny = Loop(100e-6, 200e6, 10, R, C1, 0.6e-12, g2=1e-15)
+    assert np.allclose(tiny.step_errors(1e-9, 60)[1], plain.step_errors(1e-9, 60)[1], atol=1e-15)
+    with pytest.raises(LoopError):
+        Loop(100e-6, 200e6, 10, R, C1, 0.6e-12, g2=float("nan"))
+
+
 def test_default_plan_loop():
     loop = Loop(100e-6, 200e6, 10, R, C1, 0.6e-12)
     assert loop.crossover() / 1e6 == pytest.approx(3.19, abs=0.02)

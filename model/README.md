@@ -10,7 +10,7 @@ The oscillator integrates its frequency into a phase node that counts cycles and
     f    = f_unit exp((alpha + kappa L) L),   L = ln(I / i_unit)
     iref = beta0 I
 
-where code is band[5:0] and i_unit is 100 uA. This is a power law whose exponent falls as the current rises (kappa is negative), because the ring gains less frequency per unit of current at its fast end. iref is a current sourced out of the oscillator into the pump, which sinks it through a 1 kOhm sense resistor. The pump's up and down currents are (12 + icp)/16 of iref, each times its own gain and slope over vctrl, and fall off softly within 0.1 V of either rail. R connects vctrl to the C1 node and C2 sits on vctrl. hold ties both nodes to vmid through `ron`, and C1 is a true state behind R, so its charge carries across a change of mode.
+where code is band[5:0] and i_unit is 100 uA. This is a power law whose exponent falls as the current rises (kappa is negative), because the ring gains less frequency per unit of current at its fast end. iref is a current sourced out of the oscillator into the pump, which sinks it through a 1 kOhm sense resistor. The pump's up and down currents are (12 + icp)/16 of iref, each times its own gain and slope over vctrl, and fall off softly within 0.1 V of either rail. R connects vctrl to the C1 node, and C2 and the conductance g2 (to vmid) sit on vctrl. C2 and g2 stand for every block on vctrl, not for a drawn capacitor: donar_lpf has none, and the node's ripple pole comes from the pump's dummy buffer input, the core's V2I input, vmon and wiring. hold ties both nodes to vmid through `ron`, and C1 is a true state behind R, so its charge carries across a change of mode.
 
 The bias state rises from 0 to 1 with a first-order time constant `tau` after en is asserted, and the oscillator current and vmid are scaled by it. With en low the oscillator idles at 10 MHz and iref carries no current.
 
@@ -40,7 +40,7 @@ The feedback clock is the internal node fb of the top (xpll.fb from outside), as
 | Block | File | Parameters |
 |---|---|---|
 | donar_vco | donar_vco.va | i_base, i_lsb, i_bow, gm, gm2, f_unit, alpha, kappa, beta0 |
-| donar_pump | donar_pump.va | up_gain, up_slope, dn_gain, dn_slope, r, c1, c2, ron |
+| donar_pump | donar_pump.va | up_gain, up_slope, dn_gain, dn_slope, r, c1, c2, g2, ron |
 | donar_bias | donar_bias.va | tau, vmid0 |
 | donar_vmon | donar_vmon.va | v_low, v_high |
 | donar_pfd_beh | donar_pfd.sp | t_clk, skew, t_reset, window |
@@ -56,11 +56,12 @@ The fit runs one ngspice run for each block on the corner's netlists, each block
 |---|---|---|
 | donar_bias | en step through 50 Ohm, 500 ns, consumer diodes | tau (2% settling over ln 50), vmid, v_low, v_high, and the oscillator's bias current for the next run |
 | donar_osc | donar.vco.simulate at codes 0 to 63 in steps of 9 at vdd/3, vdd/2 and 2vdd/3, and codes 9, 36 and 63 at 0.5 and 1.3 V, with iref and fed with donar_bias's current | i_base, i_lsb, i_bow, gm, gm2 (least squares on iref), f_unit, alpha, kappa (log f against log I) |
-| donar_cp, donar_lpf | operating points with up or dn on, vctrl forced from 0.5 to 1.3 V, icp 3 and 5, iref 40, 100 and 160 uA, hold on, and the filter's admittance at 1 MHz | up and dn gain and slope, ron, r, c1, c2 |
+| vctrl node | ac runs from 100 kHz to 200 MHz of vctrl with donar_cp (idle), donar_osc, donar_vmon and donar_lpf attached, fed by donar_bias, at the 1.0 GHz code with vctrl at v_low, vmid and v_high | r, c1, c2, g2 (one least-squares fit of G + jwC2 + jwC1/(1 + jwRC1) to the three runs from 300 kHz to 60 MHz, each point weighed by its own magnitude) |
+| donar_cp | operating points with up or dn on, vctrl forced from 0.5 to 1.3 V, icp 3 and 5, iref 40, 100 and 160 uA, and hold on | up and dn gain and slope, ron (with the node's r) |
 | donar_pfd | aligned edges and fb late by 60 to 300 ps, pump as load with vctrl forced to vdd/2 and iref at the 1.0 GHz lock point | t_clk, t_reset, window, and skew from the pump's net charge over the aligned comparisons and the pump's gains |
 | donar_outbuf, donar_div | 0.7 V differential sine at 1 GHz into the buffer, restart at N = 10, detector as load | t_clk (from the oscillator's crossing to fb) |
 
-beta0 is kept at the schematic's mirror ratio (2). It only scales the model's inner current, because the fit works from iref. The bench also prints the largest residual of each fit (fit_f_pct, fit_iref_pct, fit_kvco_pct, fit_pump_pct) and refits the band law to codes 0, 16, 32, 48 and 63 at vmid at the other end of the temperature range (-40 C for a hot corner, 125 C otherwise), with the bias block's current at that temperature.
+beta0 is kept at the schematic's mirror ratio (2). It only scales the model's inner current, because the fit works from iref. The bench also prints the largest residual of each fit (fit_f_pct, fit_iref_pct, fit_kvco_pct, fit_node_pct, fit_pump_pct) and refits the band law to codes 0, 16, 32, 48 and 63 at vmid at the other end of the temperature range (-40 C for a hot corner, 125 C otherwise), with the bias block's current at that temperature.
 
 ## 4 Model bench
 
@@ -71,6 +72,7 @@ The command bench `model` (python3 -m donar.model, every block in its cell list)
 | cold_lock_ns | Reset released at 20 ns with the logic co-simulated through donar_ctrl_cosim (`make cosim`), at each N from 6 to 10, to the last of 16 reference edges with the error within 50 ps. The worst N is printed. |
 | relock_ns | A mode change written to the logic's timing (taken on the fourth reference edge, then 7 cycles of hold, div_rst and pfd_clr), from the old mode's lock point with vctrl and C1 there. Every ordered pair from the codes the logic stored at cold start, at four release phases a quarter of an oscillator period apart; N = 6 and 7 released a code above and below the stored one; every pair from codes calibrated at the other temperature extreme and shifted as the tracker would shift them. The worst is printed, with each pair. |
 | bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg | Fitted linear loop (pump, filter, oscillator and a delay of half a reference period) locked at each N, with vctrl at vdd/3, vdd/2 and 2vdd/3 of the bias ladder and at the lock points of the searched code and its neighbours, at icp 3, 4 and 5 |
+| node_c2_ff, node_c2_error_pct, node_g2_us, node_phase_margin_deg | An ac run of the vctrl node, as in the fit, at the lock point of the least phase margin (its N, code, vctrl and icp), fitted alone. node_c2_error_pct is the model's C2 over the node's, less one, and node_phase_margin_deg the linear loop's margin there with the node's own R, C1, C2 and g2. |
 | step_settle_ns, step_overshoot_pct | 1 ns reference phase step at N = 10 in the model, against the linear loop's step (step_linear_*) |
 | jitter_ps | donar.jitter.estimate at the N = 10 code, whose oscillator and pump noise is shaped by the fitted open loop at that code's lock point. Its other figures are printed with the prefix jitter_. |
 
