@@ -145,10 +145,14 @@ CROSSINGS        := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := outbuf div pfd pump vmon bias vco
 CROSSING_MODEL   := ss_rc_low,ff_rc_high
 
+# Rows missed at the crossings stand in signoff/pending, so the model runs after
+# a missed block row and the target fails if either run does.
 crossings: all
 	signoff validate benches/crossings.toml
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2
-	signoff sim benches/crossings.toml model --corner $(CROSSING_MODEL) -j 2
+	status=0; \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 || status=1; \
+	signoff sim benches/crossings.toml model --corner $(CROSSING_MODEL) -j 2 || status=1; \
+	exit $$status
 
 test: all
 	$(PYTHON) -m pytest -q tests
