@@ -82,10 +82,10 @@ the register addressed at the previous edge. Addresses 3 to 5 and 11 to 15 read 
 
 ## 3 Results
 
-The figures below come from the clean-clone CI run at aefc516 (`.ci/run`, that is `make check` with
+The figures below come from the clean-clone CI run at 7ddb075 (`.ci/run`, that is `make check` with
 `signoff run` on both configurations, on the 8 cores of this machine). `signoff/donar_osc.toml`
 (DRC, LVS, extraction, the core's top band and the layout fault) ended SIGNOFF PASS.
-`signoff/donar.toml` ended SIGNOFF OPEN: 50 of its 53 binding rows were met at their corners and the
+`signoff/donar.toml` ended SIGNOFF OPEN: 53 of its 56 rows were met at their corners and the
 three faults on it were caught, and the three rows left are those of the quadrature pair for the
 lanes, which is not built yet and stands in `signoff/pending`. donar_osc is simulated from its extracted layout (Magic, capacitance only, parallel
 fingers merged) in every bench that holds it, and every other block from its schematic with
@@ -98,33 +98,34 @@ the phase noise by source and the layout) are made from the same run by `make pl
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| Lowest frequency, code 0, vctrl 0.5 V (MHz) | 298.4 | 284.6 | 286.4 | at most 600 | transistors | vco |
-| Highest frequency, code 63, vctrl 1.3 V (MHz) | 1503 | 1229 | 1799 | at least 1000 | transistors | vco |
-| Least band overlap (%) | 84.6 | 83.0 | 85.4 | at least 10 | transistors | vco |
-| alpha gm at vdd/3 and 2vdd/3 over vmid, 1.0 GHz code | 0.903, 1.025 | 0.907, 1.025 | 0.917, 1.019 | 0.75 to 1.25 | transistors | vco |
-| Oscillator settling after en (ns) | 117.1 | 163.7 | 104.7 | at most 200 | transistors | vco |
-| Cold start, reset to lock, slowest mode (ns) | 2190 | 2310 | 2220 | at most 3000 | model | model |
-| Worst relock over the 20 ordered pairs, step-off and other-temperature cases (ns) | 635 | 765 | 755 | at most 800 | model | model |
-| Least and greatest loop bandwidth (MHz) | 4.20, 6.22 | 3.65, 5.62 | 4.59, 6.64 | 2.5 to 10 | model | model |
-| Least phase margin (deg) | 55.9 | 59.1 | 51.0 | at least 50 | model | model |
-| Integrated random jitter, 10 kHz to 50 MHz at 1.0 GHz (ps, estimate) | 8.76 | 7.35 | 10.01 | at most 12 (stretch 8) | model | model |
-| Reference spur at 1.0 GHz, 8 samples (dBc) | -83.1 to -71.5 | -91.7 to -76.8 | -72.0 to -66.1 | at most -35 | transistors | spur |
-| Output duty cycle at 1.0 GHz, untrimmed, 10 samples (%) | 48.5 to 50.9 | 49.9 to 51.6 | 47.3 to 50.7 | 45 to 55 | transistors | duty |
-| Period jitter with 18 mV of 20 MHz supply ripple (ps pp) | 10.77 | 12.43 | 12.23 | at most 40 (stretch) | transistors | ripple |
-| Phase error over the last 16 cycles, closed loop at 1.0 GHz (ps) | 3.26 | 21.74 | 5.75 | at most 50 | transistors | loop |
-| Drift of that error over the last 16 cycles (ps) | 0.20 | 0.32 | 0.07 | at most 10 | transistors | loop |
-| Supply power of the analog blocks in lock at 1.0 GHz (mW) | 5.55 | | | at most 10 at tt | transistors | loop |
-| Model against transistors, settling and overshoot after a 1 ns step (%) | 6.3, 3.5 | 2.3, 4.0 | 7.4, 3.0 | at most 20 | model and transistors | loop |
-| Top band of the core alone, both buffer inputs as load (MHz) | 1518 | 1241 | 1817 | at least 1000 | transistors | osc (donar_osc.toml) |
+| Lowest frequency, code 0, vctrl 0.5 V (MHz) | 298.2 | 297.4 | 290.9 | at most 600 | transistors | vco |
+| Highest frequency, code 63, vctrl 1.3 V (MHz) | 1503 | 1247 | 1806 | at least 1000 | transistors | vco |
+| Least band overlap (%) | 84.6 | 82.4 | 85.3 | at least 10 | transistors | vco |
+| alpha gm at vdd/3 and 2vdd/3 over vmid, 1.0 GHz code | 0.906, 1.026 | 0.908, 1.021 | 0.916, 1.018 | 0.75 to 1.25 | transistors | vco |
+| Oscillator settling after en (ns) | 143.4 | 156.3 | 119.0 | at most 200 | transistors | vco |
+| Cold start, reset to lock, slowest mode (ns) | 2140 | 2260 | 2080 | at most 3000 | model | model |
+| Worst relock over the 20 ordered pairs, step-off and other-temperature cases (ns) | 625 | 755 | 615 | at most 800 (765, own row) | model | model |
+| Least and greatest loop bandwidth (MHz) | 5.55, 8.58 | 4.82, 7.72 | 6.01, 9.10 | 2.5 to 10 | model | model |
+| Least phase margin, filter fitted to the whole vctrl node (deg) | 60.0 | 63.4 | 55.3 | at least 50 (55, own row) | model | model |
+| Model C2 against the node's at the least-margin lock point (%) | -7.6 | -5.5 | -8.7 | -10 to 10 | model and transistors | model |
+| Integrated random jitter, 10 kHz to 50 MHz at 1.0 GHz (ps, estimate) | 7.34 | 6.09 | 8.43 | at most 12 (stretch 8) | model | model |
+| Reference spur at 1.0 GHz, 8 samples (dBc) | -82.9 to -69.1 | -90.2 to -66.2 | -76.7 to -66.9 | at most -35 | transistors | spur |
+| Output duty cycle at 1.0 GHz, untrimmed, 10 samples (%) | 48.7 to 51.1 | 49.9 to 52.2 | 47.9 to 50.5 | 45 to 55 | transistors | duty |
+| Period jitter with 18 mV of 20 MHz supply ripple (ps pp) | 10.95 | 12.52 | 12.50 | at most 40 (stretch) | transistors | ripple |
+| Phase error over the last 16 cycles, closed loop at 1.0 GHz (ps) | 1.33 | 19.68 | 10.01 | at most 50 | transistors | loop |
+| Drift of that error over the last 16 cycles (ps) | 0.03 | 0.03 | 0.01 | at most 10 | transistors | loop |
+| Supply power of the analog blocks in lock at 1.0 GHz (mW) | 5.53 | | | at most 10 at tt | transistors | loop |
+| Model against transistors, settling and overshoot after a 1 ns step (%) | 3.4, 5.7 | 10.0, 4.0 | 4.0, 2.5 | at most 20 | model and transistors | loop |
+| Top band of the core alone, both buffer inputs as load, fed by donar_bias (MHz) | 1517 | 1259 | 1824 | at least 1000 | transistors | osc (donar_osc.toml) |
 
 The block benches gave the figures below (transistor schematics, same run).
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
 | Pump up and down current error, iref 30 to 190 uA (%) | 2.35, 1.58 | 2.96, 2.41 | 2.02, 2.45 | at most 5 | pump |
-| Pump dummy node excursion (mV) | 18.2 | 18.6 | 18.9 | at most 30 | pump |
-| Net charge per aligned comparison (fC) | -0.13 | 0.63 | -0.78 | -2 to 2 | pump |
-| vctrl and C1 from vmid after hold (mV) | 2.35, 2.32 | 1.79, 2.27 | 1.14, 1.17 | at most 5 | pump |
+| Pump dummy node excursion (mV) | 22.9 | 22.4 | 23.5 | at most 30 | pump |
+| Net charge per aligned comparison (fC) | -0.38 | 0.49 | -1.13 | -2 to 2 | pump |
+| vctrl and C1 from vmid after hold (mV) | 2.07, 2.15 | 1.21, 1.23 | 0.47, 0.49 | at most 5 | pump |
 | Detector reset pulse (ps) | 251.5 | 364.8 | 180.9 | 100 to 400 | pfd |
 | Detector up and dn width mismatch (ps) | 0.046 | 0.021 | 0.045 | at most 5 | pfd |
 | Wrong perr samples; up or dn during clr | 0; 0 | 0; 0 | 0; 0 | 0 | pfd |
@@ -132,12 +133,12 @@ The block benches gave the figures below (transistor schematics, same run).
 | Buffer duty at 1.0 GHz and at 1.25 GHz small input (%) | 49.8, 50.4 | 50.6, 51.5 | 49.1, 49.4 | 47 to 53 | outbuf |
 | Buffer swing over vdd at 1.25 GHz (%) | 104.4 | 104.1 | 104.0 | at least 95 | outbuf |
 | Window trip against 0.6 V and 1.2 V (mV) | -6.0, -8.5 | 6.4, -9.0 | -5.8, -7.7 | -20 to 20 | vmon |
-| Bias settling after en (ns) | 60.5 | 63.5 | 68.5 | at most 200 | bias |
+| Bias settling after en, 171 fF on vmid (ns) | 85.5 | 103.0 | 71.0 | at most 200 | bias |
 | vmid (mV); bias current (uA) | 900.1; 19.99 | 855.7; 20.96 | 944.6; 20.17 | 850 to 950; 17 to 23 | bias |
-| Band DAC step from code 31 to 32 over its neighbours' mean step (LSB, extracted core) | 0.998 | 1.114 | 0.836 | 0.5 to 1.5 | dac |
+| Band DAC step from code 31 to 32 over its neighbours' mean step (LSB, extracted core) | 0.998 | 1.114 | 0.837 | 0.5 to 1.5 | dac |
 
 In the closed transistor loop donar_ctrl asserted lock and held it to the end of every run, with
-lol low at the end. Lock was asserted 580, 420 and 590 ns after the first reference edge after the
+lol low at the end. Lock was asserted 540, 410 and 560 ns after the first reference edge after the
 logic's release at tt, ss_hot and ff_cold. Every planted fault was caught: dac_msb_half
 (dac_msb_step, note fault-dac-step), race_inverted (logic_bench), v2i_resistor (bandwidth_high)
 and layout_contact (lvs of `signoff/donar_osc.toml`).
@@ -179,7 +180,7 @@ parasitics from OpenRCX, 5% derate).
 | Power at tt, 100 MHz, switching of the routed netlist in lock | 0.565 mW | plan 1.0 mW |
 | Power at tt, 100 MHz, OpenSTA's default activity | 3.15 mW | reported |
 
-With the analog blocks' 5.55 mW the IP draws about 6.1 mW at tt and 1.0 GHz, within the 10 mW
+With the analog blocks' 5.53 mW the IP draws about 6.1 mW at tt and 1.0 GHz, within the 10 mW
 of the specification. The logic's power in lock is within the plan's 1.0 mW budget; it is computed
 from the switching of a gate-level simulation of the routed netlist through a lock at 1.0 GHz, read
 by OpenSTA as a VCD (note logic-power). OpenSTA's default activity, which has every input toggle at a
@@ -194,11 +195,10 @@ nothing.
 
 | Item | Best figure | Aim | Note |
 |---|---|---|---|
-| jitter_stretch | 10.01 ps at ff_cold | 8 ps (stretch) | jitter-reference-noise |
+| jitter_stretch | 8.43 ps at ff_cold (CI run at 7ddb075, model) | 8 ps (stretch) | jitter-reference-noise, loop-margin-node |
 | osc_phase_noise | -85.1 dBc/Hz at 1 MHz, tt | -94 dBc/Hz (plan) | jitter-reference-noise |
 | crossing_bias_current | 16.6 and 24.2 uA at ss_cold and ff_hot_low | 17 to 23 uA at the crossings | crossings |
-| crossing_phase_margin | 46.2 deg at ss_rc_low | 50 deg at the crossings | crossings |
-| crossing_loop_product | 1.30 and 1.18 mA MHz/V | plan's range at the crossings | crossings |
+| crossing_loop_product | 1.31 and 1.15 mA MHz/V (make crossings on d33d7d9) | plan's range at the crossings | crossings |
 | loop_bench_cpu | about 800 CPU s a corner | 600 s (review finding R12) | ci-cpu |
 | quadrature_error, quadrature_duty_i, quadrature_duty_q, quadrature_error_stretch | not built | 3 deg, 45 to 55 %, 1.5 deg (stretch) | |
 
@@ -211,6 +211,7 @@ signoff/donar.toml` printed.
 
 | Run | Commit | Cores | Wall | CPU | Spec check | Fault check | Verdicts |
 |---|---|---|---|---|---|---|---|
+| `.ci/run` | 7ddb075 | 8 | 42 min 2 s | 233 min (13,615 s user, 384 s system) | 1540 s | 925 s | PASS, OPEN (quadrature rows not built) |
 | `.ci/run` | 6267383 | 8 | 32 min 56 s | 180 min (10,524 s user, 300 s system) | 1201 s | 732 s | PASS, OPEN (quadrature rows not built) |
 | `.ci/run` | aefc516 | 8 | 29 min 47 s | 160 min (9,334 s user, 284 s system) | 1049 s | 694 s | PASS, OPEN (quadrature rows not built) |
 | `.ci/run` | eb4a41a | 8 | 49 min 23 s | 246 min (14,378 s user, 382 s system) | 2027 s | 870 s | PASS, PASS |
@@ -225,36 +226,32 @@ add about a minute and a half of CPU to the flow bench, and before the DAC step 
 
 The sign-off starts the runs of its rows in the order of the locked limits, which list the
 transistor loop's rows first and the flow's next, so the loop bench's three corners, the logic and
-the flow start at once and the loop at ff_cold is no longer on the critical path. The fault
-dac_msb_half reruns the dac bench (about 11 CPU s a corner) where it reran the vco bench (about 340
-s a corner). In the run at aefc516 the spec check took 1049 s and the fault check 694 s, which is
-two rounds of the model bench under v2i_resistor. Each command bench prints its CPU seconds; in that
+the flow start at once. The fault dac_msb_half reruns the dac bench (about 12 CPU s a corner). In
+the run at 7ddb075 the spec check took 1540 s and the fault check 925 s, and two model runs of
+`make crossings` shared the machine during its last ten minutes. That run is over the 200 CPU
+minutes of the plan: the vco, osc and spur benches now carry donar_bias and the divider's real
+clock load (note bench-bias-loads), and each bench took more CPU than in the run at aefc516. It
+stands in `signoff/pending` as ci_cpu_budget. Each command bench prints its CPU seconds; in that
 run they were as follows (seconds, one ngspice thread each).
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| dac | 11 | 10 | 12 |
-| duty, 10 samples a corner | 875 in all, about 29 a sample | | |
-| flow (no corners) | 706 | | |
-| logic (no corners) | 277 | | |
-| loop | 671 | 605 | 773 |
-| model | 327 | 330 | 346 |
-| pump | 48 | 45 | 50 |
-| ripple | 90 | 88 | 103 |
-| spur, 8 samples a corner | 1551 in all, about 65 a sample | | |
-| vco | 295 | 292 | 379 |
+| dac | 13 | 12 | 22 |
+| duty, 10 samples a corner | 1052 in all, about 35 a sample | | |
+| flow (no corners) | 894 | | |
+| logic (no corners) | 341 | | |
+| loop | 1038 | 875 | 1185 |
+| model | 447 | 452 | 477 |
+| pump | 90 | 83 | 88 |
+| ripple | 127 | 124 | 135 |
+| spur, 8 samples a corner | 2582 in all, about 108 a sample | | |
+| vco | 463 | 430 | 700 |
 
 The loop bench is over the 10-minute cap that the design review record sets for the transistor
 loop, because the logic's input bridges double the cost of each simulated nanosecond (note ci-cpu),
-and it stands in `signoff/pending` as loop_bench_cpu.
+and it stands in `signoff/pending` as loop_bench_cpu. Run alone at tt it took 829 CPU s.
 
-The run at eb4a41a ran the same benches, logic and netlists as the run at abf1ca1 and gave the same
-figures in every row, yet each bench took 1.1 to 1.6 times the CPU seconds of the earlier run, so
-the machine ran slower. Scaled by the 1.23 of the CPU of eb4a41a over that of abf1ca1, the run at
-aefc516 would take about 37 minutes, which is an estimate and not a run (note ci-cpu, section 5).
-The run at 6267383, whose benches take their band and figure lines from shared helpers, gave the
-same value in every row and sample as the run at aefc516 and took 32 min 56 s, its loop bench
-886, 733 and 791 CPU s.
+The runs before 7ddb075 are described in note ci-cpu, section 5.
 
 ## 4 Running it
 

@@ -120,6 +120,7 @@ The CI must stay under 45 minutes on the 8 cores of this machine. The table give
 | eb4a41a | 49 min 23 s | 246 min | 2027 s | 870 s | 1005, 1026, 1255 |
 | aefc516 | 29 min 47 s | 160 min | 1049 s | 694 s | 671, 605, 773 |
 | 6267383 | 32 min 56 s | 180 min | 1201 s | 732 s | 886, 733, 791 |
+| 7ddb075 | 42 min 2 s | 233 min | 1540 s | 925 s | 1038, 875, 1185 |
 
 abf1ca1 and eb4a41a differ only in documents and in the reasons of `signoff/pending`, and their values.csv files agree in every row, corner and sample. In the run at eb4a41a every bench took 1.1 to 1.6 times its CPU seconds at abf1ca1 (vco 1.2, model 1.2, spur 1.37, duty 1.23, loop 1.29 to 1.40, pump 1.6, flow 1.17), with no other work on the machine and no steal time in vmstat during the run, so the machine itself ran slower.
 
@@ -143,3 +144,12 @@ ci_wall_time row was removed from `signoff/pending`.
 The run at 6267383, whose benches take their band and figure lines from shared helpers (the band
 lines checked equal to the former ones for every code, and the vco, dac and duty deck text checked
 identical), gave the same values.csv as the run at aefc516 and took 32 min 56 s and 180 CPU minutes.
+
+The run at 7ddb075 carries the loop filter fitted to the whole vctrl node (note loop-margin-node)
+and the vco, osc and spur benches fed by donar_bias with the divider's real clock load (note
+bench-bias-loads). It took 42 min 2 s and 233 CPU minutes, over the plan's 200. The vco bench took
+463 to 700 CPU s a corner (295 to 379 at aefc516), the spur bench 2582 s for its 24 samples (1551),
+the model bench 447 to 477 s (327 to 346) with its node runs, and the loop bench 875 to 1185 s.
+Two model runs of `make crossings` shared the machine for the last ten minutes of the fault check,
+so its 925 s is an upper bound. The row ci_cpu_budget stands in `signoff/pending` for it.
+

@@ -325,3 +325,61 @@ gave the sign-off figures to the last printed digit (bias_current 13.4348 uA at 
   relock run takes about 90 s.
 - Loop product: the vco bench's products from `make crossings` scaled by the V2I resistor's ratio at
   each corner and by the pump's scale, and the linear sweep above with gm scaled alike.
+
+## 5 Record after the loop-margin change
+
+The dummy buffer's narrower input pair (note loop-margin-node), the filter without a drawn C2, and
+the vco bench fed by donar_bias (note bench-bias-loads) changed the benches below, so `make
+crossings` was run again on the tree of d33d7d9. It stopped on bias_current before the model's
+line, so 7ddb075 lets the model run after a missed block row, and the model line was run on its own. The table gives
+the rows that moved. The other block rows read as in section 1, and bias_current again misses at
+ss_cold (13.43 uA) and ff_hot_low (32.17 uA).
+
+| Block     | Row                 | Limit             | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+| --------- | ------------------- | ----------------- | ------: | ---------: | --------: | ---------: |
+| donar_cp  | pump_up_current     | 5% at most        |    3.87 |       2.25 |      3.87 |       2.80 |
+| donar_cp  | pump_dn_current     | 5% at most        |    1.55 |       1.80 |      1.55 |       2.25 |
+| donar_cp  | pump_dummy          | 30 mV at most     |    25.8 |       29.2 |      28.4 |       28.5 |
+| donar_cp  | pump_aligned_charge | -2 to 2 fC        |    0.40 |       0.02 |      0.32 |       0.16 |
+| donar_cp  | hold_vctrl          | 5 mV at most      |    4.46 |       1.41 |      4.45 |       2.97 |
+| donar_cp  | hold_c1             | 5 mV at most      |    4.35 |       1.41 |      4.46 |       2.98 |
+| donar_bias| bias_settle         | 200 ns at most    |    94.5 |       75.5 |      68.0 |      106.0 |
+| donar_osc | range_low           | 600 MHz at most   |   210.3 |      441.8 |     330.9 |      312.6 |
+| donar_osc | range_high          | 1000 MHz at least |  1232.5 |     1612.6 |    1397.8 |     1389.1 |
+| donar_osc | band_overlap        | 10% at least      |    87.9 |       78.6 |      85.9 |       81.9 |
+| donar_osc | osc_settle          | 200 ns at most    |   190.0 |      131.9 |     145.7 |      122.8 |
+| donar_osc | kvco_flat_low       | 0.75 to 1.25      |   0.856 |      0.913 |     0.864 |      0.932 |
+| donar_osc | kvco_flat_high      | 0.75 to 1.25      |   1.003 |      1.035 |     0.982 |      1.030 |
+
+pump_dummy rises by 2 to 7 mV over the record of section 1, because the narrower pair has less gm
+to sink the idle current's mismatch, and stands within 0.8 mV of its row at ff_hot_low. The vco
+bench now runs the ring on the bias block's current, 13.4 uA at ss_cold and 32.2 uA at ff_hot_low,
+so the bands move with it: the top band at ss_cold falls to 1232 MHz and osc_settle there rises to
+190 ns, 10 ns under its row. bias_settle carries the 171 fF of the pump's and the core's vmid pins.
+
+| Figure (mA MHz/V)          | Range        | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+| -------------------------- | ------------ | ------: | ---------: | --------: | ---------: |
+| Least product, N = 6, 7    | 1.5 at least |    1.53 |       1.72 |      1.98 |   **1.31** |
+| Least product, N = 8 to 10 | 1.2 at least | **1.15** |      1.70 |      1.55 |       1.29 |
+| Greatest product           | 3.6 at most  |    2.33 |       2.38 |      3.20 |       1.75 |
+
+The model bench was run at the two passive crossings with `signoff sim benches/crossings.toml model
+--corner ss_rc_low,ff_rc_high -j 2` on the tree of 7ddb075 (421 and 431 CPU s, beside the end of
+the CI run at that commit). phase_margin is now met at ss_rc_low, so crossing_phase_margin has left
+the pending list.
+
+| Figure                                   | Limit            | ss_rc_low | ff_rc_high |
+| ---------------------------------------- | ---------------- | --------: | ---------: |
+| bandwidth_min_mhz                        | 2.5 MHz at least |      4.60 |       5.24 |
+| bandwidth_max_mhz                        | 10 MHz at most   |      9.09 |       7.32 |
+| phase_margin_deg                         | 50 at least      |     50.80 |      64.27 |
+| node_phase_margin_deg (node's own filter)|                  |     50.41 |      63.99 |
+| node_c2_error_pct                        |                  |    -12.38 |      -5.66 |
+| cold_lock_ns                             | 3000 ns at most  |      2110 |       2230 |
+| relock_ns, worst case                    | 800 ns at most   |       555 |        775 |
+| jitter_ps                                | 12 ps at most    |      7.23 |       6.97 |
+
+Relock at ff_rc_high (775 ns) is 10 ns over the 765 ns that the own row relock_held holds at the
+locked corners. The row is not judged at the crossings, and the locked row's 800 ns is met. The
+node's own margin at ss_rc_low is 0.4 deg under the model's, as at the locked corners (note
+loop-margin-node).

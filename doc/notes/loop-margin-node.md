@@ -91,9 +91,9 @@ C2.
 
 ## 4 Result
 
-The model bench was run with `signoff sim` at every locked corner and at the two passive crossings,
-on the working tree with the changes above (scratch output folders). The figures are the model's,
-fitted to the extracted core and the schematic blocks.
+The locked corners are from the clean-clone CI run at 7ddb075, and the passive crossings from `make
+crossings` on the same tree (note crossings, section 5). The figures are the model's, fitted to the
+extracted core and the schematic blocks.
 
 | Figure                          | Limit                 |    tt | ss_hot | ff_cold | ss_rc_low | ff_rc_high |
 | ------------------------------- | --------------------- | ----: | -----: | ------: | --------: | ---------: |
@@ -102,11 +102,12 @@ fitted to the extracted core and the schematic blocks.
 | node_c2_error_pct               | -10 to 10             | -7.59 |  -5.46 |   -8.69 |    -12.38 |      -5.66 |
 | bandwidth_min_mhz               | 2.5 at least          |  5.55 |   4.82 |    6.01 |      4.60 |       5.24 |
 | bandwidth_max_mhz               | 10 at most            |  8.58 |   7.72 |    9.10 |      9.09 |       7.32 |
-| relock_ns                       | 765 at most           |   625 |    755 |     545 |       555 |        765 |
-| cold_lock_ns                    | 3000 at most          |  2130 |   2250 |    2100 |      2140 |       2190 |
-| jitter_ps                       | 12 at most (8 stretch)|  7.34 |   6.09 |    8.43 |      7.38 |       6.97 |
+| relock_ns                       | 765 at most           |   625 |    755 |     615 |       555 |        775 |
+| cold_lock_ns                    | 3000 at most          |  2140 |   2260 |    2080 |      2110 |       2230 |
+| jitter_ps                       | 12 at most (8 stretch)|  7.34 |   6.09 |    8.43 |      7.23 |       6.97 |
 
-The least margin lies at N = 10, icp 3 and the low end of the window at every corner. There the
+The 765 ns of relock_held is the own row's at the locked corners; ff_rc_high, a crossing, reads
+775 ns against the locked 800 ns. The least margin lies at N = 10, icp 3 and the low end of the window at every corner. There the
 node reads 225 to 242 fF against the model's window mean, so the node's own margin is 0.3 to 0.4 deg
 under the model's. At ff_cold that leaves 54.96 deg, 0.04 deg under the own row's aim, which the
 row on the model's figure does not see. The node_c2 row is held at the three locked corners. At
