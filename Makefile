@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 SIGNOFF_FLAGS ?=
 TWO_CORES     ?= 0,1
 
-.PHONY: all netlists osdi cosim lint synth flow layout extracted layout-png loop crossings check \
+.PHONY: all netlists osdi cosim lint synth flow layout extracted layout-png loop crossings search check \
         check-two-cores test signoff clean datasheet plots
 
 all: netlists osdi cosim layout extracted
@@ -153,6 +153,15 @@ crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 || status=1; \
 	signoff sim benches/crossings.toml model --corner $(CROSSING_MODEL) -j 2 || status=1; \
 	exit $$status
+
+# The transistor loop from reset through its logic's band searches (cold start at
+# N = 10, a change to 6, back to 10) at the three corners, about an hour of CPU
+# each. It runs outside check; its results are recorded in a note.
+SEARCH_CORNERS := tt,ss_hot,ff_cold
+
+search: all
+	signoff validate benches/search.toml
+	signoff sim benches/search.toml search --corner $(SEARCH_CORNERS) -j 3
 
 test: all
 	$(PYTHON) -m pytest -q tests

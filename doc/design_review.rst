@@ -290,15 +290,23 @@ later step of the plan, named by its section of the architecture document.
      - The transistor loop takes hold and en from sources, so the handover of the hold switches
        never runs on transistors.
      - Costs a row's truth
-     - Open: the transistor loop with its logic (architecture, section 8.5).
-     - Loop bench, with hold and en from donar_ctrl, when that step is built.
+     - hold and en of the loop bench come from donar_ctrl: the bias starts on the logic's en, the
+       hold switches tie vctrl and C1 to vmid until they open with div_rst and pfd_clr on one
+       reference edge, and the model's comparison run starts from the transistors' vctrl at that
+       release with the same 1 ns step (model.release_step; note loop-hold-handover). The
+       handover showed a kick of vmid at the release, later finding L13.
+     - Loop bench at every corner (rows lock_typical, lock_corners, power, model_settling,
+       model_overshoot, lock_drift), CI run at CIRUN.
    * - R28
      - A run of the transistor loop through a band search driven by its logic stopped with
        "Timestep too small" in four of five tries, in the search after a change to N = 6.
      - Blocks a run
-     - Open: the cause is to be found and mended at the logic's answer to the fb edge, its
-       bridges or the circuit (architecture, section 8.5).
-     - A make target that runs the sequence at the three corners, recorded in a note.
+     - The stops were slivers of a step in front of breakpoints that the summed time reached a
+       rounding short: the logic's outputs 360 ps (18 steps of 20 ps) after the point that saw an
+       edge, and the reference's corners 151 ps apart. The logic's input delay is 13 ps and the
+       reference edges 151.3183 ps, written to 10 digits (note loop-search-timestep).
+     - ``make search`` at tt, ss_hot and ff_cold (note loop-search-timestep);
+       tests/test_bridge_lattice.py, which shows slivers with the former values and none with these.
 
 5 Review of the plan beyond the specification
 =============================================
@@ -349,9 +357,10 @@ small models. Each finding changed that section.
      - Clean CI runs took 200 to 246 CPU minutes by the review's count (160 and 180 in the runs at
        aefc516 and 6267383), close to or over the budget before anything is added.
      - Costs run time
-     - Open: the pair runs at 1.0 GHz only in CI, and the decks with XSPICE devices restore the
-       truncation tolerance once R28 is mended (architecture, sections 8.3 and 8.5).
-     - README, run time of the clean-clone CI runs.
+     - The decks with XSPICE devices (loop, model and logic benches, the search run) set xtrtol=7
+       (note xtrtol); the loop bench drops its open-loop presets. The pair's 1.0 GHz-only run in CI
+       comes with the pair (architecture, section 8.3).
+     - README section 3.4, the clean-clone CI run at CIRUN.
 
 6 Later findings
 ================
@@ -384,8 +393,9 @@ Simulation found the following faults, which no review had reported. Each has it
      - Trapezoidal integration stopped in the ss_hot loop with a time step of 2.5e-23 s at a
        corner of the reference source.
      - Costs a run
-     - The source edges were moved off the lattice of time steps (151 ps), and the loop bench
-       returned to trap (note loop-timestep).
+     - The source edges were moved off the lattice of time steps (151 ps, then 151.3183 ps when
+       151 ps met a lattice in the bias wait; notes loop-timestep, loop-search-timestep), and the
+       loop bench returned to trap.
      - loop bench at every corner, rows lock_corners and lock_drift.
    * - L4
      - On aligned edges the pump left a net down charge of 5 fC per comparison at ss_hot, so the
@@ -467,3 +477,12 @@ Simulation found the following faults, which no review had reported. Each has it
      - flow bench, power_lock_mw from the routed netlist simulated in lock; logic bench and the
        transistor loop with the gated logic.
 
+   * - L13
+     - With hold from donar_ctrl, the release kicks vmid from 0.900 to 1.035 V for about 60 ns
+       (donar_cp's vmid buffer tail switching off), so the oscillator runs slow for the first
+       cycles: the transistor loop overshoots 24.8% at tt against the model's 14.2%.
+     - Costs two rows (model_overshoot, model_settling at ff_cold)
+     - Open: the vmid buffer's kick in donar_cp, and the model's vmid at the release (note
+       loop-hold-handover); both rows stand in signoff/pending.
+     - Loop bench at every corner, rows model_overshoot and model_settling; the search run's relock
+       on transistors.

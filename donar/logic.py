@@ -128,7 +128,9 @@ def preload(codes, enable_at=0.2e-6):
 
 
 def pwl(points, per_line=6):
-    text = [f"{t:.6e} {v:.4g}" for t, v in points]
+    # 10 digits keep a femtosecond at 10 us, so that source corners keep their place against
+    # ngspice's step lattice (loop.EDGE)
+    text = [f"{t:.9e} {v:.4g}" for t, v in points]
     lines = [" ".join(text[i:i + per_line]) for i in range(0, len(text), per_line)]
     return "pwl(" + "\n+ ".join(lines) + ")"
 
@@ -220,6 +222,7 @@ xctrl ref_in {FB_NODE} rst_n enable mode3 mode2 mode1 mode0 addr3 addr2 addr1 ad
 {pin}
 .control
 set num_threads=1
+set xtrtol=7
 {osdi_lines()}
 tran {TIME_STEP} {stimulus.stop:.6e} 0 {TIME_STEP}
 eprvcd {" ".join(PROBES)} > {vcd}
@@ -372,6 +375,7 @@ aclk [%vd(clk_out 0)] [bench_clk] bench_adc
 
 .control
 set num_threads=1
+set xtrtol=7
 {osdi_lines()}
 tran {TIME_STEP} {stop:.6e} 0 {TIME_STEP}
 eprvcd bench_clk > {vcd}

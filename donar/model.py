@@ -172,6 +172,19 @@ def relock_netlist(params, vdd, case):
     return netlist(case["name"], params, vdd, "\n".join(lines), t_write + RELOCK_RUN), t_write
 
 
+def released_pins(vdd, code, ratio, vctrl, t_release):
+    """Band, ratio and pump pins held, div_rst and pfd_clr falling at t_release, and vctrl and C1
+    starting at vctrl."""
+    lines = [switched(f"vb{b}", f"b{b}", x, x, 0, vdd) for b, x in zip(range(6), bits(code, 6))]
+    lines += [switched(f"vp{b}", f"p{b}", x, x, 0, vdd) for b, x in zip(range(4), bits(ratio, 4))]
+    lines += [switched(f"vi{b}", f"i{b}", x, x, 0, vdd) for b, x in zip(range(3), bits(4, 3))]
+    return lines + [
+        f"vrst     div_rst 0 pwl(0 {vdd} {t_release:.5e} {vdd} {t_release + 50e-12:.5e} 0)",
+        f"vclr     pfd_clr 0 pwl(0 {vdd} {t_release:.5e} {vdd} {t_release + 50e-12:.5e} 0)",
+        f".ic v(vctrl)={vctrl:.5f} v(xpll.c1)={vctrl:.5f}",
+    ]
+
+
 def step_netlist(params, vdd, code, vctrl, ratio=STEP_RATIO, step=STEP_SIZE):
     """Locked at a ratio from its code and vctrl, then the reference moves `step` early."""
     delay = TREF
@@ -181,14 +194,7 @@ def step_netlist(params, vdd, code, vctrl, ratio=STEP_RATIO, step=STEP_SIZE):
     t_switch = first_early - 0.2 * TREF
     lines = [reference(delay, vdd, first_early + STEP_RUN, t_switch, step), f"vvdd     vdd    0  {vdd}",
              f"ven      en     0  {vdd}", "vhold    hold   0  0"]
-    lines += [switched(f"vb{b}", f"b{b}", x, x, 0, vdd) for b, x in zip(range(6), bits(code, 6))]
-    lines += [switched(f"vp{b}", f"p{b}", x, x, 0, vdd) for b, x in zip(range(4), bits(ratio, 4))]
-    lines += [switched(f"vi{b}", f"i{b}", x, x, 0, vdd) for b, x in zip(range(3), bits(4, 3))]
-    lines += [
-        f"vrst     div_rst 0 pwl(0 {vdd} {t_release:.5e} {vdd} {t_release + 50e-12:.5e} 0)",
-        f"vclr     pfd_clr 0 pwl(0 {vdd} {t_release:.5e} {vdd} {t_release + 50e-12:.5e} 0)",
-        f".ic v(vctrl)={vctrl:.5f} v(xpll.c1)={vctrl:.5f}",
-    ]
+    lines += released_pins(vdd, code, ratio, vctrl, t_release)
     return netlist("phase step", params, vdd, "\n".join(lines), first_early + STEP_RUN), first_early
 
 
@@ -220,7 +226,9 @@ def run_netlists(netlists, folder, name, extra=()):
     missing = [str(path) for path in OSDI if not path.exists()]
     if missing:
         raise ModelError("model not built (make osdi): " + ", ".join(missing))
-    control = ["set num_threads=1"] + [f"pre_osdi {path}" for path in OSDI]
+    # The model's detector and divider are XSPICE devices, for which ngspice cuts trtol from 7
+    # to 1; xtrtol sets it back (note xtrtol).
+    control = ["set num_threads=1", "set xtrtol=7"] + [f"pre_osdi {path}" for path in OSDI]
     for index, text in enumerate(netlists):
         path = folder / f"{name}_{index:03d}.cir"
         path.write_text(text)
@@ -356,28 +364,57 @@ def cold_start(fit, params, folder, ratios=RATIOS):
     return results
 
 
-def phase_step(params, folder, vdd, code, vctrl, ratio=STEP_RATIO, step=STEP_SIZE, name="step"):
-    """The model's response to a reference phase step: settling to 50 ps (counted from the
-    first early reference edge to the first of 16 edges in the window) and overshoot."""
-    text, first_early = step_netlist(params, vdd, code, vctrl, ratio, step)
-    path, = run_netlists([text], folder, name)
+def step_response(path, vdd, first_early, step):
+    """Settling to 50 ps, counted from the first early reference edge to the first of 16 edges in
+    the window, and overshoot, of a run whose reference moved `step` early at first_early."""
     times, errors, _, _ = phase_errors(path, vdd)
     keep = times >= first_early - TREF / 4
     times, errors = times[keep], errors[keep]
-    if times.size < HOLD_CYCLES or abs(errors[0]) < step / 2:
+    if times.size < HOLD_CYCLES or abs(errors[0]) < abs(step) / 2:
         raise ModelError("the phase step did not reach the feedback edges")
     settle = measure.settling_time(times, errors, WINDOW, HOLD_CYCLES, start=times[0])
     return {"settle": settle, "overshoot_pct": measure.overshoot_pct(errors),
             "initial": float(errors[0]), "times": times, "errors": errors}
 
 
-def comparison(fit, folder, ratio=STEP_RATIO):
-    """The model's side of the loop bench: the band code and vctrl that the transistor loop
-    starts from, and the model's response to the same 1 ns reference step from there."""
-    code = search_codes(fit)[ratio]
-    vctrl = lock_vctrl(fit, code, ratio)
-    step = phase_step(Path(folder) / "donar_pll_model.param", folder, fit.vdd, code, vctrl, ratio)
-    return code, vctrl, step
+def phase_step(params, folder, vdd, code, vctrl, ratio=STEP_RATIO, step=STEP_SIZE, name="step"):
+    """The model's response to a reference phase step: settling to 50 ps (counted from the
+    first early reference edge to the first of 16 edges in the window) and overshoot."""
+    text, first_early = step_netlist(params, vdd, code, vctrl, ratio, step)
+    path, = run_netlists([text], folder, name)
+    return step_response(path, vdd, first_early, step)
+
+
+def release_netlist(params, vdd, code, vctrl, ratio, stop, advance=0.0):
+    """Held at a code with vctrl and C1 at vctrl, released 0.39 ns after the first reference rise;
+    every reference rise after the first fall comes `advance` seconds early."""
+    t_release = TREF + LOGIC_DELAY
+    lines = [reference(TREF, vdd, stop, TREF * 1.5 + EDGE, advance), f"vvdd     vdd    0  {vdd}",
+             f"ven      en     0  {vdd}", "vhold    hold   0  0"]
+    lines += released_pins(vdd, code, ratio, vctrl, t_release)
+    return netlist("release step", params, vdd, "\n".join(lines), stop), t_release
+
+
+def release_step(params, folder, vdd, code, vctrl, ratio=STEP_RATIO, step=STEP_SIZE):
+    """The model's side of the transistor loop bench, started as the logic starts it there.
+
+    The loop is held with vctrl at the transistors' value at their release and released on a
+    reference edge; the first reference rise after the release comes `step` ahead of fb's first
+    edge. A first run finds that edge, and the second moves the reference to it. Settling and
+    overshoot are counted as in phase_step, from that first early rise.
+    """
+    first_text, t_release = release_netlist(params, vdd, code, vctrl, ratio, 4 * TREF)
+    path, = run_netlists([first_text], folder, "release_first")
+    time, waves = measure.read_wrdata(path, ["ref", "fb", "vctrl"])
+    first_fb = measure.first_crossing(time, waves["fb"], vdd / 2, after=t_release)
+    first_early = first_fb - step
+    advance = 2 * TREF - first_early
+    if first_early < t_release or abs(advance) > TREF / 2 - 2 * EDGE:
+        raise ModelError(f"fb came {(first_fb - t_release) * 1e9:.3g} ns after the release, "
+                         f"too soon or too late for a reference rise {step * 1e9:.3g} ns ahead of it")
+    text, _ = release_netlist(params, vdd, code, vctrl, ratio, first_early + STEP_RUN, advance)
+    path, = run_netlists([text], folder, "release_step")
+    return {**step_response(path, vdd, first_early, step), "first_fb": first_fb}
 
 
 def agreement_pct(model_value, transistor_value):

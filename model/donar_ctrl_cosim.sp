@@ -7,7 +7,16 @@
 + rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 perr vlo vhi
 + band5 band4 band3 band2 band1 band0 p3 p2 p1 p0 icp2 icp1 icp0
 + div_rst pfd_clr hold en lock lol cal_fail vdd vss
-+ vdd_level=1.8 t_in=10p t_clk_q=350p t_edge=80p
++ vdd_level=1.8 t_in=13p t_clk_q=350p t_edge=80p
+
+* An adc_bridge sees an edge at the time point after its crossing, and each output
+* then changes t_in + t_clk_q later. With no faster event the steps between are
+* the deck's bound, 20 ps in the transistor loop, so a sum of 360 ps would put every
+* output's breakpoint on that lattice. Past 3.8 us the summed time would then fall a few
+* rounding units short of the breakpoint, beyond ngspice's least step, and the
+* sliver of a step that follows would stop the run. 363 ps is a whole number of none of
+* the benches' bounds (20, 50 and 250 ps), nor 30 ps more than one of 20 ps, where
+* the steps of 2, 4, 8 and 16 ps after a breakpoint end (note loop-search-timestep).
 
 * input bridges
 ain [ %vd(ref_clk vss) %vd(fb_clk vss) %vd(rst_n vss) %vd(enable vss) %vd(mode3 vss)

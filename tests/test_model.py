@@ -146,6 +146,21 @@ def test_step_agrees_with_the_linear_loop(tmp_path):
     assert step["overshoot_pct"] == pytest.approx(overshoot, rel=0.2)
 
 
+@pytest.mark.parametrize("step", [1e-9, -1e-9])
+def test_release_step_starts_one_step_from_fb(tmp_path, step):
+    # Released at the lock point, the model's first early rise comes the step ahead of fb's first
+    # edge, so the first error is the step with its sign, and the response agrees with the
+    # locked loop's step.
+    code = model.search_codes(DEFAULTS)[10]
+    vctrl = model.lock_vctrl(DEFAULTS, code, 10)
+    released = model.release_step(fit.DEFAULTS, tmp_path, 1.8, code, vctrl, 10, step)
+    locked = model.phase_step(fit.DEFAULTS, tmp_path, 1.8, code, vctrl, step=step)
+    assert released["initial"] == pytest.approx(step, abs=20e-12)
+    assert model.TREF < released["first_fb"] < 3 * model.TREF
+    assert released["settle"] == pytest.approx(locked["settle"], abs=2 * model.TREF)
+    assert released["overshoot_pct"] == pytest.approx(locked["overshoot_pct"], abs=5)
+
+
 # -----------------------------------------------------------------------------
 # Tracker emulation
 # -----------------------------------------------------------------------------

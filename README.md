@@ -45,7 +45,9 @@ ref_in ----------|----|------|-----------|----------|-------|--> donar_pfd --up/
 The transistor top, spice/donar_pll.spice, holds the analog blocks. In the closed transistor loop
 (bench loop) donar_ctrl runs through ngspice's d_cosim with Verilator, clocked by the transistor
 reference and fb. It starts from a stored band code, releases the divider and the detector and
-runs its lock detector; hold and en come from sources so that the run starts from the preset vctrl.
+runs its lock detector; hold and en come from donar_ctrl too, so the bias starts on the logic's en and
+the hold switches open with div_rst and pfd_clr on one reference edge. `make search` runs the same
+loop from reset through the logic's band searches (note loop-search-timestep).
 The logic bench runs donar_ctrl around the behavioural model (section 3).
 
 ## 2 Power-up sequence and registers
@@ -200,6 +202,8 @@ nothing.
 | crossing_bias_current | 16.6 and 24.2 uA at ss_cold and ff_hot_low | 17 to 23 uA at the crossings | crossings |
 | crossing_loop_product | 1.31 and 1.15 mA MHz/V (make crossings on d33d7d9) | plan's range at the crossings | crossings |
 | loop_bench_cpu | about 800 CPU s a corner | 600 s (review finding R12) | ci-cpu |
+| model_overshoot | errors 42.7, 44.9 and 70.0% at tt, ss_hot and ff_cold (signoff sim loop at each corner, hold from donar_ctrl; schematic blocks, extracted core) | error at most 20% | loop-hold-handover |
+| model_settling | error 31.0% at ff_cold (18.2% at tt, 17.0% at ss_hot; same runs) | error at most 20% | loop-hold-handover |
 | quadrature_error, quadrature_duty_i, quadrature_duty_q, quadrature_error_stretch | not built | 3 deg, 45 to 55 %, 1.5 deg (stretch) | |
 
 ### 3.4 Run time
@@ -279,6 +283,7 @@ and runs `make check`, which runs `signoff run` on both configurations, `signoff
 | `make loop` | the transistor loop at tt and its lock transient, doc/img/lock_transient.png |
 | `make phase-noise` | the model bench at tt and the phase noise by source, doc/img/phase_noise_tt.png |
 | `make crossings` | each block's shortest bench at the four crossings of the corner ranges (run once, outside CI) |
+| `make search` | the transistor loop from reset through its logic's band searches (cold start at N = 10, a change to 6, back to 10) at tt, ss_hot and ff_cold, about an hour of CPU a corner (outside CI; note loop-search-timestep) |
 | `make test` | the project's tests (pytest, Icarus reset and shift tests) |
 | `make signoff` | `signoff run` on signoff/donar_osc.toml and signoff/donar.toml |
 | `make check` | test and signoff, as CI runs them |
@@ -299,7 +304,7 @@ The sources are laid out as follows.
 | spice/donar_pll.spice | PLL top |
 | rtl/ | donar_ctrl: sequencer, band_search, tracker, lock_detect, watchdog, regs, and the d_cosim wrapper |
 | flow/ | the OpenROAD flow of donar_ctrl: run.sh and the design folder (config.mk, constraint.sdc, corner scripts) |
-| benches/ | ngspice benches of the blocks, and the crossings configuration |
+| benches/ | ngspice benches of the blocks, and the crossings and search configurations |
 | donar/ | command benches, the block fit, the linear loop, the noise budget, measurements and plots (Python) |
 | model/ | behavioural loop: Verilog-A oscillator, pump and window, XSPICE detector and divider, the d_cosim deck |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

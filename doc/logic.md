@@ -247,8 +247,8 @@ same d_cosim wrapper around the PLL top donar_pll. It is clocked by ref_in and b
 five inputs from the loop is loaded with 5 fF for one hd input and its wire. After reset the bench
 writes the band code of N = 10 with bit 7 set to address 10 and the pump current to address 0, so
 the sequencer leaves the hold settle for the release without a search, as in a relock from a
-stored code. hold and en come from sources, because the logic's hold ties vctrl to vmid until the
-release and the run starts from the preset vctrl with the bias running.
+stored code. hold and en also come from the logic: the bias starts on en (80.6 ns after the start
+of the bench), and hold ties vctrl and C1 to vmid until the release (note loop-hold-handover).
 
 The divider's first edge after the release depends on the oscillator's phase at that moment. A
 first run of the deck therefore stops just after that edge, and the second run repeats it exactly
@@ -256,8 +256,8 @@ up to the release and moves the next reference rise to 1 ns ahead of the edge, w
 that the model is compared on. The bench reads the figures below from the logic's outputs, and a
 missing waveform or a lock that never rises stops it with an error.
 
-| Figure | Meaning | tt (schematic) |
+| Figure | Meaning | tt (schematic blocks, extracted core; `signoff sim signoff/donar.toml loop --corner tt` with hold from donar_ctrl) |
 |---|---|---|
-| lock_assert_ns | lock rises, from the first reference rise after the release | 580.4 |
+| lock_assert_ns | lock rises, from the first reference rise after the release | 600.4 |
 | lock_held | 1 when lock stays high from then to the end of the run (850 ns) | 1 |
 | lol_end | lol at the end of the run | 0 |
