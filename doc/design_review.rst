@@ -296,7 +296,8 @@ later step of the plan, named by its section of the architecture document.
        release with the same 1 ns step (model.release_step; note loop-hold-handover). The
        handover showed a kick of vmid at the release, later finding L13.
      - Loop bench at every corner (rows lock_typical, lock_corners, power, model_settling,
-       model_overshoot, lock_drift), CI run at CIRUN.
+       model_overshoot, lock_drift): signoff sim loop at each corner and the clean-clone run at
+       295d331, which gave the same figures.
    * - R28
      - A run of the transistor loop through a band search driven by its logic stopped with
        "Timestep too small" in four of five tries, in the search after a change to N = 6.
@@ -306,7 +307,8 @@ later step of the plan, named by its section of the architecture document.
        edge, and the reference's corners 151 ps apart. The logic's input delay is 13 ps and the
        reference edges 151.3183 ps, written to 10 digits (note loop-search-timestep).
      - ``make search`` at tt, ss_hot and ff_cold (note loop-search-timestep);
-       tests/test_bridge_lattice.py, which shows slivers with the former values and none with these.
+       tests/test_bridge_lattice.py, which shows slivers with the former values and none with these;
+       completed at all three corners at 295d331.
 
 5 Review of the plan beyond the specification
 =============================================
@@ -360,7 +362,8 @@ small models. Each finding changed that section.
      - The decks with XSPICE devices (loop, model and logic benches, the search run) set xtrtol=7
        (note xtrtol); the loop bench drops its open-loop presets. The pair's 1.0 GHz-only run in CI
        comes with the pair (architecture, section 8.3).
-     - README section 3.4, the clean-clone CI run at CIRUN.
+     - README section 3.4 and note xtrtol; the clean-clone run at 295d331 is not a valid time record
+       (it shared the machine), so the budget stays open (ci_cpu_budget in signoff/pending).
 
 6 Later findings
 ================

@@ -215,6 +215,7 @@ signoff/donar.toml` printed.
 
 | Run | Commit | Cores | Wall | CPU | Spec check | Fault check | Verdicts |
 |---|---|---|---|---|---|---|---|
+| `.ci/run` | 295d331 | 8, shared for its first 30 min with three `make search` runs | not finished when recorded | not recorded | 3475 s | not recorded | donar_osc PASS; donar ERROR: the flow bench timed out at signoff's default 30 minutes in detailed routing, so its six logic rows gave no value (every other row as in signoff/pending) |
 | `.ci/run` | 7ddb075 | 8 | 42 min 2 s | 233 min (13,615 s user, 384 s system) | 1540 s | 925 s | PASS, OPEN (quadrature rows not built) |
 | `.ci/run` | 6267383 | 8 | 32 min 56 s | 180 min (10,524 s user, 300 s system) | 1201 s | 732 s | PASS, OPEN (quadrature rows not built) |
 | `.ci/run` | aefc516 | 8 | 29 min 47 s | 160 min (9,334 s user, 284 s system) | 1049 s | 694 s | PASS, OPEN (quadrature rows not built) |
@@ -254,6 +255,13 @@ run they were as follows (seconds, one ngspice thread each).
 The loop bench is over the 10-minute cap that the design review record sets for the transistor
 loop, because the logic's input bridges double the cost of each simulated nanosecond (note ci-cpu),
 and it stands in `signoff/pending` as loop_bench_cpu. Run alone at tt it took 829 CPU s.
+
+The run at 295d331 is not a valid record of time: three `make search` runs shared the machine for
+its first half hour, its spec check took 3475 s, and the flow bench, which takes about 15 minutes
+alone, hit signoff's default time-out of 30 minutes. The flow bench now has 60 minutes, and no
+clean-clone run has been made since. Its loop bench took 1697, 1623 and 2080 CPU s at tt, ss_hot
+and ff_cold (note ci-cpu, section 6), so ci_cpu_budget stays in `signoff/pending`; the run on two
+cores was not repeated.
 
 The runs before 7ddb075 are described in note ci-cpu, section 5.
 

@@ -32,4 +32,16 @@ The stand-in deck gives no step under 1e-18 s over 7 us with both changes, again
 
 ## 4 Runs
 
-RESULTS
+`make search` runs `signoff sim benches/search.toml search --corner tt,ss_hot,ff_cold -j 3` (schematic blocks, extracted core): the whole transistor loop with donar_ctrl through d_cosim, every control from the logic and no register write, xtrtol=7, the 20 ps bound, from reset to 5.8 us. N = 10 from the start, N = 6 from 2.7025 us, N = 10 again from 5.0025 us. Each segment is timed from its start (the end of reset at 20 ns, or the mode change): settling is the first of 16 reference cycles that stay within 50 ps to the segment's end, lock the rise of the logic's lock flag. The runs shared the machine with four to eleven other ngspice runs.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| run reached 5.8 us | yes | yes | yes |
+| cold start at N = 10: code, settle, lock flag | 24, 1810 ns, 2121 ns | 36, 2080 ns, 2261 ns | 16, 1950 ns, 2271 ns |
+| N = 6, no stored code: code, settle, lock flag | 5, 1768 ns, 2048 ns | 9, 1878 ns, 2038 ns | 1, 1778 ns, 2078 ns |
+| back to N = 10, stored code: code, settle, lock flag | 24, 228 ns, 548 ns | 36, 518 ns, 688 ns | 16, 358 ns, 678 ns |
+| greatest error over each segment's last 16 cycles | 1.7, 3.1, 1.9 ps | 15.2, 17.8, 22.1 ps | 10.7, 5.0, 11.4 ps |
+| cal_fail, lol at the end | 0, 0 | 0, 0 | 0, 0 |
+| cpu_s | 4305 | 4111 | 5344 |
+
+Every segment settled within the specification's times (3 us for a start with a search, 800 ns for a relock), the search at N = 10 kept the code that the model's search picks for the loop bench at tt and ss_hot (24 and 36, the loop bench's start_code) and one code above it at ff_cold (16 against 15, not traced further), and lock stayed high to each segment's end. The runs passed 3.81 us, where the former delays would have put slivers, and the split windows of both searches.
