@@ -94,7 +94,12 @@ def control_sources(vdd, code, rises, stop):
     """rst_n, enable, mode and the register writes that store the code and the pump current."""
     falls = [rise + REF_PERIOD / 2 for rise in rises]
     writes = [(WRITE_AT, RATIO, 0x80 | code), (WRITE_AT + 2 * REF_PERIOD, 0, ICP)]
-    stimulus = logic.Stimulus(stop, list(zip(rises, falls)), mode=[(0.0, RATIO)], writes=writes)
+    return stimulus_sources(vdd, logic.Stimulus(stop, list(zip(rises, falls)), mode=[(0.0, RATIO)],
+                                                writes=writes))
+
+
+def stimulus_sources(vdd, stimulus):
+    """rst_n, enable, mode and the register port of a logic.Stimulus as sources."""
     addr, wdata, we, _ = stimulus.port()
     return f"""vrst rst_n 0 {logic.pwl(logic.level_points(stimulus.rst, vdd))}
 venable enable 0 {logic.pwl(logic.level_points(stimulus.enable, vdd))}
@@ -107,8 +112,12 @@ vwe we 0 {logic.pwl(logic.level_points(we, vdd))}
 
 def loop_body(vdd, code, vctrl, rises, stop):
     """Sources of the run; vctrl and C1 start near vmid, where the logic's hold then ties them."""
-    return (reference_source(vdd, rises) + control_sources(vdd, code, rises, stop)
-            + f".ic v(vctrl)={vctrl:.4f} v(xpll.c1)={vctrl:.4f} v(xpll.outp)={vdd} v(xpll.outn)=0\n")
+    return reference_source(vdd, rises) + control_sources(vdd, code, rises, stop) + start(vdd, vctrl)
+
+
+def start(vdd, vctrl):
+    """vctrl and C1 at a start value, and the ring's outputs apart so that it starts at once."""
+    return f".ic v(vctrl)={vctrl:.4f} v(xpll.c1)={vctrl:.4f} v(xpll.outp)={vdd} v(xpll.outn)=0\n"
 
 
 def run_control(saved, stop, written):

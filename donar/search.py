@@ -19,14 +19,12 @@ BACK_AT     = 5.0e-6
 STOP        = 5.8e-6
 COLD_LIMIT  = 3.0e-6
 RELOCK_LIMIT = 800e-9
-WINDOW      = 50e-12
-HOLD_CYCLES = 16
 
 # Mode changes come a quarter of a reference cycle after a rise, with the logic's 100 ps input
 # edges, so that no source corner lies on the lattice of 20 ps steps from a reference corner.
 QUARTER     = loop.REF_PERIOD / 4
 
-SEGMENTS = (("cold", 10, 0.0), ("six", 6, CHANGE_AT), ("relock", 10, BACK_AT))
+SEGMENTS = ("cold", "six", "relock")
 LIMITS   = {"cold": COLD_LIMIT, "six": COLD_LIMIT, "relock": RELOCK_LIMIT}
 BANDS    = [f"band{b}" for b in range(5, -1, -1)]
 
@@ -50,16 +48,7 @@ def body(vdd, vctrl):
     edges = rises()
     stimulus = logic.Stimulus(STOP, [(rise, rise + loop.REF_PERIOD / 2) for rise in edges],
                               mode=changes(), rst=[(0.0, 0), (RESET_END, 1)])
-    addr, wdata, we, _ = stimulus.port()
-    return (loop.reference_source(vdd, edges)
-            + f"""vrst rst_n 0 {logic.pwl(logic.level_points(stimulus.rst, vdd))}
-venable enable 0 {logic.pwl(logic.level_points(stimulus.enable, vdd))}
-{logic.bus_sources("mode", stimulus.mode, 4, vdd)}
-{logic.bus_sources("addr", addr, 4, vdd)}
-{logic.bus_sources("wdata", wdata, 8, vdd)}
-vwe we 0 {logic.pwl(logic.level_points(we, vdd))}
-.ic v(vctrl)={vctrl:.4f} v(xpll.c1)={vctrl:.4f} v(xpll.outp)={vdd} v(xpll.outn)=0
-""")
+    return loop.reference_source(vdd, edges) + loop.stimulus_sources(vdd, stimulus) + loop.start(vdd, vctrl)
 
 
 def simulate(header, netlist, folder, vdd):
@@ -85,9 +74,9 @@ def judge_segment(time, waves, vdd, name, start, end):
     fb = fb[(fb >= start) & (fb < end + loop.REF_PERIOD / 2)]
     times, errors = measure.phase_errors(ref, fb)
     result = {f"{name}_code": code_at(time, waves, end, vdd),
-              f"{name}_lock_error_ps": measure.lock_error(errors, HOLD_CYCLES) * 1e12}
+              f"{name}_lock_error_ps": measure.lock_error(errors, loop.HOLD_CYCLES) * 1e12}
     try:
-        settle = measure.settling_time(times, errors, WINDOW, HOLD_CYCLES, start=start)
+        settle = measure.settling_time(times, errors, loop.WINDOW, loop.HOLD_CYCLES, start=start)
         result[f"{name}_settle_ns"] = settle * 1e9
         result[f"{name}_settle_ok"] = int(settle <= LIMITS[name])
     except measure.MeasureError as error:
@@ -108,14 +97,14 @@ def judge(time, waves, vdd):
     if time[-1] < STOP * (1 - 1e-6):
         raise ngspice.SimulationError(f"the run ended at {time[-1]:.6g} s, short of {STOP:.3g} s")
     result = {}
-    starts = [changes()[0][0] + RESET_END, changes()[1][0], changes()[2][0]]
+    starts = [RESET_END] + [time for time, _ in changes()[1:]]
     ends = starts[1:] + [STOP]
-    for (name, _, _), start, end in zip(SEGMENTS, starts, ends):
+    for name, start, end in zip(SEGMENTS, starts, ends):
         result.update(judge_segment(time, waves, vdd, name, start, end))
     result["cal_fail_seen"] = int(np.any(waves["cal_fail"] >= vdd / 2))
     result["lol_end"] = measure.logic_level(time, waves["lol"], vdd / 2, time[-1])
     result["sequence_ok"] = int(all(result[f"{name}_settle_ok"] and result[f"{name}_lock_held"]
-                                    for name, _, _ in SEGMENTS)
+                                    for name in SEGMENTS)
                                 and not result["cal_fail_seen"] and not result["lol_end"])
     return result
 
