@@ -20,6 +20,12 @@ MONITOR_IBIAS      = "l=2 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58"
 # tt, hold off, vctrl at 0.9 V, reads 68 fF (130 fF with hold on).
 PUMP_VMID          = "68f"
 
+# The oscillator core's vmid pin reads 103 fF in an ac run of the extracted core at tt. On vctrl
+# the node run at ff_cold reads 114 fF for the core's pin and 8 fF for the window monitor's.
+OSC_VMID           = "103f"
+OSC_VCTRL          = "114f"
+MONITOR_VCTRL      = "8f"
+
 
 # -----------------------------------------------------------------------------
 # Loads
@@ -47,3 +53,16 @@ def pump_inputs(ibias, iref, vmid, vss):
 def monitor_input(ibias, vss):
     """donar_vmon's ibias diode."""
     return [f"xvmbias {ibias} {ibias} {vss} {vss} {NFET} {MONITOR_IBIAS}"]
+
+
+def oscillator_vmid(vmid, vss):
+    """donar_osc's vmid pin."""
+    return [f"cosvmid {vmid} {vss} {OSC_VMID}"]
+
+
+def vctrl_inputs(vctrl, vss):
+    """donar_osc's and donar_vmon's vctrl pins."""
+    return [
+        f"cosvctrl {vctrl} {vss} {OSC_VCTRL}",
+        f"cvmvctrl {vctrl} {vss} {MONITOR_VCTRL}",
+    ]

@@ -6,10 +6,10 @@ import sys
 
 import numpy as np
 
-from donar import ngspice
+from donar import loads, ngspice
 from donar.measure import MeasureError, read_wrdata
-from donar.pump_measure import (charge_per_comparison, current_error_pct, excursion,
-                                ideal_current, mismatch_pct, value_at)
+from donar.pump_measure import (charge_per_comparison, current_error_pct, excursion, ideal_current,
+                                mean_over, mismatch_pct, offset_from, signed_excursion, worst)
 
 IREFS = (30e-6, 100e-6, 140e-6, 190e-6)
 LEVELS = (1 / 3, 1 / 2, 2 / 3)
@@ -17,18 +17,28 @@ TRIM_IREF = 100e-6
 TRIM_CODES = (3, 5)
 RESET_CODE = 4
 IBIAS = 20e-6
-HOLD_IREF = 100e-6
-HOLD_STARTS = (0.5, 1.3, 0.0)
 
 EDGE = 80e-12
 UP_PULSE = (10e-9, 13e-9)
 DOWN_PULSE = (30e-9, 33e-9)
 IDLE_START = 5e-9
-HOLD_RISE = 2e-9
-HOLD_SAMPLES = (62e-9, 62e-9, 102e-9)
 STOP = 110e-9
 STEP = 20e-12
 MAX_STEP = 50e-12
+
+# hold from the edges of the vctrl window and from a cold start
+HOLD_IREF = 100e-6
+HOLD_STARTS = (0.6, 1.2, 0.0)
+# after the bias block's 200 ns of settling from en
+HOLD_RISE = 250e-9
+# The logic releases hold 70 ns after it rises on a relock. A cold start holds through the bias
+# wait and the settle, 260 ns at least, so the 0 V start is judged at 100 ns.
+HOLD_JUDGED = (70e-9, 70e-9, 100e-9)
+HOLD_STOP = HOLD_RISE + 105e-9
+HOLD_STEP = 100e-12
+HOLD_MAX_STEP = 500e-12
+SETTLED_SPAN = 100e-9
+SETTLED_SPREAD = 1e-3
 
 ALIGNED_IREF = 100e-6
 ALIGNED_PERIOD = 5e-9
@@ -126,9 +136,9 @@ def current_deck(header, netlist, vdd):
 
 
 def pulse_deck(header, netlist, vdd):
-    """3 ns pulses into a forced vctrl, and hold from three starts into the filter."""
+    """3 ns pulses into a forced vctrl."""
     pulses = pulse_cases()
-    lines = frame("donar_cp dummy node and hold", header, netlist, vdd)
+    lines = frame("donar_cp dummy node", header, netlist, vdd)
     lines += [
         "* 3 ns up and dn pulses, 80 ps edges through 50 ohm",
         f"vup    up_s   0  {pulse(*UP_PULSE, vdd)}",
@@ -140,36 +150,66 @@ def pulse_deck(header, netlist, vdd):
         "rdn    dn_s   dn   50",
         "rdnb   dnb_s  dnb  50",
         "",
-        f"vhold  hold_s 0  pwl(0 0 {HOLD_RISE:.4e} 0 {HOLD_RISE + EDGE:.4e} {vdd})",
-        "rhold  hold_s hold 50",
-        "",
-        ".subckt holding hold vmsrc lo hi",
-        f"vsup   vsupply 0 {vdd}",
-        "rmid   vmsrc vmid 50k",
-        f"ibias  vsupply ibias {IBIAS}",
-        f"iin    vsupply iref {HOLD_IREF}",
-        "xcp    lo hi lo hi hi lo lo hold vmid ibias iref vctrl c1 vsupply 0 donar_cp",
-        "xlpf   vctrl c1 0 donar_lpf",
-        ".ends",
-        "",
     ]
     for index, (iref, level) in enumerate(pulses):
         lines.append(f"xp{index} up upb dn dnb vmsrc lo hi forced level={level * vdd:.5f} "
                      f"iin={iref:.4e} {bits(RESET_CODE, vdd)}")
-    for index, _ in enumerate(HOLD_STARTS):
-        lines.append(f"xh{index} hold vmsrc lo hi holding")
-    starts = " ".join(f"v(xh{i}.vctrl)={v} v(xh{i}.c1)={v}" for i, v in enumerate(HOLD_STARTS))
-    vectors = ["v(vmsrc)", f"i(v.xp{nominal_pulse()}.vsup)"]
+    vectors = [f"i(v.xp{nominal_pulse()}.vsup)"]
     vectors += [f"v(xp{i}.xcp.vdum)" for i, _ in enumerate(pulses)]
-    vectors += [f"v(xh{i}.vctrl) v(xh{i}.c1)" for i, _ in enumerate(HOLD_STARTS)]
     lines += [
-        f".ic {starts}",
         "",
         ".control",
         "set num_threads=1",
         f"tran {STEP} {STOP} 0 {MAX_STEP}",
         f"linearize",
         f"wrdata pump.wrdata {' '.join(vectors)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def hold_deck(header, netlist, vdd):
+    """Hold from three starts into the filter, each start on its own donar_bias."""
+    lines = [
+        "* donar_cp hold on the bias ladder's vmid",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "vlo    lo     0  0",
+        f"vhi    hi     0  {vdd}",
+        f"vhold  hold_s 0  pwl(0 0 {HOLD_RISE:.4e} 0 {HOLD_RISE + EDGE:.4e} {vdd})",
+        "rhold  hold_s hold 50",
+        "",
+        "* Every start has its own supply and donar_bias, en high from the start, and carries the",
+        "* oscillator's and the window monitor's pins on vmid and vctrl.",
+        ".subckt holding hold lo hi",
+        f"vsup   vsupply 0 {vdd}",
+        "xbias  vsupply ibosc ibbuf1 ibbuf2 ibcp ibvmon vmid vreflo vrefhi vsupply 0 donar_bias",
+    ]
+    for name in ("osc", "buf1", "buf2"):
+        lines.append(f"xd{name:<5} ib{name} ib{name} 0 0 {loads.NFET} L=1 W=2 nf=1 "
+                     "ad=0.58 as=0.58 pd=4.58 ps=4.58")
+    lines += [
+        *loads.monitor_input("ibvmon", "0"),
+        *loads.oscillator_vmid("vmid", "0"),
+        f"iin    vsupply iref {HOLD_IREF}",
+        "xcp    lo hi lo hi hi lo lo hold vmid ibcp iref vctrl c1 vsupply 0 donar_cp",
+        "xlpf   vctrl c1 0 donar_lpf",
+        *loads.vctrl_inputs("vctrl", "0"),
+        ".ends",
+        "",
+    ]
+    lines += [f"xh{index} hold lo hi holding" for index, _ in enumerate(HOLD_STARTS)]
+    starts = " ".join(f"v(xh{i}.vctrl)={v} v(xh{i}.c1)={v}" for i, v in enumerate(HOLD_STARTS))
+    vectors = " ".join(f"v(xh{i}.vmid) v(xh{i}.vctrl) v(xh{i}.c1)" for i, _ in enumerate(HOLD_STARTS))
+    lines += [
+        f".ic {starts}",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran {HOLD_STEP} {HOLD_STOP:.4e} 0 {HOLD_MAX_STEP}",
+        f"wrdata hold.wrdata {vectors}",
         ".endc",
         ".end",
     ]
@@ -266,9 +306,7 @@ def figures(output, folder, vdd):
     result, up_error, down_error = current_figures(cases, up, down)
 
     pulses = pulse_cases()
-    names = ["vmid", "idd"] + [f"vdum{i}" for i, _ in enumerate(pulses)]
-    for i, _ in enumerate(HOLD_STARTS):
-        names += [f"hold_vctrl{i}", f"hold_c1{i}"]
+    names = ["idd"] + [f"vdum{i}" for i, _ in enumerate(pulses)]
     time, waves = read_wrdata(folder / "pump.wrdata", names)
 
     dummy = []
@@ -278,11 +316,6 @@ def figures(output, folder, vdd):
         flat = np.full_like(time, level * vdd)
         dummy.append(excursion(time, waves[f"vdum{index}"], flat, UP_PULSE[0], time[-1]))
         offset.append(excursion(time[idle], waves[f"vdum{index}"][idle], flat[idle], 0, UP_PULSE[0]))
-    vmid = waves["vmid"][0]
-    hold_vctrl = max(abs(value_at(time, waves[f"hold_vctrl{i}"], at) - vmid)
-                     for i, at in enumerate(HOLD_SAMPLES))
-    hold_c1 = max(abs(value_at(time, waves[f"hold_c1{i}"], at) - vmid)
-                  for i, at in enumerate(HOLD_SAMPLES))
 
     nominal = cases.index((TRIM_IREF, 1 / 2, RESET_CODE))
     result.update({
@@ -291,10 +324,40 @@ def figures(output, folder, vdd):
         "icp_up_ua": 1e6 * up[nominal],
         "icp_dn_ua": 1e6 * down[nominal],
         "idd_ua": -1e6 * float(np.mean(waves["idd"][idle])),
-        "hold_vctrl_mv": 1e3 * hold_vctrl,
-        "hold_c1_mv": 1e3 * hold_c1,
     })
     return result, (cases, up_error, down_error, pulses, dummy)
+
+
+def hold_figures(folder):
+    """vctrl and C1 against each start's settled vmid at its judging time, and vmid's droop in
+    hold; the worst of the starts by magnitude, and each start's (settled, vctrl, c1, droop)."""
+    names = []
+    for index, _ in enumerate(HOLD_STARTS):
+        names += [f"vmid{index}", f"vctrl{index}", f"c1{index}"]
+    time, waves = read_wrdata(folder / "hold.wrdata", names)
+
+    # vmid is only a gate in donar_cp, so the ladder settles in hold where it stood before hold
+    # rose (within 0.01 mV after 1 us at tt). The window before the rise keeps the droop out.
+    window = (HOLD_RISE - SETTLED_SPAN, HOLD_RISE)
+    starts = []
+    for index, judged in enumerate(HOLD_JUDGED):
+        vmid = waves[f"vmid{index}"]
+        settled = mean_over(time, vmid, *window)
+        flat = np.full_like(time, settled)
+        if excursion(time, vmid, flat, *window) > SETTLED_SPREAD:
+            raise MeasureError(f"vmid of start {index} still moving before hold rises")
+        at = HOLD_RISE + judged
+        starts.append((settled,
+                       offset_from(time, waves[f"vctrl{index}"], at, settled),
+                       offset_from(time, waves[f"c1{index}"], at, settled),
+                       signed_excursion(time, vmid, settled, HOLD_RISE, time[-1])))
+
+    result = {
+        "hold_vctrl_mv": 1e3 * abs(worst([start[1] for start in starts])),
+        "hold_c1_mv": 1e3 * abs(worst([start[2] for start in starts])),
+        "hold_vmid_droop_mv": 1e3 * abs(worst([start[3] for start in starts])),
+    }
+    return result, starts
 
 
 def aligned_charge(folder):
@@ -308,14 +371,20 @@ def main():
     output = ngspice.run(current_deck(header, netlist, vdd), folder, "currents")
     ngspice.run(pulse_deck(header, netlist, vdd), folder, "pulses")
     ngspice.run(aligned_deck(header, netlist, vdd), folder, "aligned")
+    ngspice.run(hold_deck(header, netlist, vdd), folder, "hold")
     result, detail = figures(output, folder, vdd)
     result["aligned_charge_fc"] = 1e15 * aligned_charge(folder)
+    hold, starts = hold_figures(folder)
+    result.update(hold)
     cases, up_error, down_error, pulses, dummy = detail
     for (iref, level, code), up, down in zip(cases, up_error, down_error):
         print(f"# iref {iref * 1e6:5.0f} uA  vctrl {level * vdd:.3f} V  icp {code}  "
               f"up {up:6.2f}%  dn {down:6.2f}%")
     for (iref, level), value in zip(pulses, dummy):
         print(f"# iref {iref * 1e6:5.0f} uA  vctrl {level * vdd:.3f} V  dummy {value * 1e3:6.1f} mV")
+    for start, judged, (settled, vctrl, c1, droop) in zip(HOLD_STARTS, HOLD_JUDGED, starts):
+        print(f"# hold from {start:.1f} V  vmid {settled:.4f} V  at {judged * 1e9:.0f} ns  "
+              f"vctrl {vctrl * 1e3:7.2f} mV  c1 {c1 * 1e3:7.2f} mV  vmid droop {droop * 1e3:7.1f} mV")
     result["cpu_s"] = ngspice.cpu_seconds()
     ngspice.print_figures(result.items())
     return 0

@@ -71,6 +71,47 @@ def value_at(t, v, at):
     return float(np.interp(at, t, v))
 
 
+def signed_excursion(t, v, reference, start, stop):
+    """Distance of v from a fixed reference between start and stop at its largest, with its sign."""
+    t, v = _checked(t, v)
+    window = (t >= start) & (t <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"fewer than two samples between {start} and {stop} s")
+    distance = v[window] - reference
+    return float(distance[np.argmax(np.abs(distance))])
+
+
+# -----------------------------------------------------------------------------
+# Hold against the settled vmid
+# -----------------------------------------------------------------------------
+
+def mean_over(t, v, start, stop):
+    """Time average of v from start to stop, v taken as piecewise linear between samples."""
+    t, v = _checked(t, v)
+    if not start < stop:
+        raise MeasureError(f"empty averaging window from {start} to {stop} s")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window from {start} to {stop} s falls outside the run "
+                           f"({t[0]} to {t[-1]} s)")
+    inside = (t > start) & (t < stop)
+    time = np.concatenate(([start], t[inside], [stop]))
+    value = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.trapezoid(value, time) / (stop - start))
+
+
+def offset_from(t, v, at, settled):
+    """v at time at less the settled value it should hold."""
+    return value_at(t, v, at) - settled
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no values to pick the worst of, or one is not a number")
+    return float(values[np.argmax(np.abs(values))])
+
+
 # -----------------------------------------------------------------------------
 # Net charge on aligned edges
 # -----------------------------------------------------------------------------

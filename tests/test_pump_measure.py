@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from donar import pump, pump_measure, spur
+from donar import loads, pump, pump_measure, spur
 from donar.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -162,6 +162,135 @@ def test_value_at_interpolates_and_refuses_a_time_outside_the_run():
     assert pump_measure.value_at(t, v, 1.5e-9) == pytest.approx(2.0)
     with pytest.raises(MeasureError):
         pump_measure.value_at(t, v, 3e-9)
+
+
+# -----------------------------------------------------------------------------
+# Hold against the settled vmid
+# -----------------------------------------------------------------------------
+
+def test_mean_over_a_window_of_uneven_samples():
+    t = uneven_time(100e-9, 2001)
+    ramp = 0.5 + 1e7 * t
+    assert pump_measure.mean_over(t, ramp, 20e-9, 60e-9) == pytest.approx(0.9, rel=1e-6)
+    step = np.where(t < 40e-9, 0.9, 0.6)
+    assert pump_measure.mean_over(t, step, 20e-9, 80e-9) == pytest.approx(0.7, rel=1e-2)
+
+
+@pytest.mark.parametrize("start, stop", [(20e-9, 20e-9), (60e-9, 20e-9), (-1e-9, 50e-9), (50e-9, 101e-9)])
+def test_mean_over_refuses_an_empty_window_or_one_outside_the_run(start, stop):
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError):
+        pump_measure.mean_over(t, np.ones_like(t), start, stop)
+
+
+def test_offset_from_the_settled_value_keeps_its_sign():
+    t = np.array([0.0, 10e-9, 20e-9])
+    v = np.array([0.6, 0.890, 0.896])
+    assert pump_measure.offset_from(t, v, 15e-9, 0.9) == pytest.approx(-0.007)
+    assert pump_measure.offset_from(t, -v, 20e-9, -0.9) == pytest.approx(0.004)
+    with pytest.raises(MeasureError):
+        pump_measure.offset_from(t, v, 21e-9, 0.9)
+
+
+@pytest.mark.parametrize("values", [[-9e-3, 4e-3, 1e-3], [1e-3, 4e-3, -9e-3]])
+def test_worst_is_the_largest_magnitude_in_either_order(values):
+    assert pump_measure.worst(values) == pytest.approx(-9e-3)
+    assert pump_measure.worst([-v for v in values]) == pytest.approx(9e-3)
+
+
+@pytest.mark.parametrize("values", [[], [1e-3, np.nan]])
+def test_worst_of_nothing_or_of_a_garbled_value_fails(values):
+    with pytest.raises(MeasureError):
+        pump_measure.worst(values)
+
+
+@pytest.mark.parametrize("dip, bump", [(-0.2, 0.05), (0.05, -0.2)])
+def test_signed_excursion_keeps_the_larger_side(dip, bump):
+    t = uneven_time(100e-9, 5001)
+    v = 0.9 + dip * np.exp(-((t - 30e-9) / 2e-9) ** 2) + bump * np.exp(-((t - 60e-9) / 2e-9) ** 2)
+    assert pump_measure.signed_excursion(t, v, 0.9, 10e-9, 90e-9) == pytest.approx(-0.2, rel=1e-2)
+
+
+SETTLED = 0.9
+HOLD_OFFSETS = ((-3e-3, -3.5e-3), (2e-3, 2.5e-3), (-6e-3, -6.5e-3))
+DROOPS = (-0.20, -0.15, -0.25)
+
+
+def hold_waves(t, offsets=HOLD_OFFSETS, droops=DROOPS, creep=0.0):
+    """vmid, vctrl and C1 of each start: vmid dips at the rise and recovers, vctrl and C1 settle
+    on vmid plus their offsets, the 0 V start by a ramp that ends 90 ns after the rise."""
+    rise = pump.HOLD_RISE
+    after = np.clip(t - rise, 0, None)
+    columns = []
+    for start, (vctrl_offset, c1_offset), droop in zip(pump.HOLD_STARTS, offsets, droops):
+        vmid = SETTLED + creep * t / rise + np.where(t > rise, droop * after / 1e-9, 0)
+        vmid = np.where(t > rise + 1e-9, SETTLED + droop * np.exp(-(after - 1e-9) / 20e-9), vmid)
+        if start == 0.0:
+            reach = np.clip(after / 90e-9, 0, 1)
+            vctrl = start + reach * (SETTLED + vctrl_offset - start)
+            c1 = start + reach * (SETTLED + c1_offset - start)
+        else:
+            fall = np.exp(-after / 4e-9)
+            vctrl = SETTLED + vctrl_offset + fall * (start - SETTLED - vctrl_offset)
+            c1 = SETTLED + c1_offset + fall * (start - SETTLED - c1_offset)
+        columns += [vmid, vctrl, c1]
+    return columns
+
+
+def write_hold(folder, t, columns):
+    np.savetxt(folder / "hold.wrdata", np.column_stack([x for c in columns for x in (t, c)]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_figures_judge_each_start_against_its_settled_vmid(tmp_path, order):
+    t = uneven_time(pump.HOLD_STOP, 40001)
+    offsets = HOLD_OFFSETS[:2][::order] + HOLD_OFFSETS[2:]
+    droops = DROOPS[:2][::order] + DROOPS[2:]
+    write_hold(tmp_path, t, hold_waves(t, offsets, droops))
+    result, starts = pump.hold_figures(tmp_path)
+    assert result["hold_vctrl_mv"] == pytest.approx(6.0, rel=1e-2)
+    assert result["hold_c1_mv"] == pytest.approx(6.5, rel=1e-2)
+    assert result["hold_vmid_droop_mv"] == pytest.approx(250, rel=1e-2)
+    assert [s[0] for s in starts] == pytest.approx([SETTLED] * 3, abs=1e-6)
+    assert [s[1] for s in starts] == pytest.approx([o[0] for o in offsets], abs=1e-4)
+    assert [s[3] for s in starts] == pytest.approx(droops, rel=1e-2)
+
+
+def test_hold_figures_of_a_missing_vector_fail(tmp_path):
+    t = uneven_time(pump.HOLD_STOP, 4001)
+    write_hold(tmp_path, t, hold_waves(t)[:-1])
+    with pytest.raises(MeasureError):
+        pump.hold_figures(tmp_path)
+    with pytest.raises(OSError):
+        pump.hold_figures(tmp_path / "absent")
+
+
+def test_hold_figures_of_a_run_that_ends_before_judging_fail(tmp_path):
+    t = uneven_time(pump.HOLD_RISE + 90e-9, 4001)
+    write_hold(tmp_path, t, hold_waves(t))
+    with pytest.raises(MeasureError):
+        pump.hold_figures(tmp_path)
+
+
+def test_hold_figures_refuse_a_vmid_still_moving_before_hold(tmp_path):
+    t = uneven_time(pump.HOLD_STOP, 4001)
+    write_hold(tmp_path, t, hold_waves(t, creep=20e-3))
+    with pytest.raises(MeasureError):
+        pump.hold_figures(tmp_path)
+
+
+def test_hold_deck_gives_every_start_its_own_bias_and_no_ideal_vmid():
+    deck = pump.hold_deck("h.spice", "n.spice", 1.8)
+    body = deck.split(".subckt holding")[1].split(".ends")[0]
+    assert "donar_bias" in body and "donar_cp" in body
+    assert f"vmid 0 {loads.OSC_VMID}" in body
+    assert f"vctrl 0 {loads.OSC_VCTRL}" in body and f"vctrl 0 {loads.MONITOR_VCTRL}" in body
+    assert not any(line.split()[0].lower().startswith(("v", "r")) and "vmid" in line.split()[1:3]
+                   for line in body.splitlines() if line.strip())
+    assert [line.split()[0] for line in deck.splitlines() if line.endswith(" holding")] == \
+        [f"xh{i}" for i, _ in enumerate(pump.HOLD_STARTS)]
+    assert "v(xh0.vctrl)=0.6 v(xh0.c1)=0.6" in deck and "v(xh1.vctrl)=1.2" in deck
+    assert "holding" not in pump.pulse_deck("h.spice", "n.spice", 1.8)
 
 
 # -----------------------------------------------------------------------------
