@@ -155,13 +155,14 @@ crossings: all
 	exit $$status
 
 # The transistor loop from reset through its logic's band searches (cold start at
-# N = 10, a change to 6, back to 10) at the three corners, about an hour of CPU
-# each. It runs outside check; its results are recorded in a note.
+# N = 10, a change to 6, back to 10), about an hour of CPU a corner, and from the
+# stored codes through the model's slowest relock pair, about half an hour, at
+# the three corners. It runs outside check; its results are recorded in notes.
 SEARCH_CORNERS := tt,ss_hot,ff_cold
 
 search: all
 	signoff validate benches/search.toml
-	signoff sim benches/search.toml search --corner $(SEARCH_CORNERS) -j 3
+	signoff sim benches/search.toml search relock --corner $(SEARCH_CORNERS) -j 3
 
 test: all
 	$(PYTHON) -m pytest -q tests

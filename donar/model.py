@@ -477,30 +477,37 @@ def report_step(fit, params, folder, code):
     show("step_overshoot_pct", step["overshoot_pct"])
 
 
-def report_relock(results):
-    def value(result):
-        return result["relock"] if result["relock"] is not None else result["bound"]
+def relock_value(result):
+    """A relock case's time, or the run length when it never locked."""
+    return result["relock"] if result["relock"] is not None else result["bound"]
 
+
+def pair_relocks(results):
+    """The worst relock over the release phases of each ordered pair, by (from, to)."""
     pairs = {}
     for result in results:
         if result["kind"] == "pair":
             key = (result["from"], result["to"])
-            pairs[key] = max(pairs.get(key, 0.0), value(result))
-    for (source, target), worst in sorted(pairs.items()):
+            pairs[key] = max(pairs.get(key, 0.0), relock_value(result))
+    return pairs
+
+
+def report_relock(results):
+    for (source, target), worst in sorted(pair_relocks(results).items()):
         show(f"relock_n{source}_n{target}_ns", worst * 1e9)
     for kind, name in (("step_off", "relock_step_off_ns"), ("other", "relock_other_temperature_ns")):
-        values = [value(r) for r in results if r["kind"] == kind]
+        values = [relock_value(r) for r in results if r["kind"] == kind]
         if values:
             show(name, max(values) * 1e9)
     locked = sum(r["relock"] is not None for r in results if r["kind"] == "other")
     show("relock_other_temperature_locked", locked,
          "model, pairs of 20 that lock within the run from those codes")
 
-    worst = max(results, key=value)
+    worst = max(results, key=relock_value)
     note = f"model, worst case {worst['name']}"
     if worst["relock"] is None:
         note += ", no lock within the run, so the figure is the run length"
-    show("relock_ns", value(worst) * 1e9, note)
+    show("relock_ns", relock_value(worst) * 1e9, note)
 
 
 def report_cold(cold):

@@ -8,15 +8,15 @@
 # units short of them: ngspice then takes a sliver of a step, which stops the transistor loop.
 # The first decks below stand in for the loop with a slow sine, the same bridges and a digital
 # buffer of the clock-to-output delay, over 5 us at the loop's 20 ps bound. The last ones hold the
-# loop bench's and the search run's own sources and donar_ctrl through d_cosim, with small
-# capacitors for the circuit, which is how the circuit looks in the quiet bias wait.
+# loop bench's, the search run's and the relock run's own sources and donar_ctrl through d_cosim,
+# with small capacitors for the circuit, which is how the circuit looks in the quiet bias wait.
 
 import re
 
 import numpy as np
 import pytest
 
-from donar import loop, logic, ngspice, search
+from donar import loop, logic, ngspice, relock, search
 
 STOP = 5e-6
 SLIVER = 1e-18
@@ -137,6 +137,11 @@ def test_the_loop_bench_sources_take_no_sliver(tmp_path):
 def test_the_search_run_sources_take_no_sliver(tmp_path):
     body = search.body(1.8, 0.9).split(".ic")[0]
     assert count(tmp_path, quiet_deck(body, search.STOP), search.STOP, logic.simulate) == 0
+
+
+def test_the_relock_run_sources_take_no_sliver(tmp_path):
+    body = relock.body(1.8, 0.9, 6, 10, {6: 4, 10: 24}).split(".ic")[0]
+    assert count(tmp_path, quiet_deck(body, relock.STOP), relock.STOP, logic.simulate) == 0
 
 
 def test_a_delay_on_the_lattice_takes_slivers(tmp_path):
