@@ -156,8 +156,8 @@ crossings: all
 
 # The transistor loop from reset through its logic's band searches (cold start at
 # N = 10, a change to 6, back to 10), about an hour of CPU a corner, and from the
-# stored codes through the model's slowest relock pair, about half an hour, at
-# the three corners. It runs outside check; its results are recorded in notes.
+# stored codes through the model's slowest relock pair, about 20 minutes, at the
+# three corners. It runs outside check; its results are recorded in notes.
 SEARCH_CORNERS := tt,ss_hot,ff_cold
 
 search: all

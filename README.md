@@ -47,7 +47,8 @@ The transistor top, spice/donar_pll.spice, holds the analog blocks. In the close
 reference and fb. It starts from a stored band code, releases the divider and the detector and
 runs its lock detector; hold and en come from donar_ctrl too, so the bias starts on the logic's en and
 the hold switches open with div_rst and pfd_clr on one reference edge. `make search` runs the same
-loop from reset through the logic's band searches (note loop-search-timestep).
+loop from reset through the logic's band searches (note loop-search-timestep), and through the
+model's slowest relock pair from stored codes (note loop-relock-pair).
 The logic bench runs donar_ctrl around the behavioural model (section 3).
 
 ## 2 Power-up sequence and registers
@@ -291,7 +292,7 @@ and runs `make check`, which runs `signoff run` on both configurations, `signoff
 | `make loop` | the transistor loop at tt and its lock transient, doc/img/lock_transient.png |
 | `make phase-noise` | the model bench at tt and the phase noise by source, doc/img/phase_noise_tt.png |
 | `make crossings` | each block's shortest bench at the four crossings of the corner ranges (run once, outside CI) |
-| `make search` | the transistor loop from reset through its logic's band searches (cold start at N = 10, a change to 6, back to 10) at tt, ss_hot and ff_cold, about an hour of CPU a corner (outside CI; note loop-search-timestep) |
+| `make search` | the transistor loop from reset through its logic's band searches (cold start at N = 10, a change to 6, back to 10), about an hour of CPU a corner, and through the model's slowest relock pair from stored codes, about 20 minutes, at tt, ss_hot and ff_cold (outside CI; notes loop-search-timestep and loop-relock-pair) |
 | `make test` | the project's tests (pytest, Icarus reset and shift tests) |
 | `make signoff` | `signoff run` on signoff/donar_osc.toml and signoff/donar.toml |
 | `make check` | test and signoff, as CI runs them |
