@@ -434,7 +434,19 @@ def show(name, value, note=None):
     print(f"{name} = {value:.6g}")
 
 
-def report_loop(fit, codes, header, netlist, folder):
+def code_list(codes):
+    return ", ".join(f"N = {n}: {codes[n]}" for n in RATIOS)
+
+
+def report_fit(fit):
+    print("# block fit at this corner (schematic benches), parameters in donar_pll_model.param")
+    for name, value in fit.residuals.items():
+        show(name, value)
+
+
+def report_sweep(fit, codes):
+    """Bandwidth, margin and loop product of the fitted linear loop at its worst points over
+    every mode, band and icp trim; returns the sweep's rows."""
     rows = linear.sweep(fit, codes, (fit.v_low, fit.vmid, fit.v_high))
     for name, key, highest, scale, label in (
             ("bandwidth_min_mhz", "bandwidth", False, 1e-6, "fitted linear loop"),
@@ -444,6 +456,11 @@ def report_loop(fit, codes, header, netlist, folder):
             ("loop_product_max", "product", True, 1, "Icp Kvco / N in mA MHz/V")):
         row = linear.worst(rows, key, highest)
         show(name, row[key] * scale, f"model, {label}: " + linear.where(row))
+    return rows
+
+
+def report_loop(fit, codes, header, netlist, folder):
+    rows = report_sweep(fit, codes)
     report_node(fit, linear.worst(rows, "margin"), header, netlist, folder)
 
 
@@ -533,9 +550,7 @@ def main():
     other = stale.residuals["other_celsius"]
 
     # fit
-    print("# block fit at this corner (schematic benches), parameters in donar_pll_model.param")
-    for name, value in fit.residuals.items():
-        show(name, value)
+    report_fit(fit)
     show("fit_other_f_pct", stale.residuals["fit_other_f_pct"], f"band table refitted at {other:.0f} C")
 
     # cold start with the logic, whose codes are the stored ones
@@ -545,13 +560,10 @@ def main():
     if (ROOT / COSIM_LIBRARY).exists() and COSIM.exists():
         cold = cold_start(fit, params, folder)
         codes = {r["ratio"]: r["code"] for r in cold}
-        print("# band codes stored by the logic's search at cold start, model: "
-              + ", ".join(f"N = {n}: {codes[n]}" for n in RATIOS))
+        print("# band codes stored by the logic's search at cold start, model: " + code_list(codes))
     else:
-        print("# band codes from the search rule at vmid, model: "
-              + ", ".join(f"N = {n}: {codes[n]}" for n in RATIOS))
-    print(f"# codes calibrated at {other:.0f} C, model: "
-          + ", ".join(f"N = {n}: {stale_codes[n]}" for n in RATIOS))
+        print("# band codes from the search rule at vmid, model: " + code_list(codes))
+    print(f"# codes calibrated at {other:.0f} C, model: " + code_list(stale_codes))
     drift = max(abs(float(fit.frequency(stale_codes[n], fit.vmid)) / (n * REFERENCE_HZ) - 1)
                 for n in RATIOS)
     show("stale_code_error_pct", drift * 100,
