@@ -231,13 +231,15 @@ add about a minute and a half of CPU to the flow bench, and before the DAC step 
 
 The sign-off starts the runs of its rows in the order of the locked limits, which list the
 transistor loop's rows first and the flow's next, so the loop bench's three corners, the logic and
-the flow start at once. The fault dac_msb_half reruns the dac bench (about 12 CPU s a corner). In
-the run at 7ddb075 the spec check took 1540 s and the fault check 925 s, and two model runs of
-`make crossings` shared the machine during its last ten minutes. That run is over the 200 CPU
-minutes of the plan: the vco, osc and spur benches now carry donar_bias and the divider's real
-clock load (note bench-bias-loads), and each bench took more CPU than in the run at aefc516. It
-stands in `signoff/pending` as ci_cpu_budget. Each command bench prints its CPU seconds; in that
-run they were as follows (seconds, one ngspice thread each).
+the flow start at once. The fault dac_msb_half reruns the dac bench (about 12 CPU s a corner), and
+v2i_resistor the loopfit bench, the block fit and the fitted linear loop alone (115 to 156 CPU s a
+corner on the faulted copy, against 489 to 518 for the model bench, note fault-v2i-short-bench). In
+the run at 7ddb075 the spec check took 1540 s and the fault check 925 s, and two model runs of `make
+crossings` shared the machine during its last ten minutes. That run is over the 200 CPU minutes of
+the plan: the vco, osc and spur benches now carry donar_bias and the divider's real clock load (note
+bench-bias-loads), and each bench took more CPU than in the run at aefc516. It stands in
+`signoff/pending` as ci_cpu_budget. Each command bench prints its CPU seconds; in that run they were
+as follows (seconds, one ngspice thread each).
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
