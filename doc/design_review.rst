@@ -293,8 +293,8 @@ later step of the plan, named by its section of the architecture document.
      - hold and en of the loop bench come from donar_ctrl: the bias starts on the logic's en, the
        hold switches tie vctrl and C1 to vmid until they open with div_rst and pfd_clr on one
        reference edge, and the model's comparison run starts from the transistors' vctrl at that
-       release with the same 1 ns step (model.release_step; note loop-hold-handover). The
-       handover showed a kick of vmid at the release, later finding L13.
+       release with the same step of about 1 ns (model.release_step; notes loop-hold-handover and
+       loop-single-run). The handover showed a kick of vmid at the release, later finding L13.
      - Loop bench at every corner (rows lock_typical, lock_corners, power, model_settling,
        model_overshoot, lock_drift): signoff sim loop at each corner and the clean-clone run at
        295d331, which gave the same figures.

@@ -21,6 +21,7 @@ LIBRARY = ROOT / "build" / "cosim" / "donar_ctrl_cosim.so"
 OSDI = [ROOT / "build" / "osdi" / f"{path.stem}.osdi" for path in sorted((ROOT / "model").glob("*.va"))]
 RESET_TEST = ROOT / "tests" / "logic" / "reset_test.sv"
 FB_NODE = "xpll.fb"
+PAUSE = re.compile(r"^\s*(tran )?simulation interrupted\s*$", re.IGNORECASE)
 
 RATIOS = (6, 7, 8, 9, 10)
 REF_PERIOD = 10e-9
@@ -231,8 +232,12 @@ eprvcd {" ".join(PROBES)} > {vcd}
 """
 
 
-def simulate(deck, folder, name):
-    """Run a deck in the work folder, where d_cosim finds its library by the relative path of the model."""
+def simulate(deck, folder, name, pauses=0):
+    """Run a deck in the work folder, where d_cosim finds its library by the relative path of the model.
+
+    A deck that pauses its run with stop must name how often: each pause prints an interrupt line,
+    which is then expected that many times and never otherwise.
+    """
     folder = Path(folder).resolve()
     local = folder / "build" / "cosim" / LIBRARY.name
     if not local.exists():
@@ -242,9 +247,15 @@ def simulate(deck, folder, name):
     path.write_text(deck)
     log = path.with_suffix(".log")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = (result.stdout + result.stderr).splitlines()
     log.write_text(result.stdout + result.stderr)
-    lines = [line for line in (result.stdout + result.stderr).splitlines()
-             if ngspice.FAILURE.search(line) or "d_cosim failed" in line or "Cannot open" in line]
+    stops = sum("condition met: stop" in line for line in output)
+    interrupts = [line for line in output if PAUSE.match(line)]
+    lines = [line for line in output
+             if (ngspice.FAILURE.search(line) and not (pauses and PAUSE.match(line)))
+             or "d_cosim failed" in line or "Cannot open" in line]
+    if stops != pauses or len(interrupts) != pauses:
+        lines.append(f"{stops} pauses and {len(interrupts)} interrupts, {pauses} expected")
     if result.returncode != 0 or lines:
         raise ngspice.SimulationError(f"{name}: ngspice failed ({result.returncode}): "
                                       + "; ".join(lines[:3]) + f"; see {log}")

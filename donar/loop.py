@@ -2,6 +2,8 @@
 # loop.py  closed transistor loop at 1.0 GHz, released by its logic from a stored band
 # =============================================================================
 
+import json
+import shlex
 import sys
 from pathlib import Path
 
@@ -27,6 +29,18 @@ FIRST_RISE    = 0.2e-9
 WRITE_AT      = 40e-9
 RELEASE_BY    = 380e-9
 FB_MATCH      = 10e-12
+STEP_MATCH    = 0.1e-9
+COUNT_WAIT    = 7e-9
+FIT_CROSSINGS = 5
+VMID_SPAN     = 100e-9
+PLACEMENT     = "placement.json"
+
+# vectors written at the count stop, at the end, and for the logic's flags
+COUNTED       = {"div_rst": "v(div_rst)", "outp": "v(xpll.outp)", "outn": "v(xpll.outn)",
+                 "divclk": "v(xpll.divclk)", "q0": "v(xpll.xdiv.q0)"}
+WRITTEN       = {"ref": "v(ref_in)", "fb": "v(xpll.fb)", "out": "v(clk_out)", "idd": "i(vdd)",
+                 "vctrl": "v(vctrl)", "vmid": "v(xpll.vmid)"}
+FLAGS         = {"div_rst": "v(div_rst)", "lock": "v(lock)", "lol": "v(lol)"}
 
 # After a breakpoint ngspice doubles its step from the last cut one up to the 20 ps bound, and a
 # corner whose distance from the previous breakpoint is a sum of those steps is reached a rounding
@@ -78,14 +92,19 @@ cpin_vhi  vhi       0 5f
 """
 
 
-def reference_source(vdd, rises):
-    """The reference through 50 ohm, with EDGE-long ramps centred on its rises and falls."""
+def corners(vdd, rises):
+    """PWL corners of EDGE-long ramps centred on the reference's rises and falls."""
     half = EDGE / 2
-    points = [(0.0, 0.0)]
+    points = []
     for rise in rises:
         fall = rise + REF_PERIOD / 2
         points += [(rise - half, 0.0), (rise + half, vdd), (fall - half, vdd), (fall + half, 0.0)]
-    return f"""vrefsrc refsrc 0 {logic.pwl(points)}
+    return points
+
+
+def reference_source(vdd, rises):
+    """The reference through 50 ohm."""
+    return f"""vrefsrc refsrc 0 {logic.pwl([(0.0, 0.0)] + corners(vdd, rises))}
 rref refsrc ref_in 50
 """
 
@@ -132,54 +151,182 @@ tran {TIME_STEP} {stop:.5e} 0 {TIME_STEP}
 {written}"""
 
 
-def release_run(header, netlist, folder, vdd, code, vctrl):
-    """The closed-loop deck with an even reference up to the logic's release and fb's first edge
-    after it: the reference rises up to and including the one that releases, and that fb edge.
-    Returns the kept rises, the release, fb's first edge and vctrl at the release."""
-    stop = RELEASE_BY + 2 * RATIO * 1.5e-9
-    # d_cosim holds every output low until the logic's first clock edge resets it, and until then the
-    # detector and divider run and pump vctrl, so the reference rises at once.
-    rises = list(FIRST_RISE + REF_PERIOD * np.arange(int(stop / REF_PERIOD) + 1))
-    control = run_control("v(div_rst) v(xpll.fb) v(vctrl)", stop,
-                          "wrdata release.wrdata v(div_rst) v(xpll.fb) v(vctrl)")
-    logic.simulate(deck(header, netlist, vdd, loop_body(vdd, code, vctrl, rises, stop), control),
-                   folder, "release")
-    time, waves = measure.read_wrdata(folder / "release.wrdata", ["div_rst", "fb", "vctrl"])
+# -----------------------------------------------------------------------------
+# Reference placed in a paused run
+# -----------------------------------------------------------------------------
+
+# ngspice arms a PWL source's next corner only when the run reaches the corner that it armed
+# last, so a source altered in a pause takes up its new corners from that corner on. Each alter
+# therefore keeps the old source up to the pause and its next corner, and adds none before it.
+
+def rearm_check(old, new, now):
+    """Raise unless new PWL points agree with old ones up to now, keep old's next corner and add
+    no corner between now and it."""
+    if [point for point in old if point[0] <= now] != [point for point in new if point[0] <= now]:
+        raise ngspice.SimulationError(f"the altered reference differs from the running one before {now:.6g} s")
+    upcoming = [point for point in old if point[0] > now]
+    if not upcoming:
+        raise ngspice.SimulationError(f"the reference has no corner left after {now:.6g} s to arm an alter")
+    armed = upcoming[0]
+    if armed not in new or any(now < time < armed[0] for time, _ in new):
+        raise ngspice.SimulationError(f"the altered reference does not take up its corners at {armed[0]:.6g} s")
+
+
+def alter_script(points, name, value):
+    """An ngspice script that gives vrefsrc new PWL points and sets the vector that the run
+    stops at next; times keep logic.pwl's 10 digits."""
+    numbers = [number for point in points for number in point]
+    lines = ["*ng_script", f"let reference = vector({len(numbers)})"]
+    lines += [f"let reference[{index}] = {number:.9e}" for index, number in enumerate(numbers)]
+    lines += ["alter @vrefsrc[pwl] = reference", f"let {name} = {value:.9e}"]
+    return "\n".join(lines) + "\n"
+
+
+def counted_crossings(time, waves, vdd, release):
+    """The oscillator's rising crossings from the one that clocks the divider's first counted edge
+    after the release on. That edge is the last divclk rise before the first stage's output q0
+    first rises, so the divider itself decides when the release and a clock edge nearly coincide."""
+    first_stage = measure.first_crossing(time, waves["q0"], vdd / 2, after=release)
+    clock = measure.crossings(time, waves["divclk"], vdd / 2)
+    clock = clock[(clock > release) & (clock < first_stage)]
+    oscillator = measure.crossings(time, waves["outp"] - waves["outn"], 0.0)
+    if clock.size == 0 or not np.any(oscillator < clock[-1]):
+        raise measure.MeasureError("the divider's first stage moved with no clock edge after the release")
+    return oscillator[oscillator >= oscillator[oscillator < clock[-1]][-1]]
+
+
+def predicted_fb(crossings, ratio, delay):
+    """fb's first edge: the crossing that clocks the ratio-th counted edge, from a parabola
+    through the last FIT_CROSSINGS crossings, which follows the period's drift as vmid recovers,
+    plus the divider's delay from the oscillator's crossing."""
+    crossings = np.asarray(crossings, dtype=float)
+    if not FIT_CROSSINGS <= crossings.size < ratio:
+        raise measure.MeasureError(f"{crossings.size} counted clock edges at the pause, "
+                                   f"{FIT_CROSSINGS} to {ratio - 1} needed")
+    index = np.arange(crossings.size)[-FIT_CROSSINGS:]
+    offsets = (crossings[-FIT_CROSSINGS:] - crossings[-1]) * 1e9
+    return float(crossings[-1] + np.polyval(np.polyfit(index, offsets, 2), ratio - 1) * 1e-9 + delay)
+
+
+def place_release(record, time, waves):
+    """End the reference after the cycle that releases, with a corner to arm the next alter just
+    after the run's next stop, COUNT_WAIT after the release."""
+    vdd = record["vdd"]
     falls = measure.crossings(time, waves["div_rst"], vdd / 2, rising=False)
     falls = falls[falls > FIRST_RISE]
     if falls.size != 1 or falls[0] > RELEASE_BY:
         raise ngspice.SimulationError(f"the logic released the divider {falls.size} times before "
                                       f"{time[-1]:.4g} s, once before {RELEASE_BY:.3g} s expected")
     release = float(falls[0])
-    first_fb = measure.first_crossing(time, waves["fb"], vdd / 2, after=release)
-    kept = [rise for rise in rises if rise < release]
-    return kept, release, first_fb, float(np.interp(release, time, waves["vctrl"]))
+    kept = [rise for rise in record["rises"] if rise < release]
+    count_at = release + COUNT_WAIT
+    arm = count_at + EDGE
+    points = [(0.0, 0.0)] + corners(vdd, kept) + [(arm, 0.0)]
+    rearm_check([(0.0, 0.0)] + corners(vdd, record["rises"]), points, time[-1])
+    record.update(release=release, kept=kept, arm=arm)
+    return alter_script(points, "count_at", count_at)
 
 
-def closed_loop(header, netlist, folder, vdd, code, vctrl, kept, release, first_fb):
-    """The whole transistor loop with the logic, and the first reference rise after the release
-    moved to 1 ns ahead of fb's first edge."""
+def place_step(record, time, waves):
+    """The reference from the rise 1 ns ahead of fb's predicted first edge on, and the run's end
+    RUN_CYCLES later."""
+    vdd, kept, arm = record["vdd"], record["kept"], record["arm"]
+    crossings = counted_crossings(time, waves, vdd, record["release"])
+    first_fb = predicted_fb(crossings, RATIO, record["delay"])
     first_ref = first_fb - STEP
-    if first_ref - EDGE < release or first_ref - kept[-1] < REF_PERIOD / 2 + EDGE:
-        raise ngspice.SimulationError(f"fb came {(first_fb - release) * 1e9:.3g} ns after the release, "
-                                      "too soon for a reference rise 1 ns ahead of it")
+    if first_ref - EDGE < arm or first_ref - kept[-1] < REF_PERIOD / 2 + EDGE:
+        raise ngspice.SimulationError(f"fb comes {(first_fb - record['release']) * 1e9:.3g} ns after the "
+                                      "release, too soon for a reference rise 1 ns ahead of it")
     stop = first_ref + RUN_CYCLES * REF_PERIOD
-    rises = kept + list(first_ref + REF_PERIOD * np.arange(RUN_CYCLES + 1))
-    control = run_control("v(ref_in) v(xpll.fb) v(clk_out) vdd#branch v(vctrl) v(div_rst) v(lock) v(lol)",
-                          stop, "wrdata loop.wrdata v(ref_in) v(xpll.fb) v(clk_out) i(vdd) v(vctrl)\n"
-                          "wrdata flags.wrdata v(div_rst) v(lock) v(lol)")
-    logic.simulate(deck(header, netlist, vdd, loop_body(vdd, code, vctrl, rises, stop), control),
-                   folder, "loop")
-    return first_ref, stop
+    held = [(0.0, 0.0)] + corners(vdd, kept) + [(arm, 0.0)]
+    points = held + corners(vdd, first_ref + REF_PERIOD * np.arange(RUN_CYCLES + 1))
+    rearm_check(held, points, time[-1])
+    record.update(first_fb=first_fb, first_ref=first_ref, stop=stop)
+    return alter_script(points, "run_end", stop)
 
 
-def flags(folder, vdd, release, first_fb, first_ref):
+def place(stage):
+    """One placement, run by ngspice's shell in the paused run's folder. It writes the script that
+    the run sources next; on any failure that script prints the error and ends the run."""
+    folder = Path.cwd()
+    script = folder / f"{stage}.script"
+    try:
+        record = json.loads((folder / PLACEMENT).read_text())
+        if stage == "release":
+            time, waves = measure.read_wrdata(folder / "release.wrdata", ["div_rst"])
+            text = place_release(record, time, waves)
+        elif stage == "step":
+            time, waves = measure.read_wrdata(folder / "count.wrdata", list(COUNTED))
+            text = place_step(record, time, waves)
+        else:
+            raise ValueError(f"no placement stage {stage}")
+        (folder / PLACEMENT).write_text(json.dumps(record))
+        script.write_text(text)
+    except Exception as error:
+        reason = " ".join(str(error).split())
+        script.write_text(f"*ng_script\necho Error: {stage} placement: {reason}\nquit\n")
+    return 0
+
+
+# -----------------------------------------------------------------------------
+# Closed loop
+# -----------------------------------------------------------------------------
+
+def paused_control(vdd, bound):
+    """The run with three stops: at the release, COUNT_WAIT after it when the divider has counted
+    far enough, and at the end. A placement at each of the first two alters the reference and sets
+    the next stop."""
+    placer = (f"shell PYTHONPATH={shlex.quote(str(ROOT))} {shlex.quote(sys.executable)} "
+              "-m donar.loop place")
+    saved = {**COUNTED, **WRITTEN, **FLAGS, "idd": "vdd#branch"}
+    return f"""set num_threads=1
+set xtrtol=7
+save {" ".join(dict.fromkeys(saved.values()))}
+stop when v(div_rst) < {vdd / 2:.4g} when time > {FIRST_RISE + REF_PERIOD:.4e}
+stop when time > {RELEASE_BY:.4e}
+tran {TIME_STEP} {bound:.5e} 0 {TIME_STEP}
+wrdata release.wrdata v(div_rst)
+delete all
+{placer} release
+source release.script
+stop when time > $&count_at
+resume
+wrdata count.wrdata {" ".join(COUNTED.values())}
+delete all
+{placer} step
+source step.script
+stop when time > $&run_end
+resume
+wrdata loop.wrdata {" ".join(WRITTEN.values())}
+wrdata flags.wrdata {" ".join(FLAGS.values())}"""
+
+
+def closed_loop(header, netlist, folder, vdd, code, vctrl, delay):
+    """The whole transistor loop with the logic in one run. The reference runs evenly up to the
+    logic's release; the run then pauses until the divider has counted far enough to predict fb's
+    first edge, and the next reference rise is placed 1 ns ahead of it."""
+    bound = RELEASE_BY + (RUN_CYCLES + 2) * REF_PERIOD
+    # d_cosim holds every output low until the logic's first clock edge resets it, and until then the
+    # detector and divider run and pump vctrl, so the reference rises at once.
+    rises = list(FIRST_RISE + REF_PERIOD * np.arange(int(RELEASE_BY / REF_PERIOD) + 2))
+    for name in ("release.script", "step.script"):
+        (folder / name).unlink(missing_ok=True)
+    (folder / PLACEMENT).write_text(json.dumps({"vdd": vdd, "rises": rises, "delay": delay}))
+    body = loop_body(vdd, code, vctrl, rises, bound)
+    logic.simulate(deck(header, netlist, vdd, body, paused_control(vdd, bound)), folder, "loop", pauses=3)
+    record = json.loads((folder / PLACEMENT).read_text())
+    if "stop" not in record:
+        raise ngspice.SimulationError("the loop run ended without placing its reference step")
+    return record
+
+
+def flags(folder, vdd, release, first_ref):
     """Release, lock and loss of lock from the logic's outputs, with lock timed from first_ref."""
-    time, waves = measure.read_wrdata(folder / "flags.wrdata", ["div_rst", "lock", "lol"])
+    time, waves = measure.read_wrdata(folder / "flags.wrdata", list(FLAGS))
     falls = measure.crossings(time, waves["div_rst"], vdd / 2, rising=False)
     falls = falls[falls > FIRST_RISE]
     if falls.size != 1 or abs(falls[0] - release) > FB_MATCH:
-        raise ngspice.SimulationError("the logic did not release the divider as in the release run")
+        raise ngspice.SimulationError("the logic released the divider other than at the placement's release")
     lock = measure.first_crossing(time, waves["lock"], vdd / 2, after=first_ref)
     return {
         "lock_assert_ns": (lock - first_ref) * 1e9,
@@ -188,20 +335,26 @@ def flags(folder, vdd, release, first_fb, first_ref):
     }
 
 
-def judge(folder, vdd, release, first_ref, first_fb, stop):
-    time, waves = measure.read_wrdata(folder / "loop.wrdata", ["ref", "fb", "out", "idd", "vctrl"])
+def judge(folder, vdd, record):
+    release, first_ref, stop = record["release"], record["first_ref"], record["stop"]
+    time, waves = measure.read_wrdata(folder / "loop.wrdata", list(WRITTEN))
     ref_edges = measure.crossings(time, waves["ref"], vdd / 2)
     fb_edges = measure.crossings(time, waves["fb"], vdd / 2)
     ref_edges = ref_edges[ref_edges >= first_ref - REF_PERIOD / 4]
-
-    # The step is set from the release run, so fb must keep its first edge here.
-    moved = fb_edges[np.argmin(np.abs(fb_edges - first_fb))] - first_fb
-    if abs(moved) > FB_MATCH:
-        raise ngspice.SimulationError(f"fb's first edge moved {moved * 1e12:.1f} ps from the release run")
     times, errors = measure.phase_errors(ref_edges, fb_edges)
-    tail = stop - HOLD_CYCLES * REF_PERIOD
+
+    first_fb = fb_edges[np.argmin(np.abs(fb_edges - record["first_fb"]))]
+    print(f"# release {release * 1e9:.3f} ns, fb's first edge {(first_fb - release) * 1e9:.3f} ns after it, "
+          f"{(first_fb - record['first_fb']) * 1e12:.1f} ps from its prediction")
     print("# phase error by reference cycle (ps): "
           + " ".join(f"{value * 1e12:.1f}" for value in errors))
+
+    # The model takes the step that the transistors saw, so the prediction need only come close.
+    if abs(errors[0] - STEP) > STEP_MATCH:
+        raise ngspice.SimulationError(f"the reference rose {errors[0] * 1e9:.3f} ns ahead of fb's first "
+                                      f"edge, {STEP * 1e9:g} ns placed")
+    tail = stop - HOLD_CYCLES * REF_PERIOD
+    area, peak = measure.excursion(time, waves["vmid"], release, VMID_SPAN, tail)
     result = {
         "lock_error_ps": measure.lock_error(errors, HOLD_CYCLES) * 1e12,
         "lock_drift_ps": measure.lock_drift(errors, HOLD_CYCLES, DRIFT_GROUP) * 1e12,
@@ -210,6 +363,8 @@ def judge(folder, vdd, release, first_ref, first_fb, stop):
         "f_out_mhz": measure.frequency(time, waves["out"], vdd / 2, after=tail) / 1e6,
         "vctrl_lock_v": float(np.mean(waves["vctrl"][time >= tail])),
         "vctrl_release_v": float(np.interp(release, time, waves["vctrl"])),
+        "vmid_area_vns": area * 1e9,
+        "vmid_peak_mv": peak * 1e3,
     }
     try:
         result["settle_ns"] = measure.settling_time(times, errors, WINDOW, HOLD_CYCLES,
@@ -217,33 +372,39 @@ def judge(folder, vdd, release, first_ref, first_fb, stop):
         result["overshoot_pct"] = measure.overshoot_pct(errors)
     except measure.MeasureError as error:
         print(f"# no settling: {error}")
-    return result
+    return result, float(errors[0])
 
 
 def main():
+    if sys.argv[1:2] == ["place"]:
+        return place(sys.argv[2] if len(sys.argv) > 2 else "")
     header, netlist, folder, vdd = ngspice.corner()
 
     # model fitted at this corner and its band for N = 10, which the loop starts from stored
     fit, _ = fitting.fit_corner(other=False)
     code = model.search_codes(fit)[RATIO]
+    spent = [ngspice.cpu_seconds()]
 
-    # The logic holds vctrl and C1 at vmid until the release. The divider's first edge after the
-    # release depends on the oscillator's phase there, so a first run up to that edge places the
-    # reference, and the second run repeats it exactly until then.
-    kept, release, first_fb, vctrl_release = release_run(header, netlist, folder, vdd, code, fit.vmid)
-    first_ref, stop = closed_loop(header, netlist, folder, vdd, code, fit.vmid, kept, release, first_fb)
-    result = judge(folder, vdd, release, first_ref, first_fb, stop)
-    result.update(flags(folder, vdd, release, first_fb, first_ref))
+    # The logic holds vctrl and C1 at vmid until the release, and the run places the reference
+    # step from the divider's count after it.
+    delay = fit.residuals["div_delay_ps"] * 1e-12
+    record = closed_loop(header, netlist, folder, vdd, code, fit.vmid, delay)
+    result, initial = judge(folder, vdd, record)
+    result.update(flags(folder, vdd, record["release"], record["first_ref"]))
+    spent.append(ngspice.cpu_seconds())
 
     # the model from the same start: released at the transistors' vctrl, with the same step
-    step = model.release_step(folder / "donar_pll_model.param", folder, vdd, code, vctrl_release,
-                              RATIO, STEP)
+    step = model.release_step(folder / "donar_pll_model.param", folder, vdd, code,
+                              result["vctrl_release_v"], RATIO, initial)
     result["model_settle_ns"] = step["settle"] * 1e9
     result["model_overshoot_pct"] = step["overshoot_pct"]
     if "settle_ns" in result:
         result["settle_error_pct"] = model.agreement_pct(result["model_settle_ns"], result["settle_ns"])
         result["overshoot_error_pct"] = model.agreement_pct(step["overshoot_pct"],
                                                             result["overshoot_pct"])
+    spent.append(ngspice.cpu_seconds())
+    print(f"# CPU s: fit {spent[0]:.0f}, transistor run {spent[1] - spent[0]:.0f}, "
+          f"model step {spent[2] - spent[1]:.0f}")
 
     result.update({"start_code": code, "model_vctrl_v": model.lock_vctrl(fit, code, RATIO),
                    "cpu_s": ngspice.cpu_seconds()})

@@ -214,6 +214,32 @@ def overshoot_pct(errors):
     return float(max(0.0, past.max()) / abs(errors[0]) * 100)
 
 
+def excursion(t, v, start, span, settled_from):
+    """Area and peak of |v - settled| from start over span, settled being v's time average from
+    settled_from to the end of the waveform."""
+    t, v = _checked(t, v)
+    end = start + span
+    if not (span > 0 and t[0] <= start and end <= t[-1]):
+        raise MeasureError(f"excursion window {start:.6g} to {end:.6g} s lies outside the waveform")
+    if not t[0] <= settled_from < t[-1]:
+        raise MeasureError(f"settling window from {settled_from:.6g} s lies outside the waveform")
+    tail = t >= settled_from
+    tail_t = np.concatenate([[settled_from], t[tail]])
+    tail_v = np.concatenate([[np.interp(settled_from, t, v)], v[tail]])
+    settled = np.trapezoid(tail_v, tail_t) / (tail_t[-1] - tail_t[0])
+
+    inside = (t > start) & (t < end)
+    grid = np.concatenate([[start], t[inside], [end]])
+    away = np.interp(grid, t, v) - settled
+
+    # a segment that crosses the settled value counts its two triangles
+    left, right, width = away[:-1], away[1:], np.diff(grid)
+    same = left * right >= 0
+    size = np.abs(left) + np.abs(right)
+    parts = np.where(same, size / 2, (left ** 2 + right ** 2) / (2 * np.where(same, 1.0, size)))
+    return float(np.sum(parts * width)), float(np.max(np.abs(away)))
+
+
 # -----------------------------------------------------------------------------
 # Bands
 # -----------------------------------------------------------------------------

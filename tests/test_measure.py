@@ -232,6 +232,77 @@ def test_overshoot_of_either_sign():
     assert measure.overshoot_pct([1e-9, 0.5e-9, 0.1e-9]) == 0.0
 
 
+RELEASE = 100e-9
+
+
+def held(pulses, stop=400e-9, level=0.9, step=0.1e-9):
+    """level with (start, width, height, shape) pulses added, shape "box" or "peak"."""
+    t = np.arange(0, stop + step / 2, step)
+    v = np.full_like(t, level)
+    for start, width, height, shape in pulses:
+        inside = (t >= start) & (t <= start + width)
+        if shape == "box":
+            v[inside] += height
+        else:
+            v[inside] += height * (1 - np.abs(t[inside] - start - width / 2) / (width / 2))
+    return t, v
+
+
+def test_excursion_of_a_box_and_a_peak():
+    # 0.1 V for 20 ns is 2 V ns, and a 0.2 V peak on a 40 ns base is 4 V ns
+    t, v = held([(RELEASE + 10e-9, 20e-9, 0.1, "box")])
+    area, peak = measure.excursion(t, v, RELEASE, 100e-9, 300e-9)
+    assert area == pytest.approx(2e-9, rel=1e-2)
+    assert peak == pytest.approx(0.1)
+    t, v = held([(RELEASE + 10e-9, 40e-9, 0.2, "peak")], level=1.2)
+    area, peak = measure.excursion(t, v, RELEASE, 100e-9, 300e-9)
+    assert area == pytest.approx(4e-9, rel=1e-3)
+    assert peak == pytest.approx(0.2, rel=1e-3)
+
+
+def test_excursion_counts_a_dip_by_its_size():
+    t, v = held([(RELEASE + 10e-9, 20e-9, -0.1, "box")])
+    area, peak = measure.excursion(t, v, RELEASE, 100e-9, 300e-9)
+    assert area == pytest.approx(2e-9, rel=1e-2)
+    assert peak == pytest.approx(0.1)
+
+
+def test_excursion_counts_both_sides_of_a_crossing():
+    # a line from -0.1 to +0.1 V over 20 ns holds two triangles of 0.5 V ns each
+    t = np.array([0, RELEASE, RELEASE + 20e-9, 300e-9, 400e-9])
+    v = 0.9 + np.array([-0.1, -0.1, 0.1, 0.0, 0.0])
+    area, peak = measure.excursion(t, v, RELEASE, 20e-9, 300e-9)
+    assert area == pytest.approx(1e-9)
+    assert peak == pytest.approx(0.1)
+
+
+def test_excursion_starts_at_the_release():
+    t, v = held([(RELEASE - 30e-9, 20e-9, 0.1, "box")])
+    area, _ = measure.excursion(t, v, RELEASE, 100e-9, 300e-9)
+    assert area == pytest.approx(0.0, abs=1e-15)
+    t, v = held([(RELEASE - 10e-9, 20e-9, 0.1, "box")])
+    area, _ = measure.excursion(t, v, RELEASE, 100e-9, 300e-9)
+    assert area == pytest.approx(1e-9, rel=1e-2)
+
+
+def test_excursion_is_taken_from_the_settled_tail():
+    # the tail settles 10 mV above the start, so 90 ns of the window sit 10 mV away
+    t, v = held([(200e-9, 200e-9, 0.01, "box")])
+    area, peak = measure.excursion(t, v, RELEASE, 90e-9, 300e-9)
+    assert area == pytest.approx(0.9e-9, rel=1e-2)
+    assert peak == pytest.approx(0.01, rel=1e-2)
+
+
+def test_excursion_needs_the_whole_window_and_the_vector():
+    t, v = held([], stop=RELEASE + 99e-9)
+    with pytest.raises(MeasureError):
+        measure.excursion(t, v, RELEASE, 100e-9, RELEASE + 50e-9)
+    with pytest.raises(MeasureError):
+        measure.excursion(t, np.array([]), RELEASE, 100e-9, 300e-9)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / "loop_no_vmid.wrdata", ["ref", "fb", "out", "idd", "vctrl", "vmid"])
+
+
 # -----------------------------------------------------------------------------
 # Bands
 # -----------------------------------------------------------------------------

@@ -201,9 +201,10 @@ nothing.
 | osc_phase_noise | -85.1 dBc/Hz at 1 MHz, tt | -94 dBc/Hz (plan) | jitter-reference-noise |
 | crossing_bias_current | 16.6 and 24.2 uA at ss_cold and ff_hot_low | 17 to 23 uA at the crossings | crossings |
 | crossing_loop_product | 1.31 and 1.15 mA MHz/V (make crossings on d33d7d9) | plan's range at the crossings | crossings |
-| loop_bench_cpu | about 800 CPU s a corner | 600 s (review finding R12) | ci-cpu |
+| loop_bench_cpu | 557, 505 and 634 CPU s at tt, ss_hot and ff_cold (signoff sim loop, three corners at once, one run up to the release) | 600 s (review finding R12) | ci-cpu, loop-single-run |
 | model_overshoot | errors 42.7, 44.9 and 70.0% at tt, ss_hot and ff_cold (signoff sim loop at each corner, hold from donar_ctrl; schematic blocks, extracted core) | error at most 20% | loop-hold-handover |
 | model_settling | error 31.0% at ff_cold (18.2% at tt, 17.0% at ss_hot; same runs) | error at most 20% | loop-hold-handover |
+| vmid_release_area | 3.79, 5.12 and 2.90 V ns at tt, ss_hot and ff_cold (signoff sim loop at the three corners; schematic blocks, extracted core) | at most 0.1 V ns | loop-single-run, loop-hold-handover |
 | quadrature_error, quadrature_duty_i, quadrature_duty_q, quadrature_error_stretch | not built | 3 deg, 45 to 55 %, 1.5 deg (stretch) | |
 
 ### 3.4 Run time
@@ -254,7 +255,9 @@ run they were as follows (seconds, one ngspice thread each).
 
 The loop bench is over the 10-minute cap that the design review record sets for the transistor
 loop, because the logic's input bridges double the cost of each simulated nanosecond (note ci-cpu),
-and it stands in `signoff/pending` as loop_bench_cpu. Run alone at tt it took 829 CPU s.
+and it stands in `signoff/pending` as loop_bench_cpu. Run alone at tt it took 829 CPU s. Since it
+simulates the time up to the release once (note loop-single-run), it took 557, 505 and 634 CPU s at
+tt, ss_hot and ff_cold, run by `signoff sim` at the three corners at once.
 
 The run at 295d331 is not a valid record of time: three `make search` runs shared the machine for
 its first half hour, its spec check took 3475 s, and the flow bench, which takes about 15 minutes

@@ -250,11 +250,15 @@ the sequencer leaves the hold settle for the release without a search, as in a r
 stored code. hold and en also come from the logic: the bias starts on en (80.6 ns after the start
 of the bench), and hold ties vctrl and C1 to vmid until the release (note loop-hold-handover).
 
-The divider's first edge after the release depends on the oscillator's phase at that moment. A
-first run of the deck therefore stops just after that edge, and the second run repeats it exactly
-up to the release and moves the next reference rise to 1 ns ahead of the edge, which is the step
-that the model is compared on. The bench reads the figures below from the logic's outputs, and a
-missing waveform or a lock that never rises stops it with an error.
+The divider's first edge after the release depends on the oscillator's phase at that moment, so
+the reference after the release is placed within the run. The run pauses at the release, where
+the reference is ended after the releasing cycle, and again 7 ns later, when the divider has
+counted six or seven clock edges. The edge that clocks fb is then predicted from the last five
+oscillator crossings and the divider's delay from the fit, the next reference rise is placed 1 ns
+ahead of it, and the run resumes (note loop-single-run). The first phase error measured is the
+step that the model is compared on, and it must lie within 0.1 ns of 1 ns. The bench reads the
+figures below from the logic's outputs, and a missing waveform or a lock that never rises stops it
+with an error.
 
 | Figure | Meaning | tt (schematic blocks, extracted core; `signoff sim signoff/donar.toml loop --corner tt` with hold from donar_ctrl) |
 |---|---|---|

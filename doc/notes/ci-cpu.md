@@ -159,3 +159,5 @@ so its 925 s is an upper bound. The row ci_cpu_budget stands in `signoff/pending
 The run at 295d331 carries the loop bench with hold and en from donar_ctrl (note loop-hold-handover), xtrtol=7 in every deck with XSPICE devices (note xtrtol), and the logic's bridges and the reference edges off ngspice's step lattice (note loop-search-timestep). Its loop bench took 1697, 1623 and 2080 CPU s at tt, ss_hot and ff_cold, against 1038, 875 and 1185 s at 7ddb075, although xtrtol alone takes 24% off the same bench (2293 s against 1751 s at tt, side by side). The rise comes with the new start, whose part in it was not traced: the bias now starts on the logic's en, the release kicks vmid, and as before every corner simulates the time up to the release twice (the release run and the closed loop). That clean-clone run shared the machine with three `make search` runs for its first half hour; its spec check took 3475 s and its flow bench hit signoff's default 30-minute time-out in detailed routing, so the run ended in error and its totals are not a record. The flow bench now has 60 minutes (signoff/donar.toml).
 
 The attempts at ci_cpu_budget so far: the shortened spur and duty benches (kept, section 3), the dac_msb_half fault aimed at the dac bench (kept, section 5), and xtrtol (kept; 24% of the loop bench, 9% of the model bench's XSPICE part, 8% of the logic bench). The next saving in view is the loop bench's duplicated run up to the release, which a deck that can place its reference from the release alone would remove.
+
+That run is now simulated once, in a run that pauses to place its reference (note loop-single-run). At tt the bench took 702.3 CPU s with two runs and 578.6 s with one, the release run's 140 s less, and 557, 505 and 634 s at tt, ss_hot and ff_cold when the three corners ran at once.
