@@ -11,6 +11,7 @@ T {cascode gate} 1240 -60 0 0 0.4 0.4 {}
 T {start-up} 1640 -60 0 0 0.4 0.4 {}
 T {outputs} 2300 -60 0 0 0.4 0.4 {}
 T {reference ladder} 300 1130 0 0 0.4 0.4 {}
+T {vmid buffer} 300 2330 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 160 0 1 {name=MP1 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {VSG near 1.15 V at 20 uA,
 L=1 for matching} 370 200 0 0 0.2 0.2 {}
@@ -111,6 +112,49 @@ T {equal segment} 330 1970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2100 0 0 {name=ML2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {always on, matches ML1 Ron, taps
 to vss when off} 230 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3100 0 0 {name=MVN L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {5 uA, a quarter of MN1} 430 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2500 0 0 {name=MVP L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt diode near weak
+inversion, so the tail
+needs under 0.2 V} 130 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2500 0 0 {name=MVU L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {off: tail bias
+to vdd} 440 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 2420 0 0 {name=MVT L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {4 MVP, 17 uA, lvt for
+headroom over the pair} 1140 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2620 0 0 {name=MV1 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt pair 40/1 for low
+flicker, body on the tail} 950 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 2620 0 1 {name=MV2 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {matches MV1} 1380 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 3000 0 1 {name=MV4 L=1 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {VGS near MVO's, so the
+first stage balances
+at vmid} 960 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 3000 0 0 {name=MV3 L=1 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {mirror diode,
+matches MV4} 1340 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 2420 0 0 {name=MVS L=1 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {4 MP2, 83 uA source} 2240 2470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 3000 0 0 {name=MVO L=0.15 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt 64/0.15 near weak
+inversion: most gm for
+its 83 uA, sets the
+kick area} 2240 2860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2760 0 0 {name=CC1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {0.3 pF Miller: over 60 deg
+margin from 171 fF to
+1 pF on vmid} 1700 2700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 2700 0 0 {name=CT1 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+T {0.17 pF keeps the tap's
+former RC: noise band
+and start-up} 480 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3100 0 0 {name=MVG L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {off: output gate to vss} 1620 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 3100 0 0 {name=MVD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {off: vmid to vss} 2530 3140 0 0 0.2 0.2 {}
 N 20 160 20 130 {lab=vdd}
 N 20 130 20 0 {lab=vdd}
 N 20 760 20 790 {lab=vss}
@@ -309,8 +353,9 @@ N 200 1500 60 1500 {lab=vss}
 N 220 1560 3700 1560 {lab=vrefhi}
 N 220 1530 220 1590 {lab=vrefhi}
 N 200 1620 60 1620 {lab=vss}
-N 220 1680 3700 1680 {lab=vmid}
-N 220 1650 220 1710 {lab=vmid}
+N 220 1680 560 1680 {lab=tap}
+N 560 1680 700 1680 {lab=tap}
+N 220 1650 220 1710 {lab=tap}
 N 200 1740 60 1740 {lab=vss}
 N 220 1800 3700 1800 {lab=vreflo}
 N 220 1770 220 1830 {lab=vreflo}
@@ -347,6 +392,83 @@ N 220 1320 220 1350 {lab=lt}
 N 220 1440 220 1470 {lab=l5}
 N 220 1920 220 1950 {lab=l1}
 N 220 2040 220 2070 {lab=lb}
+N -300 1100 -300 2300 {lab=vdd}
+N -300 2300 3600 2300 {lab=vdd}
+N 3640 2200 3640 3300 {lab=vss}
+N -260 3300 3640 3300 {lab=vss}
+N 420 2470 420 2300 {lab=vdd}
+N 420 2530 420 2560 {lab=tailbias}
+N 420 2560 420 3070 {lab=tailbias}
+N 380 2500 360 2500 {lab=tailbias}
+N 360 2500 360 2560 {lab=tailbias}
+N 360 2560 420 2560 {lab=tailbias}
+N 420 2560 620 2560 {lab=tailbias}
+N 620 2530 620 2560 {lab=tailbias}
+N 620 2560 800 2560 {lab=tailbias}
+N 800 2560 800 2420 {lab=tailbias}
+N 800 2420 1080 2420 {lab=tailbias}
+N 420 2500 480 2500 {lab=vdd}
+N 420 3130 420 3300 {lab=vss}
+N 420 3100 480 3100 {lab=vss}
+N 340 3100 380 3100 {lab=vbn}
+N 620 2470 620 2300 {lab=vdd}
+N 620 2500 660 2500 {lab=vdd}
+N 540 2500 580 2500 {lab=en}
+N 1120 2390 1120 2300 {lab=vdd}
+N 1120 2420 1180 2420 {lab=vdd}
+N 1120 2450 1120 2560 {lab=tail}
+N 920 2560 1120 2560 {lab=tail}
+N 1120 2560 1320 2560 {lab=tail}
+N 920 2590 920 2560 {lab=tail}
+N 1320 2590 1320 2560 {lab=tail}
+N 920 2620 960 2620 {lab=tail}
+N 960 2620 960 2560 {lab=tail}
+N 1320 2620 1280 2620 {lab=tail}
+N 1280 2620 1280 2560 {lab=tail}
+N 700 1680 700 2620 {lab=tap}
+N 700 2620 760 2620 {lab=tap}
+N 760 2620 880 2620 {lab=tap}
+N 760 2620 760 2670 {lab=tap}
+N 760 2730 760 3300 {lab=vss}
+N 920 2650 920 2900 {lab=drive}
+N 920 2900 920 2970 {lab=drive}
+N 1320 2650 1320 2940 {lab=mirror}
+N 1320 2940 1320 2970 {lab=mirror}
+N 1320 2940 1200 2940 {lab=mirror}
+N 1200 2940 1200 3000 {lab=mirror}
+N 960 3000 1200 3000 {lab=mirror}
+N 1200 3000 1280 3000 {lab=mirror}
+N 920 3000 860 3000 {lab=vss}
+N 1320 3000 1380 3000 {lab=vss}
+N 920 3030 920 3300 {lab=vss}
+N 1320 3030 1320 3300 {lab=vss}
+N 920 2900 1820 2900 {lab=drive}
+N 1820 2900 2000 2900 {lab=drive}
+N 2000 2900 2100 2900 {lab=drive}
+N 2100 2900 2100 3000 {lab=drive}
+N 2100 3000 2180 3000 {lab=drive}
+N 2000 2790 2000 2900 {lab=drive}
+N 1820 3070 1820 2900 {lab=drive}
+N 1740 3100 1780 3100 {lab=enb}
+N 1820 3100 1860 3100 {lab=vss}
+N 1820 3130 1820 3300 {lab=vss}
+N 2220 2390 2220 2300 {lab=vdd}
+N 2220 2420 2280 2420 {lab=vdd}
+N 2140 2420 2180 2420 {lab=vbp}
+N 2220 2450 2220 2620 {lab=vmid}
+N 2220 2620 2220 2700 {lab=vmid}
+N 2220 2700 2220 2970 {lab=vmid}
+N 2220 3000 2280 3000 {lab=vss}
+N 2220 3030 2220 3300 {lab=vss}
+N 1360 2620 2220 2620 {lab=vmid}
+N 2000 2700 2220 2700 {lab=vmid}
+N 2000 2700 2000 2730 {lab=vmid}
+N 2220 2700 2520 2700 {lab=vmid}
+N 2520 2700 3700 2700 {lab=vmid}
+N 2520 3070 2520 2700 {lab=vmid}
+N 2440 3100 2480 3100 {lab=enb}
+N 2520 3100 2580 3100 {lab=vss}
+N 2520 3130 2520 3300 {lab=vss}
 C {lab_pin.sym} 260 360 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 360 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 760 0 1 {name=l3 sig_type=std_logic lab=vss}
@@ -373,13 +495,33 @@ C {lab_wire.sym} 220 1320 0 0 {name=l23 sig_type=std_logic lab=lt}
 C {lab_wire.sym} 220 1440 0 0 {name=l24 sig_type=std_logic lab=l5}
 C {lab_wire.sym} 220 1920 0 0 {name=l25 sig_type=std_logic lab=l1}
 C {lab_wire.sym} 220 2040 0 0 {name=l26 sig_type=std_logic lab=lb}
+C {lab_pin.sym} 480 2500 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 3100 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 3100 0 0 {name=l29 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 660 2500 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 2500 0 0 {name=l31 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1180 2420 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 3000 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 3000 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1740 3100 0 0 {name=l35 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1860 3100 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2280 2420 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2140 2420 0 0 {name=l38 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2280 3000 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2440 3100 0 0 {name=l40 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2580 3100 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 400 1680 0 0 {name=l42 sig_type=std_logic lab=tap}
+C {lab_wire.sym} 620 2560 0 1 {name=l43 sig_type=std_logic lab=tailbias}
+C {lab_wire.sym} 1120 2500 0 0 {name=l44 sig_type=std_logic lab=tail}
+C {lab_wire.sym} 1500 2900 0 0 {name=l45 sig_type=std_logic lab=drive}
+C {lab_wire.sym} 1320 2800 0 0 {name=l46 sig_type=std_logic lab=mirror}
 C {ipin.sym} -400 460 0 0 {name=p1 lab=en}
 C {opin.sym} 3700 640 0 0 {name=p2 lab=ibosc}
 C {opin.sym} 3700 600 0 0 {name=p3 lab=ibbuf1}
 C {opin.sym} 3700 560 0 0 {name=p4 lab=ibbuf2}
 C {opin.sym} 3700 520 0 0 {name=p5 lab=ibcp}
 C {opin.sym} 3700 480 0 0 {name=p6 lab=ibvmon}
-C {opin.sym} 3700 1680 0 0 {name=p7 lab=vmid}
+C {opin.sym} 3700 2700 0 0 {name=p7 lab=vmid}
 C {opin.sym} 3700 1800 0 0 {name=p8 lab=vreflo}
 C {opin.sym} 3700 1560 0 0 {name=p9 lab=vrefhi}
 C {iopin.sym} -400 0 0 0 {name=p10 lab=vdd}
