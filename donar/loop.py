@@ -393,9 +393,13 @@ def main():
     result.update(flags(folder, vdd, record["release"], record["first_ref"]))
     spent.append(ngspice.cpu_seconds())
 
-    # the model from the same start: released at the transistors' vctrl, with the same step
-    step = model.release_step(folder / "donar_pll_model.param", folder, vdd, code,
-                              result["vctrl_release_v"], RATIO, initial)
+    # the model from the same start: as far from its lock point as the transistors were at their
+    # release, with the same step
+    model_lock = model.lock_vctrl(fit, code, RATIO)
+    start = model.release_start(model_lock, result["vctrl_release_v"], result["vctrl_lock_v"])
+    step = model.release_step(folder / "donar_pll_model.param", folder, vdd, code, start, RATIO, initial)
+    result["model_start_v"] = start
+    result["model_lock_offset_mv"] = (model_lock - result["vctrl_lock_v"]) * 1e3
     result["model_settle_ns"] = step["settle"] * 1e9
     result["model_overshoot_pct"] = step["overshoot_pct"]
     if "settle_ns" in result:
@@ -406,7 +410,7 @@ def main():
     print(f"# CPU s: fit {spent[0]:.0f}, transistor run {spent[1] - spent[0]:.0f}, "
           f"model step {spent[2] - spent[1]:.0f}")
 
-    result.update({"start_code": code, "model_vctrl_v": model.lock_vctrl(fit, code, RATIO),
+    result.update({"start_code": code, "model_vctrl_v": model_lock,
                    "cpu_s": ngspice.cpu_seconds()})
     ngspice.print_figures(result.items())
     return 0

@@ -417,6 +417,20 @@ def release_step(params, folder, vdd, code, vctrl, ratio=STEP_RATIO, step=STEP_S
     return {**step_response(path, vdd, first_early, step), "first_fb": first_fb}
 
 
+def release_start(model_lock, transistor_release, transistor_lock):
+    """vctrl at which the model is released: as far from its own lock point as the transistors'
+    vctrl at their release is from theirs.
+
+    The fitted band law can leave the model's lock point tens of millivolts from the transistors'
+    at a code of low gain, and from the transistors' own vctrl the model would then start with
+    another frequency error than theirs.
+    """
+    values = (model_lock, transistor_release, transistor_lock)
+    if not all(math.isfinite(value) for value in values):
+        raise ModelError(f"no release point from {values}")
+    return model_lock + transistor_release - transistor_lock
+
+
 def agreement_pct(model_value, transistor_value):
     """Distance of the model's figure from the transistors', in percent of the latter."""
     if not (math.isfinite(model_value) and math.isfinite(transistor_value)) or transistor_value <= 0:

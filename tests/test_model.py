@@ -236,3 +236,17 @@ def test_agreement_fails_without_a_transistor_figure():
     for bad in (0.0, -1.0, math.nan):
         with pytest.raises(model.ModelError):
             model.agreement_pct(1.0, bad)
+
+
+def test_release_start_keeps_the_distance_from_lock():
+    # transistors released 89 mV above their lock point, model locks 48 mV higher
+    assert model.release_start(0.814, 0.855, 0.766) == pytest.approx(0.903)
+    assert model.release_start(0.766, 0.855, 0.814) == pytest.approx(0.807)
+    # released below lock
+    assert model.release_start(0.9085, 0.8992, 0.9109) == pytest.approx(0.8968)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_release_start_fails_without_a_lock_point(bad):
+    with pytest.raises(model.ModelError):
+        model.release_start(0.9, 0.9, bad)
