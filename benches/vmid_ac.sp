@@ -35,14 +35,14 @@ let buffer_sq = 0 * total
 foreach dev xmvn.msky130_fd_pr__nfet_01v8 xmvp.msky130_fd_pr__pfet_01v8_lvt xmvu.msky130_fd_pr__pfet_01v8 xmvt.msky130_fd_pr__pfet_01v8_lvt xmv1.msky130_fd_pr__pfet_01v8_lvt xmv2.msky130_fd_pr__pfet_01v8_lvt xmv3.msky130_fd_pr__nfet_01v8_lvt xmv4.msky130_fd_pr__nfet_01v8_lvt xmvs.msky130_fd_pr__pfet_01v8 xmvo.msky130_fd_pr__nfet_01v8_lvt xmvg.msky130_fd_pr__nfet_01v8 xmvd.msky130_fd_pr__nfet_01v8
   let buffer_sq = buffer_sq + onoise.m.xbias.{$dev}^2
 end
-let ladder_sq = onoise.m.xbias.xml1.msky130_fd_pr__pfet_01v8^2 + onoise.m.xbias.xml2.msky130_fd_pr__nfet_01v8^2
-foreach segment xrl0 xrl1 xrl2 xrl3 xrl4 xrl5
+let divider_sq = onoise.m.xbias.xmb1.msky130_fd_pr__pfet_01v8^2 + onoise.m.xbias.xmb2.msky130_fd_pr__nfet_01v8^2
+foreach segment xrb0 xrb1 xrb2 xrb3 xrb4 xrb5
   foreach part rbody rhead
-    let ladder_sq = ladder_sq + onoise_r.xbias.{$segment}.{$part}^2
+    let divider_sq = divider_sq + onoise_r.xbias.{$segment}.{$part}^2
   end
 end
 let buffer = sqrt(buffer_sq)
-let ladder = sqrt(ladder_sq)
+let divider = sqrt(divider_sq)
 setplot const
 
 * -----------------------------------------------------------------------------
@@ -61,12 +61,12 @@ let noise_1m_nv          = noise1.total[20] * 1e9
 let buffer_noise_100k_nv = noise1.buffer[10] * 1e9
 let buffer_noise_1m_nv   = noise1.buffer[20] * 1e9
 let buffer_noise_10m_nv  = noise1.buffer[30] * 1e9
-let ladder_noise_1m_nv   = noise1.ladder[20] * 1e9
+let divider_noise_1m_nv  = noise1.divider[20] * 1e9
 let zout_1m_ohm          = zout[20]
 let zout_100m_ohm        = zout[60]
 let zout_peak_ohm        = zout_peak
 let zout_peak_mhz        = f_peak / 1e6
-print noise_1m_nv buffer_noise_100k_nv buffer_noise_1m_nv buffer_noise_10m_nv ladder_noise_1m_nv
+print noise_1m_nv buffer_noise_100k_nv buffer_noise_1m_nv buffer_noise_10m_nv divider_noise_1m_nv
 print zout_1m_ohm zout_100m_ohm zout_peak_ohm zout_peak_mhz
 .endc
 

@@ -11,6 +11,7 @@ T {cascode gate} 1240 -60 0 0 0.4 0.4 {}
 T {start-up} 1640 -60 0 0 0.4 0.4 {}
 T {outputs} 2300 -60 0 0 0.4 0.4 {}
 T {reference ladder} 300 1130 0 0 0.4 0.4 {}
+T {vmid divider} 900 1130 0 0 0.4 0.4 {}
 T {vmid buffer} 300 2330 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 160 0 1 {name=MP1 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {VSG near 1.15 V at 20 uA,
@@ -112,6 +113,25 @@ T {equal segment} 330 1970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2100 0 0 {name=ML2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {always on, matches ML1 Ron, taps
 to vss when off} 230 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1260 0 1 {name=MB1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {same as ML1, so both
+strings divide alike} 910 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 1380 0 1 {name=RB0 W=0.69 L=120 model=res_high_po spiceprefix=X mult=1}
+T {copy of RL0 to RL5, 5 uA:
+the window taps stay off tap} 1010 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 1500 0 1 {name=RB1 W=0.69 L=120 model=res_high_po spiceprefix=X mult=1}
+T {equal segment} 1010 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 1620 0 1 {name=RB2 W=0.69 L=120 model=res_high_po spiceprefix=X mult=1}
+T {equal segment} 1010 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 1740 0 1 {name=RB3 W=0.69 L=120 model=res_high_po spiceprefix=X mult=1}
+T {equal segment} 1010 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 1860 0 1 {name=RB4 W=0.69 L=120 model=res_high_po spiceprefix=X mult=1}
+T {equal segment} 1010 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 1980 0 1 {name=RB5 W=0.69 L=120 model=res_high_po spiceprefix=X mult=1}
+T {equal segment} 1010 1970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2100 0 1 {name=MB2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {same as ML2, tap to
+vss when off} 1010 2090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 3100 0 0 {name=MVN L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {5 uA, a quarter of MN1} 430 3140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2500 0 0 {name=MVP L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -353,9 +373,7 @@ N 200 1500 60 1500 {lab=vss}
 N 220 1560 3700 1560 {lab=vrefhi}
 N 220 1530 220 1590 {lab=vrefhi}
 N 200 1620 60 1620 {lab=vss}
-N 220 1680 560 1680 {lab=tap}
-N 560 1680 700 1680 {lab=tap}
-N 220 1650 220 1710 {lab=tap}
+N 220 1650 220 1710 {lab=l3}
 N 200 1740 60 1740 {lab=vss}
 N 220 1800 3700 1800 {lab=vreflo}
 N 220 1770 220 1830 {lab=vreflo}
@@ -425,6 +443,30 @@ N 920 2620 960 2620 {lab=tail}
 N 960 2620 960 2560 {lab=tail}
 N 1320 2620 1280 2620 {lab=tail}
 N 1280 2620 1280 2560 {lab=tail}
+N 820 1260 820 1230 {lab=vdd}
+N 820 1230 820 1100 {lab=vdd}
+N 860 1260 880 1260 {lab=enb}
+N 880 1260 880 960 {lab=enb}
+N 820 1290 820 1320 {lab=mt}
+N 820 1320 820 1350 {lab=mt}
+N 820 1410 820 1470 {lab=m5}
+N 820 1530 820 1590 {lab=m4}
+N 820 1650 820 1680 {lab=tap}
+N 820 1680 820 1710 {lab=tap}
+N 820 1680 700 1680 {lab=tap}
+N 820 1770 820 1830 {lab=m2}
+N 820 1890 820 1950 {lab=m1}
+N 820 2010 820 2070 {lab=mb}
+N 820 2100 820 2130 {lab=vss}
+N 820 2130 820 2200 {lab=vss}
+N 860 2100 900 2100 {lab=vdd}
+N 980 1380 980 2200 {lab=vss}
+N 840 1380 980 1380 {lab=vss}
+N 840 1500 980 1500 {lab=vss}
+N 840 1620 980 1620 {lab=vss}
+N 840 1740 980 1740 {lab=vss}
+N 840 1860 980 1860 {lab=vss}
+N 840 1980 980 1980 {lab=vss}
 N 700 1680 700 2620 {lab=tap}
 N 700 2620 760 2620 {lab=tap}
 N 760 2620 880 2620 {lab=tap}
@@ -510,11 +552,19 @@ C {lab_pin.sym} 2140 2420 0 0 {name=l38 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2280 3000 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2440 3100 0 0 {name=l40 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2580 3100 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 400 1680 0 0 {name=l42 sig_type=std_logic lab=tap}
+C {lab_wire.sym} 760 1680 0 0 {name=l42 sig_type=std_logic lab=tap}
+C {lab_wire.sym} 220 1680 0 0 {name=l47 sig_type=std_logic lab=l3}
 C {lab_wire.sym} 620 2560 0 1 {name=l43 sig_type=std_logic lab=tailbias}
 C {lab_wire.sym} 1120 2500 0 0 {name=l44 sig_type=std_logic lab=tail}
 C {lab_wire.sym} 1500 2900 0 0 {name=l45 sig_type=std_logic lab=drive}
 C {lab_wire.sym} 1320 2800 0 0 {name=l46 sig_type=std_logic lab=mirror}
+C {lab_wire.sym} 820 1320 0 0 {name=l48 sig_type=std_logic lab=mt}
+C {lab_wire.sym} 820 1440 0 0 {name=l49 sig_type=std_logic lab=m5}
+C {lab_wire.sym} 820 1540 0 0 {name=l50 sig_type=std_logic lab=m4}
+C {lab_wire.sym} 820 1780 0 0 {name=l51 sig_type=std_logic lab=m2}
+C {lab_wire.sym} 820 1920 0 0 {name=l52 sig_type=std_logic lab=m1}
+C {lab_wire.sym} 820 2040 0 0 {name=l53 sig_type=std_logic lab=mb}
+C {lab_pin.sym} 900 2100 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {ipin.sym} -400 460 0 0 {name=p1 lab=en}
 C {opin.sym} 3700 640 0 0 {name=p2 lab=ibosc}
 C {opin.sym} 3700 600 0 0 {name=p3 lab=ibbuf1}
