@@ -1,8 +1,9 @@
 # bias-vmid-buffer: vmid driven by a buffer in donar_bias
 
-donar_bias now takes vmid from the mid tap of its reference ladder through a two-stage buffer, so
+donar_bias now takes vmid from the middle of a divider of its own through a two-stage buffer, so
 the oscillator's V2I and the pump's hold buffer see vmid at about 20 Ohm at 1 MHz instead of the
-ladder's 85.5 kOhm. The ladder, vreflo and vrefhi are unchanged. Every figure below is from the
+ladder's 85.5 kOhm. The buffer first took the reference ladder's mid tap, and section 7 gives the
+divider that replaced it. The ladder, vreflo and vrefhi are unchanged. Every figure below is from the
 schematic of donar_bias, with donar_cp and donar_lpf from their schematics where a bench holds them.
 
 ## 1 Failure
@@ -50,7 +51,8 @@ constant of 15 ns.
 
 ### 3.1 Circuit
 
-The ladder's mid tap is the internal node tap, with 0.17 pF (CT1) on it so that the tap keeps the RC
+The buffer's input is the internal node tap, at first the ladder's mid point and now the middle of
+its own divider (section 7). It carries 0.17 pF (CT1) so that the tap keeps the RC
 it had with the pins on it, which sets its noise bandwidth and its start-up. A two-stage amplifier
 in unity gain drives the vmid pin.
 
@@ -254,16 +256,107 @@ README's results), relock_ns 625 (625), cold_lock_ns 2120 (2140) and bandwidths 
 ## 6 Open points
 
 - model_overshoot stays missed at ss_hot and ff_cold and model_settling at ff_cold (by 0.0002%).
-  The model's vmid is ideal, and the transistors' vmid still follows the tap, which donar_vmon's
-  inputs disturb through vreflo and vrefhi when vctrl leaves the window (section 5.7). Separating
-  vmid's tap from the window taps, or holding vreflo and vrefhi, is the next step; both touch the
-  ladder's start-up.
+  With the tap on its own divider (section 7) vmid no longer follows the window references, and the
+  overshoot at ss_hot is unchanged, so its cause lies elsewhere in the loop.
+- vreflo and vrefhi still take donar_vmon's kicks (-15 to +49 mV on vrefhi at ss_hot), which can
+  move the window's trip points while vctrl crosses them.
 - The pump bench still judges hold against its 50 kOhm vdd/2 source, not the block's vmid.
 - The buffer's random offset (sigma 4.7 mV at tt) is several times the ladder's, and the rows hold
   vmid at the nominal sample only.
 - The relock pairs on transistors (the search run) were not rerun.
 
-## 7 Runs
+## 7 Divider for the tap
+
+### 7.1 Failure in the loop
+
+With the buffer in place the loop bench at ss_hot (`signoff sim signoff/donar.toml loop --corner
+ss_hot` on 2c8e75d, schematic blocks, extracted core) read vmid_area_vns 0.1401 and vmid_peak_mv
+28.2. vmid_release_area (at most 0.1 V ns) was missed at ss_hot only.
+
+### 7.2 Cause
+
+The release kick gives about 0.035 V ns of the area within 7.5 ns of the release. The rest followed
+the tap, which the diagnosis run of section 5.7 showed moving from -2.4 to +5.6 mV with an area of
+0.15 V ns. donar_vmon's comparator inputs kick vrefhi and vreflo while vctrl swings past them in the
+step response, and the ladder carried a few percent of that kick through RL2 and RL3 to its mid
+point. A low-pass on the tap would keep the area, so the tap must not share the ladder with the
+window references.
+
+### 7.3 Fix
+
+The buffer's input now has its own divider. It is a second string of six res_high_po segments
+(RB0 to RB5, 0.69 um by 120 um as RL0 to RL5), so its mid point has the ladder's ratio. A PMOS
+switch MB1 on enb (4/0.15 as ML1) heads it and an NMOS MB2 with its gate on vdd (1/0.15 as ML2)
+ends it, so it is off with en low and pulls the tap to vss as the ladder does. tap is the middle of
+the string and keeps CT1. The ladder keeps its six segments, vreflo and vrefhi, and its mid point
+is the internal node l3, which nothing else loads. The .subckt pins are unchanged.
+
+### 7.4 Figures
+
+The figures are from the schematic of donar_bias, on ba12878 unless a before is named. The vmid
+hold testbench gives the figures below, the same as section 5.1's after figures, because no window
+reference moves in that bench.
+
+| Figure (worst of the three starts) | tt | ss_hot | ff_cold |
+|---|---:|---:|---:|
+| Settled vmid (mV) | 900.53 | 856.63 | 943.54 |
+| vmid droop after hold rises (mV) | 111.33 | 106.50 | 115.34 |
+| C1 from the settled vmid at the release (mV) | -1.25 | -1.53 | -0.40 |
+| Area of the excursion after the release (V ns) | 0.031 | 0.045 | 0.023 |
+| Peak of the excursion (mV) | 25.7 | 29.3 | 21.8 |
+
+The bias testbench gives the figures below, with those of e60fac3 from section 5.2 for the
+settling and the supply current.
+
+| Corner | settle_ns before, after | vmid_mv | vreflo_mv | vrefhi_mv | ibias_ua | idd_ua before, after | off_ua |
+|---|---|---:|---:|---:|---:|---|---:|
+| tt | 94.5, 95.0 | 900.53 | 601.74 | 1198.4 | 19.99 | 259.35, 264.58 | 0.0011 |
+| ss_hot | 124.5, 125.0 | 856.63 | 572.53 | 1138.9 | 20.96 | 270.40, 274.57 | 0.025 |
+| ff_cold | 71.5, 70.5 | 943.54 | 631.31 | 1258.0 | 20.17 | 263.87, 270.39 | 0.00023 |
+
+vmid, vreflo and vrefhi are unchanged at every corner, and bias_settle, bias_vmid and bias_current
+are met. The divider draws 5.23 uA at tt (9.4 uW at 1.8 V), so the buffer and the divider
+together add 109.2 uA, or 0.197 mW, to the block as it was before the buffer. The vmid ac testbench
+gives the same noise and output impedance as sections 5.4 and 5.5, with the divider's share at
+1 MHz now 37.5, 46.9 and 30.4 nV/rtHz at tt, ss_hot and ff_cold.
+
+The loop bench at ss_hot gives the figures below, before on 2c8e75d and after on ba12878, with
+schematic blocks and the extracted core.
+
+| Figure | ss_hot before | ss_hot after |
+|---|---:|---:|
+| vmid_area_vns (row vmid_release_area, at most 0.1) | 0.1401, missed | 0.0589, met |
+| vmid_peak_mv | 28.2 | 28.2 |
+| overshoot_pct, model_overshoot_pct | 48.34, 27.30 | 47.90, 27.38 |
+| overshoot_error_pct (row model_overshoot, at most 20) | 43.52, missed | 42.84, missed |
+| settle_ns, model_settle_ns | 450, 390 | 450, 390 |
+| settle_error_pct (row model_settling, at most 20) | 13.33 | 13.33 |
+| lock_error_ps, lock_drift_ps | 16.20, 1.24 | 16.02, 1.10 |
+| lock_assert_ns | 630.4 | 630.4 |
+| power_mw | 6.410 | 6.417 |
+
+A direct ngspice run of that bench's own deck at ss_hot (loop.sp of the ss_hot run folder on
+ba12878, outside signoff), with vmid, tap, l3, vrefhi and vreflo saved, shows where the area now
+comes from. Taken from each node's settled value over the 100 ns after the release, the figures are
+given below. This run reads a vmid area of 0.066 V ns against the bench's 0.059 V ns.
+
+| Node | Range (mV) | Area (V ns) |
+|---|---|---:|
+| vmid | -3.7 to +27.8 | 0.066 |
+| tap | -0.8 to +5.6 | 0.014 |
+| l3, the ladder's mid point | -7.0 to +20.1 | 0.351 |
+| vrefhi | -14.5 to +49.1 | 0.638 |
+| vreflo | -6.8 to +10.3 | 0.197 |
+
+Of vmid's area, 0.035 V ns lies in the 7.5 ns after the release, as before. The tap's peak comes
+0.65 ns after the release, from the kick coupled back through MV1's gate. From 10 ns on the tap
+stays within 0.44 mV while l3 still moves from -7.0 to +20.1 mV. Of the 0.032 V ns that vmid gathers
+after the first 7.5 ns, the tap gives 0.006 V ns, and the rest comes in steps of up to 2.1 mV about
+1 ns after each reference edge, when the pump switches. The overshoot at ss_hot and its error
+hardly move, so vmid's disturbance was not what separates the transistors' step response from the
+model's.
+
+## 8 Runs
 
 | Figures | Command |
 |---|---|
@@ -274,7 +367,10 @@ README's results), relock_ns 625 (625), cold_lock_ns 2120 (2140) and bandwidths 
 | Mismatch | `signoff sim signoff/donar.toml bias --corner tt --samples 20` |
 | Transistor loop | `signoff sim signoff/donar.toml loop --corner tt`, then `--corner ss_hot,ff_cold -j 2` |
 | Model | `signoff sim signoff/donar.toml model --corner tt` |
+| Transistor loop, section 7 | `signoff sim signoff/donar.toml loop --corner ss_hot` |
 
 The before runs are the same commands on 61b5cbd, whose donar_bias is the former block, except the
 loop figures, which are note loop-hold-handover's. The closed-loop diagnosis ran the loop bench's
-own deck (loop.sp of the ss_hot run folder) in ngspice with the extra vectors saved.
+own deck (loop.sp of the ss_hot run folder) in ngspice with the extra vectors saved. Section 7's
+runs are the same commands on ba12878 and, for the loop before, on 2c8e75d. The hold, bias and ac
+runs of section 7 took `-j 1` in place of `-j 2` because a loop run went beside them.
