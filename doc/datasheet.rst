@@ -38,7 +38,8 @@ The blocks of the PLL top and the logic are connected as shown below.
 
 donar_bias is enabled by en and feeds bias currents to donar_osc, both donar_outbuf instances,
 donar_cp and donar_vmon, vmid to donar_osc and donar_cp, and the 0.6 V and 1.2 V references to
-donar_vmon. Two donar_outbuf instances are placed on the oscillator's outputs, one driving clk_out
+donar_vmon. vmid is driven by a two-stage unity-gain buffer from a divider of its own, so that the
+pump's hold buffer and donar_vmon's comparators cannot move the oscillator's V2I reference. Two donar_outbuf instances are placed on the oscillator's outputs, one driving clk_out
 and the other the divider. The analog blocks form the hand-written top donar_pll, and donar_ctrl is
 synthesisable SystemVerilog for sky130_fd_sc_hd.
 

@@ -365,7 +365,49 @@ small models. Each finding changed that section.
      - README section 3.4 and note xtrtol; the clean-clone run at 295d331 is not a valid time record
        (it shared the machine), so the budget stays open (ci_cpu_budget in signoff/pending).
 
-6 Later findings
+6 Review of the loop with its logic
+===================================
+
+A fifth review read the transistor loop as the logic releases it and reran the pump, the bias and
+the filter at the release and at the hold. Its findings are given below.
+
+.. list-table:: Findings of the review of the loop with its logic
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - At every release the pump's hold buffer tail switches off and MBN1 couples the step into
+       vmid, which had 85.5 kOhm of ladder behind it: +120 to +155 mV, an excursion of 3.79, 5.12
+       and 2.90 V ns over 100 ns at tt, ss_hot and ff_cold (loop bench at 1dc15f3, the design
+       of d76cad3 with the row added), and model_overshoot and model_settling missed.
+     - Costs two met rows and the truth of the relock rows
+     - vmid is driven by a two-stage unity-gain buffer in donar_bias (21.6 Ohm at 1 MHz), fed by
+       a six-segment divider of its own so that donar_vmon's kicks on the window references do
+       not reach it; 109 uA (0.197 mW) at tt (note bias-vmid-buffer). The model is released as
+       far from its own lock point as the transistors were (note loop-release-agreement).
+     - Loop bench row vmid_release_area: 0.042, 0.059 and 0.030 V ns at tt, ss_hot and ff_cold,
+       and model_settling met at every corner (`signoff sim loop` at 25838d9, schematic blocks,
+       extracted core); model_overshoot met at tt and ss_hot and still open at ff_cold (27.3%,
+       pending, note loop-release-agreement); the vmid_hold bench of benches/vmid.toml; the
+       model's worst relock pair of each corner on transistors, 487.5, 647.5 and 497.5 ns against
+       the model's 585, 665 and 525 ns (relock bench of ``make search``, note loop-relock-pair).
+   * - R30
+     - With vctrl and C1 at 0.6 or 1.2 V when hold rises, vmid droops by about 0.22 V and C1 is
+       still 5.36 mV (tt) and 19.26 mV (ss_hot) from the settled vmid at the release; the pump
+       bench fed vmid from an ideal source and could not see it.
+     - Costs a met row's truth (hold_c1, hold_vctrl)
+     - The pump bench's hold cases are fed by donar_bias with the oscillator's vmid and vctrl
+       pins as loads, start at 0.6, 1.2 and 0 V, and judge vctrl and C1 at the logic's release
+       against the settled vmid (note pump-hold-real-vmid); the vmid buffer of R29 holds vmid.
+     - Pump bench rows hold_vctrl and hold_c1 at every corner (1.51 and 1.52 mV at ss_hot with the
+       buffer, `signoff sim pump` at the three corners).
+
+7 Later findings
 ================
 
 Simulation found the following faults, which no review had reported. Each has its note.
@@ -485,7 +527,6 @@ Simulation found the following faults, which no review had reported. Each has it
        (donar_cp's vmid buffer tail switching off), so the oscillator runs slow for the first
        cycles: the transistor loop overshoots 24.8% at tt against the model's 14.2%.
      - Costs two rows (model_overshoot, model_settling at ff_cold)
-     - Open: the vmid buffer's kick in donar_cp, and the model's vmid at the release (note
-       loop-hold-handover); both rows stand in signoff/pending.
-     - Loop bench at every corner, rows model_overshoot and model_settling; the search run's relock
-       on transistors.
+     - The same case as finding R29, mended there (notes bias-vmid-buffer and
+       loop-release-agreement).
+     - As R29.

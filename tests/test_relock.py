@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from donar import logic, loop, measure, model, ngspice, relock, search
+from test_search import square
 
 VDD = 1.8
 T = loop.REF_PERIOD
@@ -88,15 +89,6 @@ def test_the_mode_bus_changes_at_the_change_time():
 # Measurement
 # -----------------------------------------------------------------------------
 
-def ramp(time, edges, width=T / 2):
-    """A 0/VDD wave high for `width` after each edge, with 2 ps ramps."""
-    wave = np.zeros_like(time)
-    for edge in edges:
-        wave += VDD * np.clip((time - edge) / 2e-12 + 0.5, 0, 1)
-        wave -= VDD * np.clip((time - edge - width) / 2e-12 + 0.5, 0, 1)
-    return wave
-
-
 def level(time, changes):
     wave = np.zeros_like(time)
     for at, value in changes:
@@ -116,7 +108,7 @@ def waves(settled_at, error, relock_lock=600e-9, lock_drop=None, stop=relock.STO
     corners = np.concatenate([ref, fb + late, ref + T / 2, fb + late + T / 2])
     time = np.union1d(np.append(np.arange(0, stop, 250e-12), stop),
                       np.concatenate([corners - 1e-12, corners + 1e-12]))
-    found = {"ref": ramp(time, ref), "fb": ramp(time, fb + late),
+    found = {"ref": square(time, ref), "fb": square(time, fb + late),
              "vctrl": np.full_like(time, 0.9), "lol": np.zeros_like(time),
              "cal_fail": np.zeros_like(time)}
     found["div_rst"] = level(time, [(0, 1), (300e-9, 0), (taken, 1), (released, 0)])

@@ -6,6 +6,8 @@ relocks between modes in under a microsecond from band codes that it calibrates 
 
 The oscillator is a three-stage multi-loop differential ring. Its tail current comes from a 6-bit
 band DAC and a V2I converter referenced to vmid, so the loop only trims the frequency within a band.
+vmid comes from a buffer in donar_bias, fed by a divider of its own, so that the pump's hold
+buffer and the window comparators do not move it.
 The pump current is a cascoded copy of the ring's tail reference current (iref), so the loop's
 crossover, beta alpha gm R fref / 2 pi, does not depend on N, band or process, and one pump trim
 (icp) serves every mode. The control logic, donar_ctrl, brings the loop up, searches the band of

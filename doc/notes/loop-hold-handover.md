@@ -60,3 +60,12 @@ The kick comes from donar_cp's vmid buffer: its NMOS pair (MBN1 on vmid) has a t
 ## 5 Runs
 
 `signoff sim signoff/donar.toml loop --corner tt` on this tree (schematic blocks, extracted core); the diagnosis run is the same closed-loop deck run directly in ngspice to 460 ns with more vectors saved. The other corners are in the README's results, from the CI run named there.
+
+## 6 Mend
+
+The kick was mended in donar_bias, which now drives vmid through a buffer from a divider of its
+own (note bias-vmid-buffer), and the model is released as far from its own lock point as the
+transistors were from theirs (note loop-release-agreement). The area of vmid's excursion after the
+release fell to 0.042, 0.059 and 0.030 V ns at tt, ss_hot and ff_cold, model_settling is met at
+every corner and model_overshoot at tt and ss_hot; note loop-release-agreement gives the figures
+and what remains at ff_cold.

@@ -69,3 +69,25 @@ seconds, the transistor run took about 810 s and the fit and the model runs the 
 
 `make all`, then `signoff sim benches/search.toml relock --corner tt`, on a machine shared with
 five other ngspice runs (17 min 11 s of wall time).
+
+## 4 With vmid buffered
+
+The relock bench was run again at the three corners once donar_bias drove vmid through its buffer
+from a divider of its own (note bias-vmid-buffer), at 25838d9 with `signoff sim
+benches/search.toml relock --corner tt,ss_hot,ff_cold -j 3` (schematic blocks, extracted core,
+beside three loop bench runs). The search bench of `make search` was not run again on this
+design. The figures are given in the table below.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pair, codes | N = 8 to 9, 13 and 19 | N = 7 to 6, 14 and 8 | N = 7 to 6, 4 and 1 |
+| relock, model (worst of four phases) | 585 ns | 665 ns | 525 ns |
+| relock, transistor loop | 487.5 ns | 647.5 ns | 497.5 ns |
+| lock flag again, from the change | 627.9 ns | 747.9 ns | 677.9 ns |
+| greatest error over the last 16 cycles | 3.5 ps | 17.8 ps | 4.8 ps |
+| lol at the end, cal_fail seen | 0, 0 | 0, 0 | 0, 0 |
+| cpu_s | 878 | 845 | 946 |
+
+At every corner the transistor loop relocked the model's worst pair within the specification's
+800 ns and sooner than the model's worst release phase, so the model's relock rows are not
+optimistic for that pair. At tt the relock fell from 557.5 ns to 487.5 ns with the firm vmid.
