@@ -104,13 +104,11 @@ the pending list that CI prints.
      - Budget in core-minutes; transistor loop capped at 10 minutes a corner.
      - Every command bench prints cpu_s, and the README gives the CPU of each bench and the wall
        and CPU time of the whole CI run on 8 cores and, through make check-two-cores, on 2. The
-       spur and duty benches were shortened (note ci-cpu). Still open: the loop bench takes
-       about 800 CPU s a corner with donar_ctrl in its deck, because the logic's input bridges
-       double the cost of each simulated nanosecond, over the 10-minute cap after three attempts
-       (pending row loop_bench_cpu). The CI on 8 cores took 40 min 42 s at abf1ca1 and 49 min
-       23 s at eb4a41a, the same benches running 1.1 to 1.6 times slower, against 45 minutes.
-       With the loop's rows first in the locked limits and the DAC fault on its own short bench
-       it took 29 min 47 s and 160 CPU minutes at aefc516 (note ci-cpu section 5).
+       spur and duty benches were shortened (note ci-cpu). The loop bench simulates the time up
+       to the release once (note loop-single-run), and the fault v2i_resistor is aimed at the
+       short loopfit bench (note fault-v2i-short-bench). The clean-clone CI run at 3b86fd4 took
+       30 min 43 s and 190 CPU minutes on 8 cores, the loop bench 480, 471 and 576 CPU s at tt,
+       ss_hot and ff_cold (README section 3.4). The run on two cores was last made at e252c43.
    * - R13
      - Halving a low DAC bit passes the overlap row, and f_high(k) - f_low(k+1) passes a fold-back.
      - Costs a row
@@ -362,8 +360,8 @@ small models. Each finding changed that section.
      - The decks with XSPICE devices (loop, model and logic benches, the search run) set xtrtol=7
        (note xtrtol); the loop bench drops its open-loop presets. The pair's 1.0 GHz-only run in CI
        comes with the pair (architecture, section 8.3).
-     - README section 3.4 and note xtrtol; the clean-clone run at 295d331 is not a valid time record
-       (it shared the machine), so the budget stays open (ci_cpu_budget in signoff/pending).
+     - README section 3.4 and notes xtrtol and ci-cpu: the clean-clone run at 3b86fd4 took 190 CPU
+       minutes on 8 cores, within the budget; the two-core run was not repeated.
 
 6 Review of the loop with its logic
 ===================================

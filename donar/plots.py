@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from donar import measure
+from donar import loop, measure
 
 LOCK_TITLE = "Transistor loop at tt, N = 10, 1 ns reference step (extracted core)"
 BANDS_TITLE = "donar_osc bands 0 to 63 at tt, loaded by both buffers (extracted core)"
@@ -20,8 +20,7 @@ BAND_COLUMNS = ("code", "vctrl", "f_mhz")
 
 
 def lock_transient(folder, target, title=LOCK_TITLE, vdd=1.8, hold=16):
-    time, waves = measure.read_wrdata(Path(folder) / "loop.wrdata",
-                                      ["ref", "fb", "out", "idd", "vctrl"])
+    time, waves = measure.read_wrdata(Path(folder) / "loop.wrdata", list(loop.WRITTEN))
     ref_edges = measure.crossings(time, waves["ref"], vdd / 2)
     fb_edges = measure.crossings(time, waves["fb"], vdd / 2)
     times, errors = measure.phase_errors(ref_edges, fb_edges)

@@ -14,7 +14,7 @@ def write_loop(folder, cycles):
     ref = np.where((time % 10e-9) < 5e-9, 1.8, 0.0)
     fb = np.where(((time - 20e-12) % 10e-9) < 5e-9, 1.8, 0.0)
     columns = [time, ref, time, fb, time, ref, time, np.full_like(time, -2e-3), time,
-               np.full_like(time, 0.9)]
+               np.full_like(time, 0.9), time, np.full_like(time, 0.9)]
     np.savetxt(folder / "loop.wrdata", np.column_stack(columns))
 
 

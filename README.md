@@ -87,12 +87,13 @@ the register addressed at the previous edge. Addresses 3 to 5 and 11 to 15 read 
 
 ## 3 Results
 
-The figures below come from the clean-clone CI run at 7ddb075 (`.ci/run`, that is `make check` with
+The figures below come from the clean-clone CI run at 3b86fd4 (`.ci/run`, that is `make check` with
 `signoff run` on both configurations, on the 8 cores of this machine). `signoff/donar_osc.toml`
 (DRC, LVS, extraction, the core's top band and the layout fault) ended SIGNOFF PASS.
-`signoff/donar.toml` ended SIGNOFF OPEN: 53 of its 56 rows were met at their corners and the
-three faults on it were caught, and the three rows left are those of the quadrature pair for the
-lanes, which is not built yet and stands in `signoff/pending`. donar_osc is simulated from its extracted layout (Magic, capacitance only, parallel
+`signoff/donar.toml` ended SIGNOFF OPEN: 54 of its 58 rows were met at their corners and the
+three faults on it were caught. The four rows left stand in `signoff/pending`: model_overshoot at
+ff_cold (section 3.3) and the three rows of the quadrature pair for the lanes, which is not built
+yet. donar_osc is simulated from its extracted layout (Magic, capacitance only, parallel
 fingers merged) in every bench that holds it, and every other block from its schematic with
 junction areas and estimated wire loads. Transistors means those benches, and model means the
 behavioural loop fitted to them at the corner. tt is 1.8 V and 27 C, ss_hot 1.71 V and 125 C,
@@ -103,24 +104,25 @@ the phase noise by source and the layout) are made from the same run by `make pl
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| Lowest frequency, code 0, vctrl 0.5 V (MHz) | 298.2 | 297.4 | 290.9 | at most 600 | transistors | vco |
+| Lowest frequency, code 0, vctrl 0.5 V (MHz) | 298.0 | 297.1 | 291.7 | at most 600 | transistors | vco |
 | Highest frequency, code 63, vctrl 1.3 V (MHz) | 1503 | 1247 | 1806 | at least 1000 | transistors | vco |
-| Least band overlap (%) | 84.6 | 82.4 | 85.3 | at least 10 | transistors | vco |
-| alpha gm at vdd/3 and 2vdd/3 over vmid, 1.0 GHz code | 0.906, 1.026 | 0.908, 1.021 | 0.916, 1.018 | 0.75 to 1.25 | transistors | vco |
-| Oscillator settling after en (ns) | 143.4 | 156.3 | 119.0 | at most 200 | transistors | vco |
-| Cold start, reset to lock, slowest mode (ns) | 2140 | 2260 | 2080 | at most 3000 | model | model |
-| Worst relock over the 20 ordered pairs, step-off and other-temperature cases (ns) | 625 | 755 | 615 | at most 800 (765, own row) | model | model |
+| Least band overlap (%) | 84.6 | 82.3 | 85.3 | at least 10 | transistors | vco |
+| alpha gm at vdd/3 and 2vdd/3 over vmid, 1.0 GHz code | 0.904, 1.025 | 0.909, 1.022 | 0.916, 1.018 | 0.75 to 1.25 | transistors | vco |
+| Oscillator settling after en (ns) | 115.5 | 170.7 | 76.0 | at most 200 | transistors | vco |
+| Cold start, reset to lock, slowest mode (ns) | 2130 | 2190 | 2100 | at most 3000 | model | model |
+| Worst relock over the 20 ordered pairs, step-off and other-temperature cases (ns) | 625 | 755 | 545 | at most 800 (765, own row) | model | model |
 | Least and greatest loop bandwidth (MHz) | 5.55, 8.58 | 4.82, 7.72 | 6.01, 9.10 | 2.5 to 10 | model | model |
 | Least phase margin, filter fitted to the whole vctrl node (deg) | 60.0 | 63.4 | 55.3 | at least 50 (55, own row) | model | model |
 | Model C2 against the node's at the least-margin lock point (%) | -7.6 | -5.5 | -8.7 | -10 to 10 | model and transistors | model |
-| Integrated random jitter, 10 kHz to 50 MHz at 1.0 GHz (ps, estimate) | 7.34 | 6.09 | 8.43 | at most 12 (stretch 8) | model | model |
-| Reference spur at 1.0 GHz, 8 samples (dBc) | -82.9 to -69.1 | -90.2 to -66.2 | -76.7 to -66.9 | at most -35 | transistors | spur |
-| Output duty cycle at 1.0 GHz, untrimmed, 10 samples (%) | 48.7 to 51.1 | 49.9 to 52.2 | 47.9 to 50.5 | 45 to 55 | transistors | duty |
-| Period jitter with 18 mV of 20 MHz supply ripple (ps pp) | 10.95 | 12.52 | 12.50 | at most 40 (stretch) | transistors | ripple |
-| Phase error over the last 16 cycles, closed loop at 1.0 GHz (ps) | 1.33 | 19.68 | 10.01 | at most 50 | transistors | loop |
-| Drift of that error over the last 16 cycles (ps) | 0.03 | 0.03 | 0.01 | at most 10 | transistors | loop |
-| Supply power of the analog blocks in lock at 1.0 GHz (mW) | 5.53 | | | at most 10 at tt | transistors | loop |
-| Model against transistors, settling and overshoot after a 1 ns step (%) | 3.4, 5.7 | 10.0, 4.0 | 4.0, 2.5 | at most 20 | model and transistors | loop |
+| Integrated random jitter, 10 kHz to 50 MHz at 1.0 GHz (ps, estimate) | 7.35 | 6.09 | 8.46 | at most 12 (stretch 8) | model | model |
+| Reference spur at 1.0 GHz, 8 samples (dBc) | -76.9 to -69.0 | -88.7 to -66.2 | -74.9 to -66.6 | at most -35 | transistors | spur |
+| Output duty cycle at 1.0 GHz, untrimmed, 10 samples (%) | 49.6 to 50.7 | 49.7 to 50.5 | 49.5 to 50.9 | 45 to 55 | transistors | duty |
+| Period jitter with 18 mV of 20 MHz supply ripple (ps pp) | 11.36 | 12.59 | 13.46 | at most 40 (stretch) | transistors | ripple |
+| Phase error over the last 16 cycles, closed loop at 1.0 GHz (ps) | 0.19 | 16.02 | 7.02 | at most 50 | transistors | loop |
+| Drift of that error over the last 16 cycles (ps) | 0.15 | 1.10 | 0.01 | at most 10 | transistors | loop |
+| Supply power of the analog blocks in lock at 1.0 GHz (mW) | 5.73 | | | at most 10 at tt | transistors | loop |
+| Model against transistors, settling and overshoot after the release and a 1 ns step (%) | 10.0, 17.0 | 6.7, 14.1 | 16.0, 27.3 (overshoot open) | at most 20 | model and transistors | loop |
+| Area of vmid's excursion over the 100 ns after the release (V ns) | 0.042 | 0.059 | 0.030 | at most 0.1 (own row) | transistors | loop |
 | Top band of the core alone, both buffer inputs as load, fed by donar_bias (MHz) | 1517 | 1259 | 1824 | at least 1000 | transistors | osc (donar_osc.toml) |
 
 The block benches gave the figures below (transistor schematics, same run).
@@ -130,7 +132,7 @@ The block benches gave the figures below (transistor schematics, same run).
 | Pump up and down current error, iref 30 to 190 uA (%) | 2.35, 1.58 | 2.96, 2.41 | 2.02, 2.45 | at most 5 | pump |
 | Pump dummy node excursion (mV) | 22.9 | 22.4 | 23.5 | at most 30 | pump |
 | Net charge per aligned comparison (fC) | -0.38 | 0.49 | -1.13 | -2 to 2 | pump |
-| vctrl and C1 from vmid after hold (mV) | 2.07, 2.15 | 1.21, 1.23 | 0.47, 0.49 | at most 5 | pump |
+| vctrl and C1 from the settled vmid at the release, donar_bias feeding (mV) | 1.23, 1.24 | 1.51, 1.52 | 0.40, 0.39 | at most 5 | pump |
 | Detector reset pulse (ps) | 251.5 | 364.8 | 180.9 | 100 to 400 | pfd |
 | Detector up and dn width mismatch (ps) | 0.046 | 0.021 | 0.045 | at most 5 | pfd |
 | Wrong perr samples; up or dn during clr | 0; 0 | 0; 0 | 0; 0 | 0 | pfd |
@@ -138,15 +140,16 @@ The block benches gave the figures below (transistor schematics, same run).
 | Buffer duty at 1.0 GHz and at 1.25 GHz small input (%) | 49.8, 50.4 | 50.6, 51.5 | 49.1, 49.4 | 47 to 53 | outbuf |
 | Buffer swing over vdd at 1.25 GHz (%) | 104.4 | 104.1 | 104.0 | at least 95 | outbuf |
 | Window trip against 0.6 V and 1.2 V (mV) | -6.0, -8.5 | 6.4, -9.0 | -5.8, -7.7 | -20 to 20 | vmon |
-| Bias settling after en, 171 fF on vmid (ns) | 85.5 | 103.0 | 71.0 | at most 200 | bias |
-| vmid (mV); bias current (uA) | 900.1; 19.99 | 855.7; 20.96 | 944.6; 20.17 | 850 to 950; 17 to 23 | bias |
+| Bias settling after en, 171 fF on vmid (ns) | 95.0 | 125.0 | 70.5 | at most 200 | bias |
+| vmid (mV); bias current (uA) | 900.5; 19.99 | 856.6; 20.96 | 943.5; 20.17 | 850 to 950; 17 to 23 | bias |
 | Band DAC step from code 31 to 32 over its neighbours' mean step (LSB, extracted core) | 0.998 | 1.114 | 0.837 | 0.5 to 1.5 | dac |
 
 In the closed transistor loop donar_ctrl asserted lock and held it to the end of every run, with
-lol low at the end. Lock was asserted 540, 410 and 560 ns after the first reference edge after the
+lol low at the end. Lock was asserted 540, 630 and 530 ns after the first reference rise after the
 logic's release at tt, ss_hot and ff_cold. Every planted fault was caught: dac_msb_half
-(dac_msb_step, note fault-dac-step), race_inverted (logic_bench), v2i_resistor (bandwidth_high)
-and layout_contact (lvs of `signoff/donar_osc.toml`).
+(dac_msb_step, note fault-dac-step), race_inverted (logic_bench), v2i_resistor (fit_bandwidth_high
+of the short loopfit bench, note fault-v2i-short-bench) and layout_contact (lvs of
+`signoff/donar_osc.toml`).
 
 ### 3.1 Drawn oscillator core
 
@@ -185,7 +188,7 @@ parasitics from OpenRCX, 5% derate).
 | Power at tt, 100 MHz, switching of the routed netlist in lock | 0.565 mW | plan 1.0 mW |
 | Power at tt, 100 MHz, OpenSTA's default activity | 3.15 mW | reported |
 
-With the analog blocks' 5.53 mW the IP draws about 6.1 mW at tt and 1.0 GHz, within the 10 mW
+With the analog blocks' 5.73 mW the IP draws about 6.3 mW at tt and 1.0 GHz, within the 10 mW
 of the specification. The logic's power in lock is within the plan's 1.0 mW budget; it is computed
 from the switching of a gate-level simulation of the routed netlist through a lock at 1.0 GHz, read
 by OpenSTA as a VCD (note logic-power). OpenSTA's default activity, which has every input toggle at a
@@ -195,19 +198,16 @@ tenth of its clock, gives the higher figure and is reported only.
 
 `signoff/pending` holds the rows that three recorded attempts show out of reach, each with its best
 figure and its note, and the four rows of the quadrature pair, which is not built yet. Of the
-former, only the jitter's stretch aim is a row of the specification's locked limits, and it gates
-nothing.
+former, model_overshoot gates a row of the specification's locked limits, and the jitter's stretch
+aim is a locked row that gates nothing.
 
 | Item | Best figure | Aim | Note |
 |---|---|---|---|
-| jitter_stretch | 8.43 ps at ff_cold (CI run at 7ddb075, model) | 8 ps (stretch) | jitter-reference-noise, loop-margin-node |
-| osc_phase_noise | -85.1 dBc/Hz at 1 MHz, tt | -94 dBc/Hz (plan) | jitter-reference-noise |
+| model_overshoot | error 27.3% at ff_cold (transistors 11.28%, model 8.20%; 17.0% at tt and 14.1% at ss_hot, met; CI run at 3b86fd4, schematic blocks, extracted core) | error at most 20% | loop-release-agreement |
+| jitter_stretch | 8.46 ps at ff_cold (CI run at 3b86fd4, model) | 8 ps (stretch) | jitter-reference-noise, loop-margin-node |
+| osc_phase_noise | -85.1 dBc/Hz at 1 MHz, tt (CI run at 3b86fd4, model) | -94 dBc/Hz (plan) | jitter-reference-noise |
 | crossing_bias_current | 16.6 and 24.2 uA at ss_cold and ff_hot_low | 17 to 23 uA at the crossings | crossings |
 | crossing_loop_product | 1.31 and 1.15 mA MHz/V (make crossings on d33d7d9) | plan's range at the crossings | crossings |
-| loop_bench_cpu | 557, 505 and 634 CPU s at tt, ss_hot and ff_cold (signoff sim loop, three corners at once, one run up to the release) | 600 s (review finding R12) | ci-cpu, loop-single-run |
-| model_overshoot | errors 42.7, 44.9 and 70.0% at tt, ss_hot and ff_cold (signoff sim loop at each corner, hold from donar_ctrl; schematic blocks, extracted core) | error at most 20% | loop-hold-handover |
-| model_settling | error 31.0% at ff_cold (18.2% at tt, 17.0% at ss_hot; same runs) | error at most 20% | loop-hold-handover |
-| vmid_release_area | 3.79, 5.12 and 2.90 V ns at tt, ss_hot and ff_cold (signoff sim loop at the three corners; schematic blocks, extracted core) | at most 0.1 V ns | loop-single-run, loop-hold-handover |
 | quadrature_error, quadrature_duty_i, quadrature_duty_q, quadrature_error_stretch | not built | 3 deg, 45 to 55 %, 1.5 deg (stretch) | |
 
 ### 3.4 Run time
@@ -219,59 +219,36 @@ signoff/donar.toml` printed.
 
 | Run | Commit | Cores | Wall | CPU | Spec check | Fault check | Verdicts |
 |---|---|---|---|---|---|---|---|
-| `.ci/run` | 295d331 | 8, shared for its first 30 min with three `make search` runs | not finished when recorded | not recorded | 3475 s | not recorded | donar_osc PASS; donar ERROR: the flow bench timed out at signoff's default 30 minutes in detailed routing, so its six logic rows gave no value (every other row as in signoff/pending) |
+| `.ci/run` | 3b86fd4 | 8 | 30 min 43 s | 190 min (11,133 s user, 281 s system) | 1403 s | 366 s | PASS, OPEN (model_overshoot at ff_cold, quadrature rows not built) |
 | `.ci/run` | 7ddb075 | 8 | 42 min 2 s | 233 min (13,615 s user, 384 s system) | 1540 s | 925 s | PASS, OPEN (quadrature rows not built) |
-| `.ci/run` | 6267383 | 8 | 32 min 56 s | 180 min (10,524 s user, 300 s system) | 1201 s | 732 s | PASS, OPEN (quadrature rows not built) |
-| `.ci/run` | aefc516 | 8 | 29 min 47 s | 160 min (9,334 s user, 284 s system) | 1049 s | 694 s | PASS, OPEN (quadrature rows not built) |
-| `.ci/run` | eb4a41a | 8 | 49 min 23 s | 246 min (14,378 s user, 382 s system) | 2027 s | 870 s | PASS, PASS |
-| `.ci/run` | abf1ca1 | 8 | 40 min 42 s | 200 min (11,650 s user, 346 s system) | 1532 s | 853 s | PASS, PASS |
-| `make check-two-cores` (pip install before it, untimed) | e252c43 | 2 (taskset to two cores, `signoff run -j 2`) | 1 h 40 min 40 s | 193 min (11,278 s user, 324 s system) | 4523 s | 1445 s | PASS, PASS |
-| `.ci/run` | f21b348 | 8 | 43 min 31 s | 210 min (12,285 s user, 343 s system) | 1758 s | 798 s | PASS, PASS |
 
-The run on two cores took less than the plan's 120 minutes of wall time on two cores, and more than
-its 150 core-minutes. It was made before the logic's smaller clock tree and clock gates (abf1ca1 differs
-from e252c43 in the logic, the flow bench's gate-level simulation in lock and the documents), which
-add about a minute and a half of CPU to the flow bench, and before the DAC step bench.
-
-The sign-off starts the runs of its rows in the order of the locked limits, which list the
-transistor loop's rows first and the flow's next, so the loop bench's three corners, the logic and
-the flow start at once. The fault dac_msb_half reruns the dac bench (about 12 CPU s a corner), and
-v2i_resistor the loopfit bench, the block fit and the fitted linear loop alone (115 to 156 CPU s a
-corner on the faulted copy, against 489 to 518 for the model bench, note fault-v2i-short-bench). In
-the run at 7ddb075 the spec check took 1540 s and the fault check 925 s, and two model runs of `make
-crossings` shared the machine during its last ten minutes. That run is over the 200 CPU minutes of
-the plan: the vco, osc and spur benches now carry donar_bias and the divider's real clock load (note
-bench-bias-loads), and each bench took more CPU than in the run at aefc516. It stands in
-`signoff/pending` as ci_cpu_budget. Each command bench prints its CPU seconds; in that run they were
-as follows (seconds, one ngspice thread each).
+The run at 3b86fd4 is within the plan's 200 CPU minutes and 45 minutes of wall time on 8 cores.
+Against the run at 7ddb075 it gains from two changes: the loop bench simulates the time up to the
+logic's release once (note loop-single-run), and the fault v2i_resistor reruns the short loopfit
+bench, the block fit and the fitted linear loop alone, where it reran the whole model bench (note
+fault-v2i-short-bench). The fault dac_msb_half reruns the dac bench and race_inverted the logic
+bench. The sign-off starts the runs of its rows in the order of the locked limits, so the loop
+bench's three corners, the logic and the flow start at once. Each command bench prints its CPU
+seconds, and in the run at 3b86fd4 they were as follows (seconds, one ngspice thread each).
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| dac | 13 | 12 | 22 |
-| duty, 10 samples a corner | 1052 in all, about 35 a sample | | |
-| flow (no corners) | 894 | | |
-| logic (no corners) | 341 | | |
-| loop | 1038 | 875 | 1185 |
-| model | 447 | 452 | 477 |
-| pump | 90 | 83 | 88 |
-| ripple | 127 | 124 | 135 |
-| spur, 8 samples a corner | 2582 in all, about 108 a sample | | |
-| vco | 463 | 430 | 700 |
+| dac | 14 | 14 | 21 |
+| duty, 10 samples a corner | 1137 in all, about 38 a sample | | |
+| flow (no corners) | 833 | | |
+| logic (no corners) | 306 | | |
+| loop | 480 | 471 | 576 |
+| loopfit | 109 | 109 | 140 |
+| model | 425 | 436 | 453 |
+| pump | 55 | 49 | 62 |
+| ripple | 116 | 113 | 123 |
+| spur, 8 samples a corner | 2399 in all, about 100 a sample | | |
+| vco | 479 | 491 | 710 |
 
-The loop bench is over the 10-minute cap that the design review record sets for the transistor
-loop, because the logic's input bridges double the cost of each simulated nanosecond (note ci-cpu),
-and it stands in `signoff/pending` as loop_bench_cpu. Run alone at tt it took 829 CPU s. Since it
-simulates the time up to the release once (note loop-single-run), it took 557, 505 and 634 CPU s at
-tt, ss_hot and ff_cold, run by `signoff sim` at the three corners at once.
-
-The run at 295d331 is not a valid record of time: three `make search` runs shared the machine for
-its first half hour, its spec check took 3475 s, and the flow bench, which takes about 15 minutes
-alone, hit signoff's default time-out of 30 minutes. The flow bench now has 60 minutes, and no
-clean-clone run has been made since. Its loop bench took 1697, 1623 and 2080 CPU s at tt, ss_hot
-and ff_cold (note ci-cpu, section 6), so ci_cpu_budget stays in `signoff/pending`; the run on two
-cores was not repeated.
-
-The runs before 7ddb075 are described in note ci-cpu, section 5.
+The loop bench is within the 10-minute cap that the design review record sets for the transistor
+loop at every corner. The run on two cores (`make check-two-cores`) was not repeated at 3b86fd4;
+the last one, at e252c43, took 1 h 40 min 40 s. The earlier runs are described in note ci-cpu,
+sections 5 and 6.
 
 ## 4 Running it
 

@@ -161,3 +161,19 @@ The run at 295d331 carries the loop bench with hold and en from donar_ctrl (note
 The attempts at ci_cpu_budget so far: the shortened spur and duty benches (kept, section 3), the dac_msb_half fault aimed at the dac bench (kept, section 5), and xtrtol (kept; 24% of the loop bench, 9% of the model bench's XSPICE part, 8% of the logic bench). The next saving in view is the loop bench's duplicated run up to the release, which a deck that can place its reference from the release alone would remove.
 
 That run is now simulated once, in a run that pauses to place its reference (note loop-single-run). At tt the bench took 702.3 CPU s with two runs and 578.6 s with one, the release run's 140 s less, and 557, 505 and 634 s at tt, ss_hot and ff_cold when the three corners ran at once.
+
+## 7 Run at 3b86fd4 and the record of clean-clone runs
+
+The clean-clone run at 3b86fd4 (a fresh clone with shared/ beside it, CI=true, an empty HOME, `/usr/bin/time -v bash .ci/run` on an otherwise idle machine) took 30 min 43 s of wall time and 190 CPU minutes (11,133 s user, 281 s system) on 8 cores, with a spec check of 1403 s and a fault check of 366 s. It meets the 200 CPU minutes and the 45 minutes, so ci_cpu_budget left the pending list, and the loop bench took 480, 471 and 576 CPU s at tt, ss_hot and ff_cold, under the 600 s of review finding R12, so loop_bench_cpu left it too. Two changes made the difference: the loop bench simulates the time up to the release once (1527 CPU s at the three corners in this run; at tt 702 s with two runs against 579 s with one, note loop-single-run), and the fault v2i_resistor reruns the loopfit bench (note fault-v2i-short-bench), so the fault check fell from 925 s (7ddb075) to 366 s. The loopfit bench adds 357 CPU s to the spec check, and the other benches, now fed by donar_bias with its vmid buffer, took within 15% of their CPU seconds at 7ddb075 (vco 1680 s against 1593 s, spur 2399 s against 2582 s, duty 1137 s against 1052 s). The runs of the whole CI recorded so far are given below.
+
+| Run | Commit | Cores | Wall | CPU | Spec check | Fault check | Verdicts |
+|---|---|---|---|---|---|---|---|
+| `.ci/run` | 3b86fd4 | 8 | 30 min 43 s | 190 min (11,133 s user, 281 s system) | 1403 s | 366 s | PASS, OPEN (model_overshoot at ff_cold, quadrature rows not built) |
+| `.ci/run` | 295d331 | 8, shared for its first 30 min with three `make search` runs | not finished when recorded | not recorded | 3475 s | not recorded | donar_osc PASS; donar ERROR: the flow bench timed out at signoff's default 30 minutes in detailed routing, so its six logic rows gave no value (every other row as in signoff/pending) |
+| `.ci/run` | 7ddb075 | 8 | 42 min 2 s | 233 min (13,615 s user, 384 s system) | 1540 s | 925 s | PASS, OPEN (quadrature rows not built) |
+| `.ci/run` | 6267383 | 8 | 32 min 56 s | 180 min (10,524 s user, 300 s system) | 1201 s | 732 s | PASS, OPEN (quadrature rows not built) |
+| `.ci/run` | aefc516 | 8 | 29 min 47 s | 160 min (9,334 s user, 284 s system) | 1049 s | 694 s | PASS, OPEN (quadrature rows not built) |
+| `.ci/run` | eb4a41a | 8 | 49 min 23 s | 246 min (14,378 s user, 382 s system) | 2027 s | 870 s | PASS, PASS |
+| `.ci/run` | abf1ca1 | 8 | 40 min 42 s | 200 min (11,650 s user, 346 s system) | 1532 s | 853 s | PASS, PASS |
+| `make check-two-cores` (pip install before it, untimed) | e252c43 | 2 (taskset to two cores, `signoff run -j 2`) | 1 h 40 min 40 s | 193 min (11,278 s user, 324 s system) | 4523 s | 1445 s | PASS, PASS |
+| `.ci/run` | f21b348 | 8 | 43 min 31 s | 210 min (12,285 s user, 343 s system) | 1758 s | 798 s | PASS, PASS |
