@@ -108,7 +108,9 @@ the pending list that CI prints.
        to the release once (note loop-single-run), and the fault v2i_resistor is aimed at the
        short loopfit bench (note fault-v2i-short-bench). The clean-clone CI run at 3b86fd4 took
        30 min 43 s and 190 CPU minutes on 8 cores, the loop bench 480, 471 and 576 CPU s at tt,
-       ss_hot and ff_cold (README section 3.4). The run on two cores was last made at e252c43.
+       ss_hot and ff_cold; the run at fc18aa1 took 205 CPU minutes and the loop bench 705 s at
+       ff_cold, so both stay open (ci_cpu_budget, loop_bench_cpu; README section 3.4). The run on
+       two cores was last made at e252c43.
    * - R13
      - Halving a low DAC bit passes the overlap row, and f_high(k) - f_low(k+1) passes a fold-back.
      - Costs a row
@@ -361,7 +363,8 @@ small models. Each finding changed that section.
        (note xtrtol); the loop bench drops its open-loop presets. The pair's 1.0 GHz-only run in CI
        comes with the pair (architecture, section 8.3).
      - README section 3.4 and notes xtrtol and ci-cpu: the clean-clone run at 3b86fd4 took 190 CPU
-       minutes on 8 cores, within the budget; the two-core run was not repeated.
+       minutes on 8 cores and the one at fc18aa1 205, so the budget stays open; the two-core run was
+       not repeated.
 
 6 Review of the loop with its logic
 ===================================

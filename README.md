@@ -208,6 +208,8 @@ aim is a locked row that gates nothing.
 | osc_phase_noise | -85.1 dBc/Hz at 1 MHz, tt (CI run at 3b86fd4, model) | -94 dBc/Hz (plan) | jitter-reference-noise |
 | crossing_bias_current | 16.6 and 24.2 uA at ss_cold and ff_hot_low | 17 to 23 uA at the crossings | crossings |
 | crossing_loop_product | 1.31 and 1.15 mA MHz/V (make crossings on d33d7d9) | plan's range at the crossings | crossings |
+| ci_cpu_budget | 190 and 205 CPU minutes (clean-clone CI runs at 3b86fd4 and fc18aa1, 8 cores) | 200 CPU minutes | ci-cpu |
+| loop_bench_cpu | 576 and 705 CPU s at ff_cold (same runs) | 600 s (review finding R12) | ci-cpu, loop-single-run |
 | quadrature_error, quadrature_duty_i, quadrature_duty_q, quadrature_error_stretch | not built | 3 deg, 45 to 55 %, 1.5 deg (stretch) | |
 
 ### 3.4 Run time
@@ -219,10 +221,13 @@ signoff/donar.toml` printed.
 
 | Run | Commit | Cores | Wall | CPU | Spec check | Fault check | Verdicts |
 |---|---|---|---|---|---|---|---|
+| `.ci/run` | fc18aa1 | 8 | 32 min 50 s | 205 min (11,998 s user, 297 s system) | 1520 s | 359 s | PASS, OPEN (as at 3b86fd4) |
 | `.ci/run` | 3b86fd4 | 8 | 30 min 43 s | 190 min (11,133 s user, 281 s system) | 1403 s | 366 s | PASS, OPEN (model_overshoot at ff_cold, quadrature rows not built) |
 | `.ci/run` | 7ddb075 | 8 | 42 min 2 s | 233 min (13,615 s user, 384 s system) | 1540 s | 925 s | PASS, OPEN (quadrature rows not built) |
 
-The run at 3b86fd4 is within the plan's 200 CPU minutes and 45 minutes of wall time on 8 cores.
+The run at 3b86fd4 is within the plan's 200 CPU minutes and 45 minutes of wall time on 8 cores,
+and the run at fc18aa1, whose benches are the same, took 205 CPU minutes. The margin lies within
+the spread of the runs, so ci_cpu_budget stays in `signoff/pending` with both figures.
 Against the run at 7ddb075 it gains from two changes: the loop bench simulates the time up to the
 logic's release once (note loop-single-run), and the fault v2i_resistor reruns the short loopfit
 bench, the block fit and the fitted linear loop alone, where it reran the whole model bench (note
@@ -245,8 +250,9 @@ seconds, and in the run at 3b86fd4 they were as follows (seconds, one ngspice th
 | spur, 8 samples a corner | 2399 in all, about 100 a sample | | |
 | vco | 479 | 491 | 710 |
 
-The loop bench is within the 10-minute cap that the design review record sets for the transistor
-loop at every corner. The run on two cores (`make check-two-cores`) was not repeated at 3b86fd4;
+The loop bench was within the 10-minute cap that the design review record sets for the transistor
+loop at every corner in that run, and took 571, 553 and 705 CPU s in the run at fc18aa1, so
+loop_bench_cpu stays in `signoff/pending`. The run on two cores (`make check-two-cores`) was not repeated at 3b86fd4;
 the last one, at e252c43, took 1 h 40 min 40 s. The earlier runs are described in note ci-cpu,
 sections 5 and 6.
 

@@ -164,10 +164,11 @@ That run is now simulated once, in a run that pauses to place its reference (not
 
 ## 7 Run at 3b86fd4 and the record of clean-clone runs
 
-The clean-clone run at 3b86fd4 (a fresh clone with shared/ beside it, CI=true, an empty HOME, `/usr/bin/time -v bash .ci/run` on an otherwise idle machine) took 30 min 43 s of wall time and 190 CPU minutes (11,133 s user, 281 s system) on 8 cores, with a spec check of 1403 s and a fault check of 366 s. It meets the 200 CPU minutes and the 45 minutes, so ci_cpu_budget left the pending list, and the loop bench took 480, 471 and 576 CPU s at tt, ss_hot and ff_cold, under the 600 s of review finding R12, so loop_bench_cpu left it too. Two changes made the difference: the loop bench simulates the time up to the release once (1527 CPU s at the three corners in this run; at tt 702 s with two runs against 579 s with one, note loop-single-run), and the fault v2i_resistor reruns the loopfit bench (note fault-v2i-short-bench), so the fault check fell from 925 s (7ddb075) to 366 s. The loopfit bench adds 357 CPU s to the spec check, and the other benches, now fed by donar_bias with its vmid buffer, took within 15% of their CPU seconds at 7ddb075 (vco 1680 s against 1593 s, spur 2399 s against 2582 s, duty 1137 s against 1052 s). The runs of the whole CI recorded so far are given below.
+The clean-clone run at 3b86fd4 (a fresh clone with shared/ beside it, CI=true, an empty HOME, `/usr/bin/time -v bash .ci/run` on an otherwise idle machine) took 30 min 43 s of wall time and 190 CPU minutes (11,133 s user, 281 s system) on 8 cores, with a spec check of 1403 s and a fault check of 366 s. It meets the 200 CPU minutes and the 45 minutes, and the loop bench took 480, 471 and 576 CPU s at tt, ss_hot and ff_cold, under the 600 s of review finding R12. A second clean-clone run, at fc18aa1 with the same benches, took 32 min 50 s and 205 CPU minutes (11,998 s user, 297 s system), with the loop bench at 571, 553 and 705 CPU s. Both margins lie within the spread of the runs, so ci_cpu_budget and loop_bench_cpu stay in the pending list with both figures. Two changes made the difference: the loop bench simulates the time up to the release once (1527 CPU s at the three corners in this run; at tt 702 s with two runs against 579 s with one, note loop-single-run), and the fault v2i_resistor reruns the loopfit bench (note fault-v2i-short-bench), so the fault check fell from 925 s (7ddb075) to 366 s. The loopfit bench adds 357 CPU s to the spec check, and the other benches, now fed by donar_bias with its vmid buffer, took within 15% of their CPU seconds at 7ddb075 (vco 1680 s against 1593 s, spur 2399 s against 2582 s, duty 1137 s against 1052 s). The runs of the whole CI recorded so far are given below.
 
 | Run | Commit | Cores | Wall | CPU | Spec check | Fault check | Verdicts |
 |---|---|---|---|---|---|---|---|
+| `.ci/run` | fc18aa1 | 8 | 32 min 50 s | 205 min (11,998 s user, 297 s system) | 1520 s | 359 s | PASS, OPEN (as at 3b86fd4) |
 | `.ci/run` | 3b86fd4 | 8 | 30 min 43 s | 190 min (11,133 s user, 281 s system) | 1403 s | 366 s | PASS, OPEN (model_overshoot at ff_cold, quadrature rows not built) |
 | `.ci/run` | 295d331 | 8, shared for its first 30 min with three `make search` runs | not finished when recorded | not recorded | 3475 s | not recorded | donar_osc PASS; donar ERROR: the flow bench timed out at signoff's default 30 minutes in detailed routing, so its six logic rows gave no value (every other row as in signoff/pending) |
 | `.ci/run` | 7ddb075 | 8 | 42 min 2 s | 233 min (13,615 s user, 384 s system) | 1540 s | 925 s | PASS, OPEN (quadrature rows not built) |
