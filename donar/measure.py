@@ -214,6 +214,20 @@ def overshoot_pct(errors):
     return float(max(0.0, past.max()) / abs(errors[0]) * 100)
 
 
+def mean_over(t, v, start, stop):
+    """Time average of v from start to stop, v taken as piecewise linear between samples."""
+    t, v = _checked(t, v)
+    if not start < stop:
+        raise MeasureError(f"empty averaging window from {start} to {stop} s")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window from {start} to {stop} s falls outside the run "
+                           f"({t[0]} to {t[-1]} s)")
+    inside = (t > start) & (t < stop)
+    time = np.concatenate(([start], t[inside], [stop]))
+    value = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.trapezoid(value, time) / (stop - start))
+
+
 def excursion(t, v, start, span, settled_from):
     """Area and peak of |v - settled| from start over span, settled being v's time average from
     settled_from to the end of the waveform."""
@@ -223,10 +237,7 @@ def excursion(t, v, start, span, settled_from):
         raise MeasureError(f"excursion window {start:.6g} to {end:.6g} s lies outside the waveform")
     if not t[0] <= settled_from < t[-1]:
         raise MeasureError(f"settling window from {settled_from:.6g} s lies outside the waveform")
-    tail = t >= settled_from
-    tail_t = np.concatenate([[settled_from], t[tail]])
-    tail_v = np.concatenate([[np.interp(settled_from, t, v)], v[tail]])
-    settled = np.trapezoid(tail_v, tail_t) / (tail_t[-1] - tail_t[0])
+    settled = mean_over(t, v, settled_from, t[-1])
 
     inside = (t > start) & (t < end)
     grid = np.concatenate([[start], t[inside], [end]])

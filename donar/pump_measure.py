@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from donar.measure import MeasureError, _checked
+from donar.measure import MeasureError, _checked, mean_over
 
 
 # -----------------------------------------------------------------------------
@@ -84,20 +84,6 @@ def signed_excursion(t, v, reference, start, stop):
 # -----------------------------------------------------------------------------
 # Hold against the settled vmid
 # -----------------------------------------------------------------------------
-
-def mean_over(t, v, start, stop):
-    """Time average of v from start to stop, v taken as piecewise linear between samples."""
-    t, v = _checked(t, v)
-    if not start < stop:
-        raise MeasureError(f"empty averaging window from {start} to {stop} s")
-    if start < t[0] or stop > t[-1]:
-        raise MeasureError(f"window from {start} to {stop} s falls outside the run "
-                           f"({t[0]} to {t[-1]} s)")
-    inside = (t > start) & (t < stop)
-    time = np.concatenate(([start], t[inside], [stop]))
-    value = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
-    return float(np.trapezoid(value, time) / (stop - start))
-
 
 def offset_from(t, v, at, settled):
     """v at time at less the settled value it should hold."""
