@@ -794,7 +794,7 @@ def fit_corner(other=True):
     residuals.update(bias_figures)
 
     # donar_bias feeds the oscillator's bench, so its table is taken against the ladder's vmid.
-    table = vco.simulate("fit_osc", oscillator_points(vdd), detail=True)
+    table = vco.timed("fit_osc", oscillator_points(vdd), vdd / 2)
     osc_params, osc_residuals = fit_oscillator(table, bias_params["vmid"])
     params.update(osc_params)
     residuals.update(osc_residuals)

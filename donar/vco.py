@@ -261,6 +261,19 @@ def simulate(name, points, detail=False, expected=None, shared=False):
     return parse(output, points, detail)
 
 
+def timed(name, points, vmid, detail=True):
+    """simulate() with every point timed from the corner's speed, read at the DAC's two ends.
+
+    The typical law alone leaves room for any corner (1.3 times faster, 0.6 times slower), so
+    a run timed from it holds about 1.5 times the time steps of one timed from the speed.
+    """
+    ends = [(0, round(vmid, 6)), (63, round(vmid, 6))]
+    found = simulate(f"{name}_speed", ends)
+    speed = np.sqrt(np.prod([found[point].hz / typical(*point, vmid) for point in ends]))
+    return simulate(name, points, detail=detail,
+                    expected={point: speed * typical(*point, vmid) for point in points})
+
+
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
@@ -275,13 +288,8 @@ def main():
     low, vmid, high = window(vdd)
     band_volts = (BAND_EDGES[0], round(vmid, 6), BAND_EDGES[1])
 
-    # Corner speed from the two ends of the DAC, which times the band table
-    ends = [(0, band_volts[1]), (63, band_volts[1])]
-    found = simulate("speed", ends)
-    speed = np.sqrt(np.prod([found[point].hz / typical(*point, vmid) for point in ends]))
-    wanted = [(code, volts) for code in CODES for volts in band_volts]
-    bands = simulate("bands", wanted, detail=True,
-                     expected={point: speed * typical(*point, vmid) for point in wanted})
+    # The band table, timed from the corner's speed at the two ends of the DAC
+    bands = timed("bands", [(code, volts) for code in CODES for volts in band_volts], vmid)
     with open(folder / "bands.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "vctrl", "f_mhz", "iref_ua"])
