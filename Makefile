@@ -15,9 +15,29 @@ SIGNOFF_FLAGS ?=
 TWO_CORES     ?= 0,1
 
 .PHONY: all netlists osdi cosim lint synth flow layout extracted layout-png loop crossings search check \
-        check-two-cores test signoff clean datasheet plots
+        check-two-cores test signoff clean datasheet plots readme setup
 
 all: netlists osdi cosim layout extracted
+
+# -----------------------------------------------------------------------------
+# Tools and packages
+# -----------------------------------------------------------------------------
+
+TOOLS    := xschem ngspice openvaf verilator iverilog yosys openroad magic netgen klayout signoff
+PACKAGES := time
+SUDO     := $(if $(filter 0,$(shell id -u)),,sudo)
+
+# The tools come with the machine; GNU time (called by the flow) and the Python
+# packages are installed here.
+setup:
+	@for tool in $(TOOLS); do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@[ -f "$(FLOW_HOME)/Makefile" ] || { echo "missing tool: OpenROAD-flow-scripts under FLOW_HOME"; exit 1; }
+	$(SUDO) apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive $(SUDO) apt-get install -y -qq --no-install-recommends $(PACKAGES)
+	@env time --version >/dev/null 2>&1 || { echo "missing tool: GNU time, which the flow calls"; exit 1; }
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # -----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -122,6 +142,12 @@ LOOP_RUN  ?= $(RUN)/spec/loop/tt
 MODEL_RUN ?= $(RUN)/spec/model/tt
 CORNERS   ?= tt ss_hot ff_cold
 IMG       ?= doc/img
+
+# README tables from a clean-clone CI run; CI_TIME is the run's GNU time -v report.
+CI_TIME ?=
+
+readme:
+	$(PYTHON) doc/readme_tables.py $(RUN) "$(RUN_NAME)" --time "$(CI_TIME)"
 
 datasheet:
 	$(PYTHON) doc/datasheet_tables.py $(RUN) "$(RUN_NAME)" $(DATASHEET_FLAGS) >doc/datasheet_figures.rst.new

@@ -276,13 +276,17 @@ def list_table(title, header, rows, widths=None):
     return lines + [""]
 
 
-def electrical_rows(rows, values, sources, status, run_name, corners):
-    """Rows of the characteristics table, one for each row and corner."""
+def electrical_rows(rows, values, sources, status, run_name, corners, flat=()):
+    """Rows of the characteristics table, one for each row and corner.
+
+    A bench in flat simulates no corner; signoff files its figure under the first corner, so the
+    row is given once and its corner column says so.
+    """
     table = []
     for spec in rows:
         bench = spec["figure"].split(".")[0]
         first = True
-        for corner in spec["corners"]:
+        for corner in spec["corners"][:1] if bench in flat else spec["corners"]:
             if corner not in corners:
                 continue
             found = values.get((spec["name"], corner))
@@ -303,7 +307,8 @@ def electrical_rows(rows, values, sources, status, run_name, corners):
                 signed = "stretch, not gated" if spec.get("stretch") else status.get(spec["name"], "no report")
             else:
                 signed = ""
-            table.append([spec["name"] if first else "", corner, limit_text(spec), figure,
+            table.append([spec["name"] if first else "", "no corner" if bench in flat else corner,
+                          limit_text(spec), figure,
                           spec.get("unit", ""), source, run_name, verdict, signed])
             first = False
     return table
@@ -452,6 +457,7 @@ def fragment(arguments):
         osc_report, osc_status = read_report(Path(arguments.osc) / "report.json")
 
     sources = bench_sources(arguments.config)
+    flat = {bench["name"] for bench in read_toml(arguments.config).get("bench", []) if "no_corners" in bench}
     osc_sources = bench_sources(arguments.osc_config)
     flow = flow_figures(arguments.donar)
 
@@ -480,7 +486,7 @@ def fragment(arguments):
     out += [f"Every row of the specification is given below at each of its corners ({arguments.run_name}).",
             "A sampled row shows its worst sample and the range of the samples.", ""]
     out += list_table("Electrical characteristics", header,
-                      electrical_rows(rows, values, sources, status, arguments.run_name, corners), widths)
+                      electrical_rows(rows, values, sources, status, arguments.run_name, corners, flat), widths)
     out += ["The drawn core's own configuration judges one row on the core alone.", ""]
     out += list_table("Drawn oscillator core", header,
                       electrical_rows(osc_rows, osc_values, osc_sources, osc_status, arguments.run_name,

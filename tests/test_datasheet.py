@@ -230,3 +230,12 @@ def test_flow_without_area_fails(tmp_path):
     write_flow(tmp_path, "cell_area_um2 = 9000\npower_lock_mw = 0.82\npower_default_mw = 1.64\n")
     with pytest.raises(tables.DatasheetError, match="area_um2"):
         tables.flow_figures([tmp_path])
+
+
+def test_a_bench_without_corners_is_given_once():
+    corners, rows = tables.read_limits(CASES / "datasheet.limits.toml")
+    values = tables.read_values(CASES / "datasheet_values.csv")
+    table = tables.electrical_rows(rows, values, {}, {}, "run one", corners, flat={"model"})
+    relock = [line for line in table if line[0] == "relock" or (line[0] == "" and line[1] == "no corner")]
+    assert [line[1] for line in relock] == ["no corner"]
+    assert relock[0][3] == "635"

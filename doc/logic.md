@@ -136,9 +136,11 @@ because every mode moves on the same ticks. A step takes 1024 / (c + 8) ticks, 1
 Codes saturate at the bottom of code 0 and the top of code 63.
 
 A search result or a band register write anchors every mode at the middle of its code and sets
-its weight to code + 8. The table gives the codes that the tracker carries from the codes that
-the model's search kept at tt to those at 125 C, in a fit that fed the oscillator an ideal 20 uA
-and so drifted further than the fit with the bias block's current (model).
+its weight to code + 8. The table below illustrates the arithmetic on codes from an earlier model
+fit (at 0e8088b), in which the oscillator was fed an ideal 20 uA instead of donar_bias's current
+and so drifted further with temperature. They are not the codes of the present design, which the
+vco bench gives as code_n6 to code_n10 (datasheet, section 6). The table gives the codes that the
+tracker carries from the codes that that model's search kept at tt to those at 125 C.
 
 | Mode | N = 6 | N = 7 | N = 8 | N = 9 | N = 10 |
 |---|---|---|---|---|---|
@@ -146,8 +148,9 @@ and so drifted further than the fit with the bias block's current (model).
 | After 8 steps up of N = 10 | 5 | 9 | 14 | 19 | 26 |
 | Searched at 125 C | 5 | 9 | 14 | 19 | 26 |
 
-The mode in service is held only inside the vmon window, which spans 5 to 8 band steps of vctrl
-(75 mV a step at ff_cold, 90 mV at tt and 110 mV at ss_hot, model). The other modes inherit its
+The mode in service is held only inside the vmon window, which spans 5.0 to 7.3 band steps of
+vctrl at the 1.0 GHz code (82 mV a step at ff_cold, 97 mV at tt and 120 mV at ss_hot, from the
+fits of `signoff sim signoff/donar.toml loopfit --corner tt,ss_hot,ff_cold` at ff1c603, model). The other modes inherit its
 offset from its own centre code, scaled by their weights (note model-relock-temperature).
 
 ## 7 Registers
@@ -205,18 +208,8 @@ it checks.
 | track_drift | locked at N = 10 with vctrl at 1.24 V, one step, then a second step as the reference drifts up by one band step over 3 us, lock held, no lol, stored codes after each step as section 6 gives them, including a code that moves only on the second step, one held at 63 and one left invalid |
 | cal_impossible | target 10% above the top band with vctrl at the rail, code 63, cal_fail, lock low, no new search |
 
-The results below are from the logic bench in the CI run at abf1ca1 (bench logic of `signoff run
-signoff/donar.toml`, behavioural model).
-
-| Figure | Value |
-|---|---|
-| Checks, failed | 283, 0 |
-| Cold start, reset to 16 cycles within 50 ps, worst of N = 6 to 10 | 2155 ns |
-| Relock, worst of the 20 ordered pairs | 585 ns |
-| Peak phase error during a tracker step, N = 10, N = 6 and N = 6 at icp 3 | 58 ps, 121 ps, 123 ps |
-| perr samples set during a tracker step, same cases | 0, 1, 1 |
-| Unknown outputs after reset in Icarus | 0 |
-| CPU time of the bench | 291 s |
+<!-- readme_tables logic_bench start -->
+<!-- readme_tables logic_bench end -->
 
 The Icarus test (tests/logic/reset_test.sv) reads every output and every register address after
 reset with the reference stopped from power-up, after release with the reference still stopped,
@@ -224,22 +217,16 @@ during a reset in operation and after the reference returns. A second Icarus tes
 (tests/logic/shift_test.sv, run by the tests in tests/logic/test_rtl.py) locks donar_ctrl on a
 steady perr, takes three steps and a band write, and compares the stored codes with the rule of
 section 6 as donar/tracking.py computes it. `make lint` runs Verilator with all warnings and
-`make synth` maps the design onto sky130_fd_sc_hd with Yosys (19,550 um2 of cells, 288
-flip-flops and, for the clock gates, 5 latches with an AND each, at tt before placement).
+`make synth` maps the design onto sky130_fd_sc_hd with Yosys (19,794 um2 of cells, 286
+flip-flops and, for the clock gates, 5 latches with an AND each, before placement, in a run of
+`make synth` at ff1c603).
 
 The stock OpenROAD flow for sky130hd routes the logic (`make flow`, bench flow in
 signoff/donar.toml), and each routed corner is timed on its own with a 5% derate (note
-flow-donar-ctrl). The table gives the figures of the flow bench in the CI run at
-abf1ca1, with the clock gates (routed layout, parasitics from OpenRCX).
+flow-donar-ctrl).
 
-| Figure | Value |
-|---|---|
-| Setup and hold slack, slow corner (ss_100C_1v60) | 0.243 ns, 0.532 ns |
-| Setup and hold slack, fast corner (ff_n40C_1v95) | 2.035 ns, 0.128 ns |
-| Routing DRC and antenna violations | 0, 0 |
-| Die | 249.1 um by 249.1 um |
-| Power at tt, 100 MHz, default activity and switching in lock | 3.15 mW, 0.565 mW |
-| CPU time of the bench | 783 s |
+<!-- readme_tables logic_flow start -->
+<!-- readme_tables logic_flow end -->
 
 The logic also runs in the transistor loop bench (`python3 -m donar.loop`, bench loop), through the
 same d_cosim wrapper around the PLL top donar_pll. It is clocked by ref_in and by the top's fb node
@@ -248,7 +235,8 @@ five inputs from the loop is loaded with 5 fF for one hd input and its wire. Aft
 writes the band code of N = 10 with bit 7 set to address 10 and the pump current to address 0, so
 the sequencer leaves the hold settle for the release without a search, as in a relock from a
 stored code. hold and en also come from the logic: the bias starts on en (80.6 ns after the start
-of the bench), and hold ties vctrl and C1 to vmid until the release (note loop-hold-handover).
+of the bench, by the bench's reset timing), and hold ties vctrl and C1 to vmid until the release
+(note loop-hold-handover).
 
 The divider's first edge after the release depends on the oscillator's phase at that moment, so
 the reference after the release is placed within the run. The run pauses at the release, where
@@ -260,8 +248,5 @@ step that the model is compared on, and it must lie within 0.1 ns of 1 ns. The b
 figures below from the logic's outputs, and a missing waveform or a lock that never rises stops it
 with an error.
 
-| Figure | Meaning | tt (schematic blocks, extracted core; `signoff sim signoff/donar.toml loop --corner tt` with hold from donar_ctrl) |
-|---|---|---|
-| lock_assert_ns | lock rises, from the first reference rise after the release | 600.4 |
-| lock_held | 1 when lock stays high from then to the end of the run (850 ns) | 1 |
-| lol_end | lol at the end of the run | 0 |
+<!-- readme_tables logic_loop start -->
+<!-- readme_tables logic_loop end -->

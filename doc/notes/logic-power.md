@@ -137,8 +137,8 @@ The table splits the lock power of the taken run by group.
 | Clock | 0.845 | 0.196 |
 | Total (power_lock_mw) | 2.05 | 0.565 |
 
-power_lock_mw is 0.565 mW against the 1.0 mW budget, so the logic_power row is met and has left
-signoff/pending. The cell area is 25,518 um2 and the die is 249.1 um by 249.1 um.
+power_lock_mw is 0.565 mW against the plan's 1.0 mW budget, so the pending item logic_power,
+which stood for that budget and was never a row of a configuration, has left signoff/pending. The cell area is 25,518 um2 and the die is 249.1 um by 249.1 um.
 The default-activity figure also falls, to 3.15 mW (2.14 mW before the reset term), because OpenSTA propagates the enables'
 default activity through the gates. The routed netlist still locks in lock_test.sv at 2025 ns at
 band 28, as the RTL does.
