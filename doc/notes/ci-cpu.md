@@ -178,3 +178,36 @@ The clean-clone run at 3b86fd4 (a fresh clone with shared/ beside it, CI=true, a
 | `.ci/run` | abf1ca1 | 8 | 40 min 42 s | 200 min (11,650 s user, 346 s system) | 1532 s | 853 s | PASS, PASS |
 | `make check-two-cores` (pip install before it, untimed) | e252c43 | 2 (taskset to two cores, `signoff run -j 2`) | 1 h 40 min 40 s | 193 min (11,278 s user, 324 s system) | 4523 s | 1445 s | PASS, PASS |
 | `.ci/run` | f21b348 | 8 | 43 min 31 s | 210 min (12,285 s user, 343 s system) | 1758 s | 798 s | PASS, PASS |
+
+
+## 8 The fit's oscillator table timed from the corner's speed
+
+The block fit (donar/fit.py) runs in the loop, model and loopfit benches at every corner and in
+the fault v2i_resistor, twelve times in a CI run. In the model bench at tt at 1566a4f
+(`signoff sim signoff/donar.toml model --corner tt`, file times of its run folder) the fit took
+about 145 s of the bench's 507 CPU s: fit_osc 76 s, fit_pfd 32 s, fit_osc_other 20 s, fit_div 8 s,
+and the bias, node and pump runs 10 s together. The rest went to the logic's relock runs (115 s),
+the jitter estimate (204 s, of which three kicked transients of 55 s each) and the cold start (24 s).
+
+fit_osc ran its 30 oscillator points timed from the typical law alone, which leaves room for any
+corner (1.3 times faster and 0.6 times slower), so each point held about 1.5 times the time
+steps of a point timed from the corner's speed. The table is now timed as the vco bench's band
+table is, from two points at the DAC's ends (vco.timed, one copy for both). The loopfit bench,
+which is the fit and the linear loop alone, gave the figures below (`signoff sim
+signoff/donar.toml loopfit --corner tt,ss_hot,ff_cold -j 3`, before at 1566a4f and after at
+ff1c603, run side by side).
+
+| Corner | cpu_s before | cpu_s after | fit_osc before (s) | fit_osc after (s) | bandwidth_max_mhz before | after |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | 119.6 | 110.2 | 71 | 55 | 8.5779 | 8.576 |
+| ss_hot | 122.1 | 106.9 | 69 | 53 | 7.7206 | 7.7177 |
+| ff_cold | 146.3 | 133.8 | 95 | 73 | 9.1024 | 9.1018 |
+
+Every fitted figure moved in its fourth digit or less. Over the twelve fits of a CI run this
+saves about 150 CPU s, some 1% of the run. Merging the fit's runs into one ngspice session, the
+fix that design review finding R12 names, was also measured before it was tried: loading the
+models and the netlist takes about 0.6 s of a run of the oscillator bench and about 2 s of a run
+of the spur bench's whole circuit, so one session per fit would save about 10 s a fit. What is
+left is simulated time, and every bench whose time could be cut without moving its figure has
+been cut (sections 3 and 6). The runs of the whole CI differ by up to 1.23 times in CPU for the
+same benches (section 5), so a run near 200 CPU minutes can fall either side of the budget.
