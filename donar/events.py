@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from donar.measure import phase_errors
+
 TIMESCALE = re.compile(r"^\s*(\d+)\s*([munpf]?s)\s*$")
 UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 
@@ -160,21 +162,6 @@ def read_vcd(path):
 # Phase
 # -----------------------------------------------------------------------------
 
-def phase_errors(ref_rises, fb_rises, period):
-    """fb rise minus the reference rise, for each reference rise with an fb rise within half a period."""
-    ref_rises = np.asarray(ref_rises, dtype=float)
-    fb_rises = np.asarray(fb_rises, dtype=float)
-    if fb_rises.size == 0:
-        return ref_rises[:0], ref_rises[:0]
-    index = np.clip(np.searchsorted(fb_rises, ref_rises), 1, fb_rises.size - 1)
-    before, after = fb_rises[index - 1], fb_rises[index]
-    nearest = np.where(np.abs(after - ref_rises) < np.abs(before - ref_rises), after, before)
-    if fb_rises.size == 1:
-        nearest = np.full_like(ref_rises, fb_rises[0])
-    keep = np.abs(nearest - ref_rises) <= period / 2
-    return ref_rises[keep], (nearest - ref_rises)[keep]
-
-
 def settled(ref_rises, fb_rises, period, window, cycles, start=0.0, stop=np.inf):
     """Reference rise that completes the first run of `cycles` consecutive errors within window, or None.
 
@@ -182,7 +169,7 @@ def settled(ref_rises, fb_rises, period, window, cycles, start=0.0, stop=np.inf)
     """
     ref_rises = np.asarray(ref_rises, dtype=float)
     ref_rises = ref_rises[(ref_rises >= start) & (ref_rises < stop)]
-    times, errors = phase_errors(ref_rises, fb_rises, period)
+    times, errors = phase_errors(ref_rises, fb_rises, period, allow_empty=True)
     good = dict(zip(times, np.abs(errors) <= window))
     run = 0
     for time in ref_rises:

@@ -184,7 +184,7 @@ def write_params(fit, path, corner):
 # Oscillator
 # -----------------------------------------------------------------------------
 
-def oscillator_points(vdd):
+def oscillator_grid(vdd):
     """Every band code step of 9 over the tracker window (vdd/3 to 2vdd/3, the bias ladder's
     taps), and three codes out to the edges of the vctrl range."""
     low, mid, high = vdd / 3, vdd / 2, 2 * vdd / 3
@@ -794,7 +794,7 @@ def fit_corner(other=True):
     residuals.update(bias_figures)
 
     # donar_bias feeds the oscillator's bench, so its table is taken against the ladder's vmid.
-    table = vco.timed("fit_osc", oscillator_points(vdd), vdd / 2)
+    table = vco.timed("fit_osc", oscillator_grid(vdd), vdd / 2)
     osc_params, osc_residuals = fit_oscillator(table, bias_params["vmid"])
     params.update(osc_params)
     residuals.update(osc_residuals)

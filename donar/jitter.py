@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from donar import linear, loads, ngspice, noise
+from donar.measure import MeasureError, crossings, edge_frequency
 
 TARGET = 1.0e9
 REFERENCE = 100e6
@@ -72,7 +73,7 @@ def net(node):
 
 
 # -----------------------------------------------------------------------------
-# Raw files and edges
+# Raw files
 # -----------------------------------------------------------------------------
 
 def read_raw(path):
@@ -98,36 +99,6 @@ def read_raw(path):
         raise JitterError(f"{path}: raw data holds {values.size} numbers, expected {points * count * width}")
     values = values.reshape(points, count, width)[:, :, 0]
     return {name: values[:, i].copy() for i, name in enumerate(names)}
-
-
-def crossings(t, v, rising=None):
-    """Zero crossings of v by a cubic through the four samples around each sign change."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.size < 4 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise JitterError("waveform is too short or not finite")
-    up = v >= 0
-    index = np.nonzero(up[:-1] != up[1:])[0]
-    if rising is not None:
-        index = index[up[index + 1] == rising]
-    index = index[(index >= 1) & (index <= t.size - 3)]
-    times = []
-    for i in index:
-        step = t[i + 1] - t[i]
-        x = (t[i - 1:i + 3] - t[i]) / step
-        guess = -v[i] / (v[i + 1] - v[i])
-        roots = np.roots(np.polyfit(x, v[i - 1:i + 3], 3))
-        roots = roots[np.abs(roots.imag) < 1e-9].real
-        roots = roots[(roots >= 0) & (roots <= 1)]
-        times.append(t[i] + step * (roots[np.argmin(np.abs(roots - guess))] if roots.size else guess))
-    return np.array(times)
-
-
-def frequency(edges, start, stop):
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < 3:
-        raise JitterError(f"fewer than three edges between {start:.4g} and {stop:.4g} s")
-    return (inside.size - 1) / (inside[-1] - inside[0])
 
 
 # -----------------------------------------------------------------------------
@@ -255,10 +226,6 @@ def chain(header, netlist, vdd, code, buffers=True, pump=False):
     return lines
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.9e} {value:.6e}" for t, value in points) + ")"
-
-
 def kick_sources(kicks, period, charge):
     width = WIDTH * period
     lines = []
@@ -267,7 +234,7 @@ def kick_sources(kicks, period, charge):
         for kind, time in kicks:
             if kind == which:
                 points += [(time - width, 0), (time, charge / width), (time + width, 0)]
-        lines.append(f"ikick_{name} {net(node)} 0 {pwl(points)}")
+        lines.append(f"ikick_{name} {net(node)} 0 {ngspice.pwl(points, value_format='.6e')}")
     return lines
 
 
@@ -277,7 +244,7 @@ def tail_sources(start, period):
     middle = start + (GAIN_SETTLE + GAIN_PERIODS) * period
     points = [(0, 0), (start, 0), (start + edge, TAIL_STEP), (middle, TAIL_STEP),
               (middle + edge, -TAIL_STEP)]
-    return [f"istep{k} xosc.tail{k} 0 {pwl(points)}" for k in range(3)]
+    return [f"istep{k} xosc.tail{k} 0 {ngspice.pwl(points, value_format='.6e')}" for k in range(3)]
 
 
 def transient(title, lines, step, stop, vectors):
@@ -301,7 +268,7 @@ def oscillation(header, netlist, folder, vdd, code, steps=SEARCH_STEPS, guess=0.
     deck = transient(name, chain(header, netlist, vdd, code), step, stop, ["v(outp)", "v(outn)"])
     ngspice.run(deck, folder, name)
     waves = read_raw(Path(folder) / f"{name}.raw")
-    edges = crossings(waves["time"], waves["v(outp)"] - waves["v(outn)"], rising=True)
+    edges = crossings(waves["time"], waves["v(outp)"] - waves["v(outn)"], 0.0, rising=True, cubic=True)
     if edges.size < SEARCH_SKIP + 3:
         raise JitterError(f"code {code}: the ring gave {edges.size} rising edges")
     return (edges.size - 1 - SEARCH_SKIP) / (edges[-1] - edges[SEARCH_SKIP])
@@ -348,13 +315,13 @@ def impulse_sensitivity(kicks, end, waves, period):
     """Impulse sensitivity (rad/C) per kick class, the linearity check and the current gain."""
     reference = waves["kick0"]
     diff = reference["v(outp)"] - reference["v(outn)"]
-    edges = crossings(reference["time"], diff)
-    rising = crossings(reference["time"], diff, rising=True)
+    edges = crossings(reference["time"], diff, 0.0, rising=None, cubic=True)
+    rising = crossings(reference["time"], diff, 0.0, rising=True, cubic=True)
     keep = edges < end
     runs = {}
     for name in ("kick1", "kick2"):
         run = waves[name]
-        found = crossings(run["time"], run["v(outp)"] - run["v(outn)"])
+        found = crossings(run["time"], run["v(outp)"] - run["v(outn)"], 0.0, rising=None, cubic=True)
         if found.size < keep.sum():
             raise JitterError(f"{name}: {found.size} edges against {keep.sum()} in the reference")
         runs[name] = found[:keep.sum()]
@@ -386,10 +353,10 @@ def impulse_sensitivity(kicks, end, waves, period):
     ratio = np.array(ratios)
     square = max(squares)
 
-    base = frequency(rising, end - GAIN_PERIODS * period, end)
-    plus = frequency(rising, end + GAIN_SETTLE * period, end + (GAIN_SETTLE + GAIN_PERIODS) * period)
+    base = edge_frequency(rising, end - GAIN_PERIODS * period, end)
+    plus = edge_frequency(rising, end + GAIN_SETTLE * period, end + (GAIN_SETTLE + GAIN_PERIODS) * period)
     start = end + (2 * GAIN_SETTLE + GAIN_PERIODS) * period
-    minus = frequency(rising, start, start + GAIN_PERIODS * period)
+    minus = edge_frequency(rising, start, start + GAIN_PERIODS * period)
     gain = (plus - minus) / (2 * 3 * TAIL_STEP)
 
     settled = (reference["time"] > SETTLE * period) & (reference["time"] < end)
@@ -531,7 +498,7 @@ def stage_shifts(waves, rising, end, period):
     times = []
     for negative, positive in pairs:
         diff = reference[f"v({net(positive)})"] - reference[f"v({net(negative)})"]
-        edge = crossings(reference["time"], diff, rising=True)
+        edge = crossings(reference["time"], diff, 0.0, rising=True, cubic=True)
         edge = edge[edge > start]
         if edge.size == 0:
             raise JitterError(f"stage {negative}/{positive} has no edge near the end")
@@ -655,8 +622,8 @@ def pump_noise(header, netlist, folder, vdd, code):
     widths = []
     for name in ("v(up)", "v(dn)"):
         level = waves[name] - vdd / 2
-        rise = crossings(waves["time"], level, rising=True)
-        fall = crossings(waves["time"], level, rising=False)
+        rise = crossings(waves["time"], level, 0.0, rising=True, cubic=True)
+        fall = crossings(waves["time"], level, 0.0, rising=False, cubic=True)
         rise = rise[rise > (PULSE_CYCLES - 1) * period]
         fall = fall[fall > rise[0]] if rise.size else fall[:0]
         if rise.size == 0 or fall.size == 0:
@@ -894,6 +861,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (JitterError, noise.NoiseError, ngspice.SimulationError, OSError) as error:
+    except (JitterError, MeasureError, noise.NoiseError, ngspice.SimulationError, OSError) as error:
         print(f"jitter: {error}", file=sys.stderr)
         sys.exit(1)

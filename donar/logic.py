@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from donar import events, ngspice
+from donar import events, measure, ngspice
 from donar.tracking import StoredCodes, shifted
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -128,14 +128,6 @@ def preload(codes, enable_at=0.2e-6):
     return writes, [(0.0, 0), (enable_at, 1)]
 
 
-def pwl(points, per_line=6):
-    # 10 digits keep a femtosecond at 10 us, so that source corners keep their place against
-    # ngspice's step lattice (loop.EDGE)
-    text = [f"{t:.9e} {v:.4g}" for t, v in points]
-    lines = [" ".join(text[i:i + per_line]) for i in range(0, len(text), per_line)]
-    return "pwl(" + "\n+ ".join(lines) + ")"
-
-
 def level_points(changes, vdd, bit=0, edge=INPUT_EDGE):
     """PWL points of one bit of a word that changes at the given times."""
     changes = sorted(changes)
@@ -159,7 +151,7 @@ def reference_points(edges, vdd):
 
 
 def bus_sources(name, changes, width, vdd):
-    return "\n".join(f"v{name}{b} {name}{b} 0 {pwl(level_points(changes, vdd, b))}"
+    return "\n".join(f"v{name}{b} {name}{b} 0 {ngspice.pwl(level_points(changes, vdd, b))}"
                      for b in range(width - 1, -1, -1))
 
 
@@ -201,17 +193,17 @@ bpin vctrl 0 i = 0.1*(v(vctrl) - {stimulus.pin_vctrl_to:.4f})
 vsupply vdd 0 {vdd}
 
 * reference through 50 ohm, loaded by the detector and the logic clock pin
-vrefsrc refsrc 0 {pwl(reference_points(stimulus.ref, vdd))}
+vrefsrc refsrc 0 {ngspice.pwl(reference_points(stimulus.ref, vdd))}
 rref    refsrc ref_in 50
 cref    ref_in 0 10f
 
 * control inputs
-vrst rst_n 0 {pwl(level_points(stimulus.rst, vdd))}
-ven enable 0 {pwl(level_points(stimulus.enable, vdd))}
+vrst rst_n 0 {ngspice.pwl(level_points(stimulus.rst, vdd))}
+ven enable 0 {ngspice.pwl(level_points(stimulus.enable, vdd))}
 {bus_sources("mode", stimulus.mode, 4, vdd)}
 {bus_sources("addr", addr, 4, vdd)}
 {bus_sources("wdata", wdata, 8, vdd)}
-vwe we 0 {pwl(level_points(we, vdd))}
+vwe we 0 {ngspice.pwl(level_points(we, vdd))}
 
 * loop model and logic
 xpll {pll_pins()}
@@ -371,7 +363,7 @@ def band_deck(points, vdd, header, netlist, vcd):
 vsupply vdd 0 {vdd}
 vref ref_in 0 0
 {bus_sources("band", band, 6, vdd)}
-vctrl vctrl 0 {pwl(vctrl)}
+vctrl vctrl 0 {ngspice.pwl(vctrl)}
 {ratio}
 {icp}
 vhold hold 0 0
@@ -798,7 +790,7 @@ def tracking(env, checks, ratio, icp=4):
     if changes:
         begin, end = changes[0][0], changes[-1][0]
         window = (trace.ref >= begin) & (trace.ref <= min(end + 0.3e-6, stop))
-        _, errors = events.phase_errors(trace.ref[window], trace.fb, REF_PERIOD)
+        _, errors = measure.phase_errors(trace.ref[window], trace.fb, REF_PERIOD)
         perr = trace.signals["xctrl.d_perr"].rises(begin, stop)
         checks.figures[f"{case}_peak_error_ps"] = float(np.max(np.abs(errors))) * 1e12
         checks.figures[f"{case}_perr_flags"] = float(perr.size)

@@ -48,7 +48,7 @@ FLAGS         = {"div_rst": "v(div_rst)", "lock": "v(lock)", "lol": "v(lol)"}
 # is reached that way. Edges of a whole or half picosecond fall on such sums for some approaches
 # (150 ps at 125 ns, 151 ps at 50 ns behind the logic's first writes), and an edge of 151.3183 ps
 # has no short rational relation to the bound, so no corner does (note loop-search-timestep;
-# tests/test_bridge_lattice.py). logic.pwl writes times to 10 digits to keep that fraction.
+# tests/test_bridge_lattice.py). ngspice.pwl writes times to 10 digits to keep that fraction.
 EDGE          = 151.3183e-12
 
 
@@ -104,7 +104,7 @@ def corners(vdd, rises):
 
 def reference_source(vdd, rises):
     """The reference through 50 ohm."""
-    return f"""vrefsrc refsrc 0 {logic.pwl([(0.0, 0.0)] + corners(vdd, rises))}
+    return f"""vrefsrc refsrc 0 {ngspice.pwl([(0.0, 0.0)] + corners(vdd, rises))}
 rref refsrc ref_in 50
 """
 
@@ -120,12 +120,12 @@ def control_sources(vdd, code, rises, stop):
 def stimulus_sources(vdd, stimulus):
     """rst_n, enable, mode and the register port of a logic.Stimulus as sources."""
     addr, wdata, we, _ = stimulus.port()
-    return f"""vrst rst_n 0 {logic.pwl(logic.level_points(stimulus.rst, vdd))}
-venable enable 0 {logic.pwl(logic.level_points(stimulus.enable, vdd))}
+    return f"""vrst rst_n 0 {ngspice.pwl(logic.level_points(stimulus.rst, vdd))}
+venable enable 0 {ngspice.pwl(logic.level_points(stimulus.enable, vdd))}
 {logic.bus_sources("mode", stimulus.mode, 4, vdd)}
 {logic.bus_sources("addr", addr, 4, vdd)}
 {logic.bus_sources("wdata", wdata, 8, vdd)}
-vwe we 0 {logic.pwl(logic.level_points(we, vdd))}
+vwe we 0 {ngspice.pwl(logic.level_points(we, vdd))}
 """
 
 
@@ -174,7 +174,7 @@ def rearm_check(old, new, now):
 
 def alter_script(points, name, value):
     """An ngspice script that gives vrefsrc new PWL points and sets the vector that the run
-    stops at next; times keep logic.pwl's 10 digits."""
+    stops at next; times keep ngspice.pwl's 10 digits."""
     numbers = [number for point in points for number in point]
     lines = ["*ng_script", f"let reference = vector({len(numbers)})"]
     lines += [f"let reference[{index}] = {number:.9e}" for index, number in enumerate(numbers)]

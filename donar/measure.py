@@ -1,5 +1,5 @@
 # =============================================================================
-# measure.py  edge, frequency, phase error, band and power measurements
+# measure.py  edge, frequency, phase error, tone, band and power measurements
 # =============================================================================
 
 import math
@@ -58,17 +58,44 @@ def read_wrdata(path, names):
 # Edges and frequency
 # -----------------------------------------------------------------------------
 
-def crossings(t, v, level, rising=True):
-    """Interpolated times at which v crosses level in the given direction."""
+def crossings(t, v, level, rising=True, cubic=False):
+    """Times at which v crosses level, rising, falling or, with rising None, both.
+
+    Each crossing is interpolated linearly between the two samples around it, or with cubic set
+    by a cubic through the four samples around it. The cubic leaves out a crossing in the first
+    or last interval of the waveform.
+    """
     t, v = _checked(t, v)
     above = v >= level
-    if rising:
+    if rising is None:
+        index = np.nonzero(above[:-1] != above[1:])[0]
+    elif rising:
         index = np.nonzero(~above[:-1] & above[1:])[0]
     else:
         index = np.nonzero(above[:-1] & ~above[1:])[0]
+    if cubic:
+        return _cubic_crossings(t, v - level, index)
     v0, v1 = v[index], v[index + 1]
     t0, t1 = t[index], t[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _cubic_crossings(t, v, index):
+    """Zero crossings in the intervals after the given samples, each from a cubic through the four
+    samples around it. Of its roots inside the interval, the one nearest the linear guess is kept."""
+    if t.size < 4:
+        raise MeasureError("a cubic crossing needs four or more points")
+    index = index[(index >= 1) & (index <= t.size - 3)]
+    times = []
+    for i in index:
+        step = t[i + 1] - t[i]
+        x = (t[i - 1:i + 3] - t[i]) / step
+        guess = -v[i] / (v[i + 1] - v[i])
+        roots = np.roots(np.polyfit(x, v[i - 1:i + 3], 3))
+        roots = roots[np.abs(roots.imag) < 1e-9].real
+        roots = roots[(roots >= 0) & (roots <= 1)]
+        times.append(t[i] + step * (roots[np.argmin(np.abs(roots - guess))] if roots.size else guess))
+    return np.array(times)
 
 
 def first_crossing(t, v, level, after, rising=True):
@@ -98,13 +125,28 @@ def logic_level(t, v, level, at):
     return int(np.interp(at, t, v) >= level)
 
 
+def _edges(edges, what):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{what} edges are not one list of finite times")
+    if np.any(np.diff(edges) < 0):
+        raise MeasureError(f"{what} edges do not increase")
+    return edges
+
+
+def edge_frequency(edges, start=-np.inf, stop=np.inf):
+    """Mean frequency over the edges from start to stop."""
+    edges = _edges(edges, "frequency")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise MeasureError(f"fewer than three edges between {start:.4g} and {stop:.4g} s "
+                           "to measure a frequency")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
 def frequency(t, v, level, after=0.0, rising=True):
-    """Mean frequency from the rising crossings after a start-up time."""
-    edges = crossings(t, v, level, rising)
-    edges = edges[edges >= after]
-    if edges.size < 3:
-        raise MeasureError("fewer than three edges to measure a frequency")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    """Mean frequency from the crossings in one direction after a start-up time."""
+    return edge_frequency(crossings(t, v, level, rising), after)
 
 
 def duty_cycle(t, v, level, after=0.0):
@@ -127,23 +169,35 @@ def duty_cycle(t, v, level, after=0.0):
 # Phase error and settling
 # -----------------------------------------------------------------------------
 
-def phase_errors(ref_edges, fb_edges):
-    """fb edge minus the nearest reference edge, one value per reference edge with fb on both sides."""
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    fb_edges = np.asarray(fb_edges, dtype=float)
-    if ref_edges.size < 2 or fb_edges.size < 2:
-        raise MeasureError("too few edges to compare phases")
-    period = np.median(np.diff(ref_edges))
-    times, errors = [], []
-    for edge in ref_edges:
-        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
-        if abs(nearest - edge) > period / 2 or nearest < fb_edges[0] or edge > fb_edges[-1] + period / 2:
-            continue
-        times.append(edge)
-        errors.append(nearest - edge)
-    if not errors:
+def phase_errors(ref_edges, fb_edges, period=None, allow_empty=False):
+    """Each reference edge that has an fb edge within half a period, and the nearest such fb edge
+    less the reference edge.
+
+    The period defaults to the median spacing of the reference edges. Of two fb edges equally
+    near, the earlier is taken. With no reference edge paired the measurement fails, unless
+    allow_empty is set.
+    """
+    ref_edges = _edges(ref_edges, "reference")
+    fb_edges = _edges(fb_edges, "feedback")
+    if period is None:
+        if ref_edges.size < 2:
+            raise MeasureError("too few reference edges to take the period from")
+        period = np.median(np.diff(ref_edges))
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError(f"period {period} s is not positive")
+
+    if fb_edges.size == 0:
+        nearest = np.full_like(ref_edges, np.inf)
+    elif fb_edges.size == 1:
+        nearest = np.full_like(ref_edges, fb_edges[0])
+    else:
+        index = np.clip(np.searchsorted(fb_edges, ref_edges), 1, fb_edges.size - 1)
+        before, after = fb_edges[index - 1], fb_edges[index]
+        nearest = np.where(np.abs(after - ref_edges) < np.abs(before - ref_edges), after, before)
+    keep = np.abs(nearest - ref_edges) <= period / 2
+    if not (allow_empty or np.any(keep)):
         raise MeasureError("no reference edge has a feedback edge within half a period")
-    return np.array(times), np.array(errors)
+    return ref_edges[keep], (nearest - ref_edges)[keep]
 
 
 def lock_error(errors, cycles=16):
@@ -249,6 +303,31 @@ def excursion(t, v, start, span, settled_from):
     size = np.abs(left) + np.abs(right)
     parts = np.where(same, size / 2, (left ** 2 + right ** 2) / (2 * np.where(same, 1.0, size)))
     return float(np.sum(parts * width)), float(np.max(np.abs(away)))
+
+
+# -----------------------------------------------------------------------------
+# Tones
+# -----------------------------------------------------------------------------
+
+def tone_amplitude(t, v, frequency, start=None):
+    """Peak amplitude of the component of v at one frequency, from start (by default the first
+    sample) to the end of the record.
+
+    That span must hold a whole number of periods of the frequency. The integral treats v as
+    piecewise linear between samples, so unequal time steps are fine.
+    """
+    t, v = _checked(t, v)
+    start = t[0] if start is None else start
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"tone start {start:.6g} s lies outside the waveform")
+    span = t[-1] - start
+    cycles = span * frequency
+    if cycles < 0.999 or abs(cycles - round(cycles)) > 1e-3:
+        raise MeasureError("the record must span a whole number of periods")
+    grid = np.linspace(start, t[-1], max(20000, 200 * int(round(cycles))))
+    wave = np.interp(grid, t, v)
+    phase = np.exp(-2j * np.pi * frequency * grid)
+    return float(2 * abs(np.trapezoid(wave * phase, grid)) / span)
 
 
 # -----------------------------------------------------------------------------

@@ -241,7 +241,9 @@ def run_netlists(netlists, folder, name, extra=()):
     return [folder / f"{name}_{index:03d}.wrdata" for index in range(len(netlists))]
 
 
-def phase_errors(path, vdd, extra=()):
+def read_phase_errors(path, vdd, extra=()):
+    """Reference edge times and phase errors of one run's wrdata file, with its end time and
+    waves. A run whose fb has fewer than two edges gives no errors."""
     time, waves = measure.read_wrdata(path, ["ref", "fb", "vctrl", *extra])
     ref = measure.crossings(time, waves["ref"], vdd / 2)
     fb = measure.crossings(time, waves["fb"], vdd / 2)
@@ -332,7 +334,7 @@ def relock(fit, params, folder, cases):
     paths = run_netlists([text for text, _ in built], folder, "relock")
     results = []
     for c, (_, t_write), path in zip(cases, built, paths):
-        times, errors, end, _ = phase_errors(path, vdd)
+        times, errors, end, _ = read_phase_errors(path, vdd)
         value = lock_time(times, errors, t_write) if times.size else None
         results.append(dict(c, relock=value, bound=end - t_write))
     return results
@@ -355,7 +357,7 @@ def cold_start(fit, params, folder, ratios=RATIOS):
                          COLD_VECTORS)
     results = []
     for ratio, path in zip(ratios, paths):
-        times, errors, end, waves = phase_errors(path, fit.vdd, COLD_VECTORS)
+        times, errors, end, waves = read_phase_errors(path, fit.vdd, COLD_VECTORS)
         value = lock_time(times, errors, COLD_RESET) if times.size else None
         code = sum(1 << (5 - k) for k, node in enumerate(COLD_VECTORS[:6])
                    if waves[node][-1] > fit.vdd / 2)
@@ -367,7 +369,7 @@ def cold_start(fit, params, folder, ratios=RATIOS):
 def step_response(path, vdd, first_early, step):
     """Settling to 50 ps, counted from the first early reference edge to the first of 16 edges in
     the window, and overshoot, of a run whose reference moved `step` early at first_early."""
-    times, errors, _, _ = phase_errors(path, vdd)
+    times, errors, _, _ = read_phase_errors(path, vdd)
     keep = times >= first_early - TREF / 4
     times, errors = times[keep], errors[keep]
     if times.size < HOLD_CYCLES or abs(errors[0]) < abs(step) / 2:

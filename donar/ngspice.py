@@ -62,6 +62,15 @@ def band_alters(code, vdd):
     return [f"alter vband{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(6)]
 
 
+def pwl(points, per_line=6, value_format=".4g"):
+    """A PWL source's points, per_line to a line."""
+    # 10 digits keep a femtosecond at 10 us, so that source corners keep their place against
+    # ngspice's step lattice (loop.EDGE)
+    text = [f"{t:.9e} {value:{value_format}}" for t, value in points]
+    lines = [" ".join(text[i:i + per_line]) for i in range(0, len(text), per_line)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
 def print_figures(pairs):
     """Each (name, value) pair as a figure line that signoff reads."""
     for name, value in pairs:

@@ -7,9 +7,9 @@ import sys
 import numpy as np
 
 from donar import loads, ngspice
-from donar.measure import MeasureError, read_wrdata
+from donar.measure import MeasureError, mean_over, read_wrdata
 from donar.pump_measure import (charge_per_comparison, current_error_pct, excursion, ideal_current,
-                                mean_over, mismatch_pct, offset_from, signed_excursion, worst)
+                                mismatch_pct, offset_from, signed_excursion, worst)
 
 IREFS = (30e-6, 100e-6, 140e-6, 190e-6)
 LEVELS = (1 / 3, 1 / 2, 2 / 3)

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from donar.measure import MeasureError, _checked, mean_over
+from donar.measure import MeasureError, _checked
 
 
 # -----------------------------------------------------------------------------
@@ -168,23 +168,6 @@ def detrended(t, v, start, stop, period):
     time = np.concatenate(([start], t[inside], [stop]))
     value = np.concatenate(([value_at(t, v, start)], v[inside], [value_at(t, v, stop)]))
     return time, value - np.polyval(line, time)
-
-
-def tone_amplitude(t, v, frequency):
-    """Peak amplitude of the component of v at one frequency, over the whole record.
-
-    The record must span a whole number of periods of that frequency. The integral treats v as
-    piecewise linear between samples, so unequal time steps are fine.
-    """
-    t, v = _checked(t, v)
-    span = t[-1] - t[0]
-    cycles = span * frequency
-    if cycles < 0.999 or abs(cycles - round(cycles)) > 1e-3:
-        raise MeasureError("the record must span a whole number of periods")
-    grid = np.linspace(t[0], t[-1], max(20000, 200 * int(round(cycles))))
-    wave = np.interp(grid, t, v)
-    phase = np.exp(-2j * np.pi * frequency * grid)
-    return float(2 * abs(np.trapezoid(wave * phase, grid)) / span)
 
 
 def spur_dbc(kvco_hz_per_v, ripple_volts, reference_hz):

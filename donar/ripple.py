@@ -42,20 +42,6 @@ def period_jitter_pp(spans):
     return float(spans.max() - spans.min())
 
 
-def tone_amplitude(t, v, frequency, start):
-    """Amplitude of one tone over the whole cycles after start, by correlation."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("tone needs equal, finite time and value arrays")
-    cycles = int(np.floor((t[-1] - start) * frequency + 1e-9))
-    if start < t[0] or cycles < 1:
-        raise MeasureError("tone needs one whole cycle inside the waveform")
-    grid = start + np.arange(cycles * 256) / (256 * frequency)
-    samples = np.interp(grid, t, v)
-    return float(2 * abs(np.mean(samples * np.exp(-2j * np.pi * frequency * grid))))
-
-
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
@@ -78,7 +64,7 @@ def held_run(header, netlist, folder, vdd, code, vctrl, ripple, stop, name):
         "jitter": period_jitter_pp(spans),
         "periods": spans.size,
         "f_hz": 1 / float(np.mean(spans)),
-        "supply": tone_amplitude(time, waves["vdd"], RIPPLE_HZ, SETTLE) if ripple else 0.0,
+        "supply": measure.tone_amplitude(time, waves["vdd"], RIPPLE_HZ, SETTLE) if ripple else 0.0,
         "vctrl_pp": float(np.ptp(waves["vctrl"][late])),
     }
 

@@ -8,9 +8,8 @@ import sys
 import numpy as np
 
 from donar import loads, ngspice
-from donar.measure import MeasureError, band_code, frequency, kvco, read_wrdata
-from donar.pump_measure import (detrended, drift_per_cycle, samples_at, spur_dbc,
-                                tone_amplitude, zero_drift_offset)
+from donar.measure import MeasureError, band_code, frequency, kvco, read_wrdata, tone_amplitude
+from donar.pump_measure import detrended, drift_per_cycle, samples_at, spur_dbc, zero_drift_offset
 
 REF_PERIOD = 10e-9
 RATIO = 10
@@ -117,7 +116,7 @@ set num_threads=1
 # Oscillator gain at the 1.0 GHz code
 # -----------------------------------------------------------------------------
 
-def oscillator_points(header, netlist, folder, vdd, points, name):
+def forced_frequencies(header, netlist, folder, vdd, points, name):
     """Output frequency at each (code, vctrl), with vctrl forced."""
     sources = f"""vforcesrc vforce 0 {points[0][1]}
 vrefsrc refs 0 0
@@ -143,7 +142,7 @@ vclrsrc clrs 0 {vdd}"""
 def lock_point(header, netlist, folder, vdd):
     """The code nearest 1.0 GHz at mid window, the vctrl that gives 1.0 GHz there and Kvco."""
     vmid = vdd / 2
-    coarse = oscillator_points(header, netlist, folder, vdd,
+    coarse = forced_frequencies(header, netlist, folder, vdd,
                                [(code, vmid) for code in COARSE_CODES], "coarse")
     guess = band_code(COARSE_CODES, [coarse[(code, vmid)] for code in COARSE_CODES], TARGET)
     if not 1 <= guess <= 62:
@@ -152,10 +151,10 @@ def lock_point(header, netlist, folder, vdd):
 
     # nearest code at mid window, then its gain about mid window
     codes = [guess - 1, guess, guess + 1]
-    middle = oscillator_points(header, netlist, folder, vdd, [(c, vmid) for c in codes], "codes")
+    middle = forced_frequencies(header, netlist, folder, vdd, [(c, vmid) for c in codes], "codes")
     code = min(codes, key=lambda c: abs(middle[(c, vmid)] - TARGET))
     volts = (vmid - FINE_SPAN, vmid, vmid + FINE_SPAN)
-    sides = oscillator_points(header, netlist, folder, vdd,
+    sides = forced_frequencies(header, netlist, folder, vdd,
                               [(code, volts[0]), (code, volts[2])], "gain")
     rate = np.array([sides[(code, volts[0])], middle[(code, vmid)], sides[(code, volts[2])]])
     if np.any(np.diff(rate) <= 0):

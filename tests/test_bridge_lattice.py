@@ -125,7 +125,7 @@ def six_digits(points, per_line=6):
 def test_the_former_reference_edges_take_a_sliver_in_the_bias_wait(tmp_path, monkeypatch):
     # the known case: 151 ps edges written to 7 digits, first sliver at 50.28 ns
     monkeypatch.setattr(loop, "EDGE", 151e-12)
-    monkeypatch.setattr(logic, "pwl", six_digits)
+    monkeypatch.setattr(ngspice, "pwl", six_digits)
     assert count(tmp_path, quiet_deck(loop_sources(0.2e-6), 0.2e-6), 0.2e-6, logic.simulate) > 0
 
 

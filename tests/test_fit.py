@@ -29,7 +29,7 @@ def table_of(params, points):
 # -----------------------------------------------------------------------------
 
 def test_oscillator_fit_recovers_its_equation():
-    params, residuals = fit.fit_oscillator(table_of(KNOWN, fit.oscillator_points(1.8)), 0.9)
+    params, residuals = fit.fit_oscillator(table_of(KNOWN, fit.oscillator_grid(1.8)), 0.9)
     for name in ("i_base", "i_lsb", "i_bow", "gm", "gm2", "f_unit", "alpha", "kappa"):
         assert params[name] == pytest.approx(KNOWN[name], rel=1e-6)
     assert residuals["fit_f_pct"] < 1e-6
@@ -49,7 +49,7 @@ def test_vctrl_for_inverts_the_frequency():
 
 
 def test_oscillator_fit_rejects_a_dead_point():
-    table = table_of(KNOWN, fit.oscillator_points(1.8))
+    table = table_of(KNOWN, fit.oscillator_grid(1.8))
     key = next(iter(table))
     table[key] = table[key]._replace(iref=0.0)
     with pytest.raises(FitError):
@@ -58,14 +58,14 @@ def test_oscillator_fit_rejects_a_dead_point():
 
 def test_a_fast_ring_is_fitted_from_its_lowest_points():
     fast = dict(KNOWN, gm=2 * KNOWN["gm"], f_unit=1.3 * KNOWN["f_unit"])
-    table = table_of(fast, fit.oscillator_points(1.8))
+    table = table_of(fast, fit.oscillator_grid(1.8))
     assert sum(p.hz <= fit.FIT_MAX_HZ for p in table.values()) < fit.FIT_MIN_POINTS
     params, _ = fit.fit_oscillator(table, 0.9)
     assert params["gm"] == pytest.approx(fast["gm"], rel=1e-3)
 
 
 def test_oscillator_fit_with_too_few_points_fails():
-    table = table_of(KNOWN, fit.oscillator_points(1.8)[:fit.FIT_MIN_POINTS - 1])
+    table = table_of(KNOWN, fit.oscillator_grid(1.8)[:fit.FIT_MIN_POINTS - 1])
     with pytest.raises(FitError):
         fit.fit_oscillator(table, 0.9)
 
@@ -313,7 +313,7 @@ def test_locked_loop_equals_the_code_values_at_a_lock_point():
 
 
 def test_points_above_the_modes_leave_the_law_alone():
-    table = table_of(KNOWN, fit.oscillator_points(1.8))
+    table = table_of(KNOWN, fit.oscillator_grid(1.8))
     fast = {k: v for k, v in table.items() if v.hz > fit.FIT_MAX_HZ}
     assert fast
     bent = dict(table)

@@ -26,18 +26,8 @@ def write_raw(path, names, rows, cut=0):
 
 
 # -----------------------------------------------------------------------------
-# Edges and phases
+# Phases
 # -----------------------------------------------------------------------------
-
-def test_crossings_of_a_coarse_sine_tell_rising_from_falling():
-    t = np.arange(0, 10 * PERIOD, PERIOD / 200)
-    v = np.sin(2 * np.pi * (t / PERIOD - 0.1))
-    rising = jitter.crossings(t, v, rising=True)
-    falling = jitter.crossings(t, v, rising=False)
-    assert rising[:3] == pytest.approx(np.array([0.1, 1.1, 2.1]) * PERIOD, abs=1e-6 * PERIOD)
-    assert falling[:3] == pytest.approx(np.array([0.6, 1.6, 2.6]) * PERIOD, abs=1e-6 * PERIOD)
-    assert jitter.crossings(t, v).size == rising.size + falling.size
-
 
 def test_phases_count_from_the_last_rising_edge():
     edges = (np.arange(10) + 0.25) * PERIOD

@@ -91,7 +91,7 @@ def test_a_reference_altered_in_a_pause_takes_its_corners(tmp_path):
     loop.rearm_check(old, new, 31.02e-9)
     (tmp_path / "moved.script").write_text(loop.alter_script(new, "run_end", 85e-9))
     deck = f"""* reference altered in a pause
-vrefsrc refsrc 0 {logic.pwl(old)}
+vrefsrc refsrc 0 {ngspice.pwl(old)}
 rref refsrc ref 50
 cref ref 0 50f
 .control

@@ -24,6 +24,12 @@ def square(frequency, duty, stop, step=1e-12, delay=0.0):
     return t, np.where(phase < duty, 1.8, 0.0)
 
 
+def uneven_time(stop, points, seed=7):
+    """Sorted random sample times, so no measurement can lean on an even grid."""
+    rng = np.random.default_rng(seed)
+    return np.concatenate(([0.0], np.sort(rng.uniform(0, stop, points - 2)), [stop]))
+
+
 # -----------------------------------------------------------------------------
 # Edges and frequency
 # -----------------------------------------------------------------------------
@@ -58,6 +64,66 @@ def test_waveform_with_nan_fails():
     v[3] = np.nan
     with pytest.raises(MeasureError):
         measure.crossings(t, v, 0.5)
+
+
+def test_crossings_in_both_directions_come_in_time_order():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0])
+    assert measure.crossings(t, v, 0.5, rising=None) == pytest.approx([0.5, 1.5, 2.5])
+
+
+def test_cubic_crossings_of_a_coarse_sine_tell_rising_from_falling():
+    period = 1e-9
+    t = np.arange(0, 10 * period, period / 200)
+    v = np.sin(2 * np.pi * (t / period - 0.1))
+    rising = measure.crossings(t, v, 0.0, True, cubic=True)
+    falling = measure.crossings(t, v, 0.0, False, cubic=True)
+    assert rising[:3] == pytest.approx(np.array([0.1, 1.1, 2.1]) * period, abs=1e-6 * period)
+    assert falling[:3] == pytest.approx(np.array([0.6, 1.6, 2.6]) * period, abs=1e-6 * period)
+    assert measure.crossings(t, v, 0.0, None, cubic=True).size == rising.size + falling.size
+
+
+def test_cubic_crossing_of_a_cubic_is_exact_where_a_line_is_not():
+    t = np.arange(6.0)
+    v = (t - 2.3) ** 3 + 0.5 * (t - 2.3) + 0.7
+    assert measure.crossings(t, v, 0.7, cubic=True) == pytest.approx([2.3], abs=1e-12)
+    assert abs(measure.crossings(t, v, 0.7)[0] - 2.3) > 0.01
+
+
+def test_cubic_crossings_leave_out_the_end_intervals():
+    t = np.arange(5.0)
+    v = np.array([-1.0, 1.0, 1.0, 1.0, -1.0])
+    assert measure.crossings(t, v, 0.0, None).size == 2
+    assert measure.crossings(t, v, 0.0, None, cubic=True).size == 0
+
+
+def test_cubic_crossings_need_four_finite_points():
+    with pytest.raises(MeasureError):
+        measure.crossings(np.arange(3.0), np.array([-1.0, 1.0, -1.0]), 0.0, cubic=True)
+    t = np.arange(8.0)
+    v = np.sin(t)
+    v[4] = np.nan
+    with pytest.raises(MeasureError):
+        measure.crossings(t, v, 0.0, cubic=True)
+
+
+def test_edge_frequency_counts_the_edges_in_its_window():
+    edges = np.concatenate([np.arange(10) * 1e-9, 10e-9 + np.arange(1, 11) * 0.5e-9])
+    assert measure.edge_frequency(edges, 0.0, 9e-9) == pytest.approx(1e9, rel=1e-12)
+    assert measure.edge_frequency(edges, 10e-9) == pytest.approx(2e9, rel=1e-12)
+    assert measure.edge_frequency(edges, 3e-9, 5e-9) == pytest.approx(1e9, rel=1e-12)
+
+
+def test_edge_frequency_of_too_few_or_garbled_edges_fails():
+    edges = np.arange(10) * 1e-9
+    with pytest.raises(MeasureError):
+        measure.edge_frequency(edges, 3e-9, 4e-9)
+    with pytest.raises(MeasureError):
+        measure.edge_frequency(edges[::-1])
+    garbled = edges.copy()
+    garbled[2] = np.nan
+    with pytest.raises(MeasureError):
+        measure.edge_frequency(garbled)
 
 
 # -----------------------------------------------------------------------------
@@ -129,6 +195,68 @@ def test_phase_error_sign_late_and_early():
     _, early = measure.phase_errors(ref, ref - 300e-12)
     assert late == pytest.approx(np.full(20, 200e-12))
     assert early == pytest.approx(np.full(20, -300e-12))
+
+
+def test_phase_error_sign_and_size_with_a_given_period():
+    ref = np.arange(10) * 10e-9
+    times, late = measure.phase_errors(ref, ref + 30e-12, 10e-9)
+    assert times == pytest.approx(ref)
+    assert late == pytest.approx(np.full(10, 30e-12))
+    _, early = measure.phase_errors(ref, ref - 20e-12, 10e-9)
+    assert early == pytest.approx(np.full(10, -20e-12))
+
+
+def test_phase_error_skips_a_missing_fb_edge():
+    ref = np.arange(6) * 10e-9
+    fb = np.delete(ref, 3) + 5e-12
+    times, errors = measure.phase_errors(ref, fb, 10e-9)
+    assert 30e-9 not in times
+    assert errors == pytest.approx(np.full(5, 5e-12))
+
+
+@pytest.mark.parametrize("before, after, expected", [(-2e-9, 3e-9, -2e-9), (-3e-9, 2e-9, 2e-9),
+                                                     (-2.5e-9, 2.5e-9, -2.5e-9)])
+def test_phase_error_takes_the_nearer_fb_edge_and_the_earlier_of_a_tie(before, after, expected):
+    ref = np.array([0.0, 10e-9, 20e-9])
+    fb = np.array([10e-9 + before, 10e-9 + after])
+    times, errors = measure.phase_errors(ref, fb)
+    assert times == pytest.approx([10e-9])
+    assert errors == pytest.approx([expected])
+
+
+def test_phase_error_takes_the_period_from_the_reference():
+    ref = np.arange(5) * 10e-9
+    fb = np.array([1e-9, 14e-9, 27e-9, 47e-9])
+    times, errors = measure.phase_errors(ref, fb)
+    assert times == pytest.approx([0.0, 10e-9, 30e-9])
+    assert errors == pytest.approx([1e-9, 4e-9, -3e-9])
+    times, errors = measure.phase_errors(ref, fb, period=4e-9)
+    assert times == pytest.approx([0.0]) and errors == pytest.approx([1e-9])
+
+
+def test_phase_error_with_no_pair_fails_unless_allowed():
+    ref = np.arange(5) * 10e-9
+    far = np.array([100e-9, 110e-9])
+    with pytest.raises(MeasureError):
+        measure.phase_errors(ref, far, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.phase_errors(ref, [], 10e-9)
+    times, errors = measure.phase_errors(ref, far, 10e-9, allow_empty=True)
+    assert times.size == 0 and errors.size == 0
+    times, errors = measure.phase_errors(ref, [12e-9], 10e-9)
+    assert times == pytest.approx([10e-9]) and errors == pytest.approx([2e-9])
+
+
+def test_phase_error_of_garbled_edges_fails():
+    ref = np.arange(5) * 10e-9
+    with pytest.raises(MeasureError):
+        measure.phase_errors(ref[:1], ref)
+    with pytest.raises(MeasureError):
+        measure.phase_errors(ref, ref[::-1])
+    with pytest.raises(MeasureError):
+        measure.phase_errors(ref, np.where(ref > 20e-9, np.nan, ref))
+    with pytest.raises(MeasureError):
+        measure.phase_errors(ref, ref, period=0.0)
 
 
 def test_lock_error_picks_the_worst_in_either_order():
@@ -235,6 +363,21 @@ def test_overshoot_of_either_sign():
 RELEASE = 100e-9
 
 
+def test_mean_over_a_window_of_uneven_samples():
+    t = uneven_time(100e-9, 2001)
+    ramp = 0.5 + 1e7 * t
+    assert measure.mean_over(t, ramp, 20e-9, 60e-9) == pytest.approx(0.9, rel=1e-6)
+    step = np.where(t < 40e-9, 0.9, 0.6)
+    assert measure.mean_over(t, step, 20e-9, 80e-9) == pytest.approx(0.7, rel=1e-2)
+
+
+@pytest.mark.parametrize("start, stop", [(20e-9, 20e-9), (60e-9, 20e-9), (-1e-9, 50e-9), (50e-9, 101e-9)])
+def test_mean_over_refuses_an_empty_window_or_one_outside_the_run(start, stop):
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.mean_over(t, np.ones_like(t), start, stop)
+
+
 def held(pulses, stop=400e-9, level=0.9, step=0.1e-9):
     """level with (start, width, height, shape) pulses added, shape "box" or "peak"."""
     t = np.arange(0, stop + step / 2, step)
@@ -301,6 +444,60 @@ def test_excursion_needs_the_whole_window_and_the_vector():
         measure.excursion(t, np.array([]), RELEASE, 100e-9, 300e-9)
     with pytest.raises(MeasureError):
         measure.read_wrdata(CASES / "loop_no_vmid.wrdata", ["ref", "fb", "out", "idd", "vctrl", "vmid"])
+
+
+# -----------------------------------------------------------------------------
+# Tones
+# -----------------------------------------------------------------------------
+
+TONE_PERIOD = 10e-9
+
+
+def pulse_train(t, height, width, start=1e-9):
+    return np.where(((t - start) % TONE_PERIOD) < width, height, 0.0)
+
+
+def test_tone_of_a_pulse_train():
+    t = uneven_time(3 * TONE_PERIOD, 30001)
+    v = pulse_train(t, 1e-3, 1e-9)
+    expected = 2 / np.pi * 1e-3 * np.sin(np.pi * 0.1)
+    assert measure.tone_amplitude(t, v, 1 / TONE_PERIOD) == pytest.approx(expected, rel=1e-2)
+
+
+def test_tone_picks_the_reference_out_of_its_harmonics():
+    t = uneven_time(2 * TONE_PERIOD, 20001)
+    v = 0.9 + 2e-3 * np.sin(2 * np.pi * t / TONE_PERIOD + 0.3) + 5e-3 * np.sin(6 * np.pi * t / TONE_PERIOD)
+    assert measure.tone_amplitude(t, v, 1 / TONE_PERIOD) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_tone_from_a_start_ignores_dc_the_clock_and_the_start_up():
+    t = np.sort(np.concatenate([np.linspace(0, 210e-9, 40001), np.linspace(0, 210e-9, 333)]))
+    v = 1.8 + 18e-3 * np.sin(2 * np.pi * 20e6 * t + 0.3) + 5e-3 * np.sin(2 * np.pi * 1e9 * t)
+    v = v + np.where(t < 10e-9, 0.5 * (1 - t / 10e-9), 0.0)
+    assert measure.tone_amplitude(t, v, 20e6, 10e-9) == pytest.approx(18e-3, rel=1e-3)
+
+
+def test_tone_needs_whole_periods():
+    t = np.linspace(0, 1.5 * TONE_PERIOD, 1501)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(t, np.sin(2 * np.pi * t / TONE_PERIOD), 1 / TONE_PERIOD)
+    t = np.linspace(0, 40e-9, 1000)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(t, np.ones_like(t), 20e6, 0)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(t, np.ones_like(t), 25e6, 5e-9)
+
+
+def test_tone_of_a_garbled_record_or_a_start_outside_it_fails():
+    t = np.linspace(0, 40e-9, 1000)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(t, np.ones(999), 25e6, 0)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(t, np.ones_like(t), 25e6, -40e-9)
+    bad = np.ones_like(t)
+    bad[10] = np.nan
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(t, bad, 25e6)
 
 
 # -----------------------------------------------------------------------------

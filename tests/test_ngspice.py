@@ -43,3 +43,18 @@ def test_band_alters_put_the_msb_on_vband5():
 def test_print_figures_gives_lines_that_parse_back(capsys):
     ngspice.print_figures([("f_mhz", 1234.5678), ("offset_ps", -0.00012345)])
     assert ngspice.figures(capsys.readouterr().out) == {"f_mhz": 1234.57, "offset_ps": -0.00012345}
+
+
+def test_pwl_keeps_ten_digits_of_time_and_six_points_a_line():
+    points = [(k * 1e-9 + 151.3183e-12, 1.8 * (k % 2)) for k in range(8)]
+    text = ngspice.pwl(points)
+    lines = text.split("\n")
+    assert [line.count(" ") for line in lines] == [11, 4]
+    assert lines[0].startswith("pwl(1.513183000e-10 0 1.151318300e-09 1.8 ")
+    assert lines[1] == "+ 6.151318300e-09 0 7.151318300e-09 1.8)"
+
+
+def test_pwl_takes_its_value_format():
+    text = ngspice.pwl([(0.0, 0.0), (2e-9, 0.0301234567)], value_format=".6e")
+    assert text == "pwl(0.000000000e+00 0.000000e+00 2.000000000e-09 3.012346e-02)"
+    assert ngspice.pwl([(2e-9, 0.0301234567)]) == "pwl(2.000000000e-09 0.03012)"

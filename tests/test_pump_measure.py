@@ -168,21 +168,6 @@ def test_value_at_interpolates_and_refuses_a_time_outside_the_run():
 # Hold against the settled vmid
 # -----------------------------------------------------------------------------
 
-def test_mean_over_a_window_of_uneven_samples():
-    t = uneven_time(100e-9, 2001)
-    ramp = 0.5 + 1e7 * t
-    assert pump_measure.mean_over(t, ramp, 20e-9, 60e-9) == pytest.approx(0.9, rel=1e-6)
-    step = np.where(t < 40e-9, 0.9, 0.6)
-    assert pump_measure.mean_over(t, step, 20e-9, 80e-9) == pytest.approx(0.7, rel=1e-2)
-
-
-@pytest.mark.parametrize("start, stop", [(20e-9, 20e-9), (60e-9, 20e-9), (-1e-9, 50e-9), (50e-9, 101e-9)])
-def test_mean_over_refuses_an_empty_window_or_one_outside_the_run(start, stop):
-    t = np.linspace(0, 100e-9, 101)
-    with pytest.raises(MeasureError):
-        pump_measure.mean_over(t, np.ones_like(t), start, stop)
-
-
 def test_offset_from_the_settled_value_keeps_its_sign():
     t = np.array([0.0, 10e-9, 20e-9])
     v = np.array([0.6, 0.890, 0.896])
@@ -319,30 +304,11 @@ def test_zero_drift_offset_needs_two_different_drifts():
 
 
 # -----------------------------------------------------------------------------
-# Ripple tone and spur
+# Ripple and spur
 # -----------------------------------------------------------------------------
 
 def pulse_train(t, height, width, start=1e-9):
     return np.where(((t - start) % PERIOD) < width, height, 0.0)
-
-
-def test_tone_of_a_pulse_train():
-    t = uneven_time(3 * PERIOD, 30001)
-    v = pulse_train(t, 1e-3, 1e-9)
-    expected = 2 / np.pi * 1e-3 * np.sin(np.pi * 0.1)
-    assert pump_measure.tone_amplitude(t, v, 1 / PERIOD) == pytest.approx(expected, rel=1e-2)
-
-
-def test_tone_picks_the_reference_out_of_its_harmonics():
-    t = uneven_time(2 * PERIOD, 20001)
-    v = 0.9 + 2e-3 * np.sin(2 * np.pi * t / PERIOD + 0.3) + 5e-3 * np.sin(6 * np.pi * t / PERIOD)
-    assert pump_measure.tone_amplitude(t, v, 1 / PERIOD) == pytest.approx(2e-3, rel=1e-3)
-
-
-def test_tone_needs_whole_periods():
-    t = np.linspace(0, 1.5 * PERIOD, 1501)
-    with pytest.raises(MeasureError):
-        pump_measure.tone_amplitude(t, np.sin(2 * np.pi * t / PERIOD), 1 / PERIOD)
 
 
 def test_detrending_leaves_the_repeating_part():

@@ -58,24 +58,6 @@ def test_period_jitter_rejects_bad_input():
 
 
 # -----------------------------------------------------------------------------
-# Ripple tone
-# -----------------------------------------------------------------------------
-
-def test_tone_amplitude_ignores_dc_and_the_clock():
-    t = np.sort(np.concatenate([np.linspace(0, 210e-9, 40001), np.linspace(0, 210e-9, 333)]))
-    v = 1.8 + 18e-3 * np.sin(2 * np.pi * 20e6 * t + 0.3) + 5e-3 * np.sin(2 * np.pi * 1e9 * t)
-    assert ripple.tone_amplitude(t, v, 20e6, 10e-9) == pytest.approx(18e-3, rel=0.01)
-
-
-def test_tone_amplitude_needs_a_whole_cycle():
-    t = np.linspace(0, 40e-9, 1000)
-    with pytest.raises(MeasureError):
-        ripple.tone_amplitude(t, np.ones_like(t), 20e6, 0)
-    with pytest.raises(MeasureError):
-        ripple.tone_amplitude(t, np.ones(999), 20e6, 0)
-
-
-# -----------------------------------------------------------------------------
 # Command
 # -----------------------------------------------------------------------------
 

@@ -125,22 +125,6 @@ def test_signal_before_its_first_value_fails(signals):
 # Phase
 # -----------------------------------------------------------------------------
 
-def test_phase_error_sign_and_size():
-    ref = np.arange(10) * 10e-9
-    times, late = events.phase_errors(ref, ref + 30e-12, 10e-9)
-    assert late == pytest.approx(np.full(10, 30e-12))
-    _, early = events.phase_errors(ref, ref - 20e-12, 10e-9)
-    assert early == pytest.approx(np.full(10, -20e-12))
-
-
-def test_phase_error_skips_a_missing_fb_edge():
-    ref = np.arange(6) * 10e-9
-    fb = np.delete(ref, 3) + 5e-12
-    times, errors = events.phase_errors(ref, fb, 10e-9)
-    assert 30e-9 not in times
-    assert errors == pytest.approx(np.full(5, 5e-12))
-
-
 def test_settled_counts_consecutive_cycles():
     ref = np.arange(40) * 10e-9
     errors = np.full(40, 20e-12)
