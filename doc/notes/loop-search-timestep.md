@@ -26,7 +26,7 @@ Neither tolerance set touches this: xtrtol changes the truncation estimate, not 
 The fix is at the sources of the breakpoints, and no tolerance or option was changed.
 
 - donar_ctrl_cosim takes t_in = 13 ps, so that an output changes 363 ps after the time point that saw the edge: 18 steps of 20 ps and one of 3 ps, on no lattice of the benches' bounds (20, 50 and 250 ps).
-- The loop bench's and search run's reference edges take 151.3183 ps, which has no short rational relation to the 20 ps bound, so no doubling sequence from a corner ends on the next one. Source times are written to 10 digits (logic.pwl), so that the fraction survives beyond 1 us.
+- The loop bench's and search run's reference edges take 151.3183 ps, which has no short rational relation to the 20 ps bound, so no doubling sequence from a corner ends on the next one. Source times are written to 10 digits (ngspice.pwl), so that the fraction survives beyond 1 us.
 
 The stand-in deck gives no step under 1e-18 s over 7 us with both changes, against 237 from 3.845 us (search sources) and 11 from 50.28 ns (loop bench sources) with the former 151 ps edges.
 
