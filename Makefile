@@ -3,6 +3,7 @@
 # =============================================================================
 
 PYTHON    ?= python3
+COMMIT    := $(shell git describe --always --dirty 2>/dev/null)
 CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 VA        := $(wildcard model/*.va)
@@ -10,7 +11,6 @@ OSDI      := $(VA:model/%.va=build/osdi/%.osdi)
 RTL       := $(wildcard rtl/*.sv)
 COSIM     := build/cosim/donar_ctrl_cosim.so
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON_EXE ?= python3
 SIGNOFF_FLAGS ?=
 TWO_CORES     ?= 0,1
 
@@ -93,21 +93,38 @@ build/extracted/donar_osc_merged.spice: build/extracted/donar_osc.spice donar/ex
 layout-png: doc/img/donar_osc_layout.png
 
 doc/img/donar_osc_layout.png: build/layout/donar_osc.gds doc/img/layout_png.py
-	$(PYTHON_EXE) doc/img/layout_png.py $< $@ --title "donar_osc drawn core, sky130A"
+	@test -n "$(COMMIT)" || (echo "no git commit to name the layout plot by"; exit 1)
+	$(PYTHON) doc/img/layout_png.py $< $@ \
+		--title "donar_osc drawn layout, sky130A, from layout/donar_osc.tcl (make layout-png at $(COMMIT))"
 
 # -----------------------------------------------------------------------------
 # Runs and checks
 # -----------------------------------------------------------------------------
 
+# A run that finishes is plotted even with a row missed, and the target then
+# fails with the run's status. The old run folder is removed first, and the plot
+# step refuses a folder whose bench did not finish, so a failed run never
+# leaves an older plot in its place.
+LOOP_SIM  := build/signoff/donar.sim.loop
+MODEL_SIM := build/signoff/donar.sim.model
+
 loop: all
-	-signoff sim signoff/donar.toml loop --corner tt
-	$(PYTHON) -m donar.plots lock build/signoff/donar.sim.loop/spec/loop/tt doc/img/lock_transient.png \
-		"Transistor loop at tt, N = 10, 1 ns reference step (extracted core, make loop)"
+	@test -n "$(COMMIT)" || (echo "no git commit to name the lock plot by"; exit 1)
+	rm -rf $(LOOP_SIM)
+	status=0; \
+	signoff sim signoff/donar.toml loop --corner tt || status=$$?; \
+	$(PYTHON) -m donar.plots lock $(LOOP_SIM)/spec/loop/tt doc/img/lock_transient.png \
+		"Transistor loop at tt, N = 10, 1 ns reference step (loop bench, extracted core, make loop at $(COMMIT))" \
+		&& exit $$status
 
 phase-noise: all
-	-signoff sim signoff/donar.toml model --corner tt
-	$(PYTHON) -m donar.plots_noise build/signoff/donar.sim.model/spec/model/tt doc/img/phase_noise_tt.png \
-		"Phase noise at 1.0 GHz by source, tt, fitted loop, N = 10 (estimate, extracted core, make phase-noise)"
+	@test -n "$(COMMIT)" || (echo "no git commit to name the phase noise plot by"; exit 1)
+	rm -rf $(MODEL_SIM)
+	status=0; \
+	signoff sim signoff/donar.toml model --corner tt || status=$$?; \
+	$(PYTHON) -m donar.plots_noise $(MODEL_SIM)/spec/model/tt doc/img/phase_noise_tt.png \
+		"Phase noise at 1.0 GHz by source, tt, fitted loop, N = 10 (estimate, model bench, extracted core, make phase-noise at $(COMMIT))" \
+		&& exit $$status
 
 # -----------------------------------------------------------------------------
 # Datasheet tables and plots from a sign-off run

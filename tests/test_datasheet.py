@@ -176,11 +176,13 @@ def test_cell_sizes_from_a_lef(tmp_path):
 def write_bands(folder, corner, scale):
     path = folder / corner / "bands.csv"
     path.parent.mkdir(parents=True)
+    (path.parent / "command.log.cmd").write_text("python3 -m donar.vco\n")
     lines = ["code,vctrl,f_mhz,iref_ua"]
     for code in range(4):
         for vctrl in (0.5, 0.9, 1.3):
             lines.append(f"{code},{vctrl},{scale * (300 + 20 * code + 300 * vctrl):.3f},20.0")
     path.write_text("\n".join(lines) + "\n")
+    (path.parent / "command.log").write_text("cpu_s = 1.0\n")
 
 
 def test_tuning_plot_of_three_corners(tmp_path):
@@ -195,7 +197,7 @@ def test_tuning_plot_of_three_corners(tmp_path):
 
 def test_tuning_plot_needs_every_corner(tmp_path):
     write_bands(tmp_path, "tt", 1.0)
-    with pytest.raises(OSError):
+    with pytest.raises(MeasureError):
         plots.tuning(tmp_path, tmp_path / "tuning.png", "three corners")
 
 
