@@ -360,7 +360,8 @@ logic's area is the routed area printed by the flow bench.
 
 Each plot names in its title the run that made it and whether it comes from the model or the
 extracted core. The band curves of the oscillator at the three corners are shown below. The
-shaded strip is the 600 to 1000 MHz output range.
+shaded strip is the 600 to 1000 MHz output range, and the colour and the numbers at the curve ends
+give the band code.
 
 .. figure:: img/tuning_curves.png
 
@@ -373,11 +374,13 @@ The band curves at tt are shown on their own below.
    Band curves of donar_osc at tt.
 
 The transistor loop with donar_ctrl in its deck settles from a 1 ns reference step at tt as shown
-below. The shaded window marks the last 16 reference cycles, over which the lock rows are judged.
+below. The green band is the 50 ps lock window either side of zero, and the grey one the last 16
+reference cycles, over which the lock rows are judged. Dashed lines mark the release, the 1 ns
+reference step and the rise of lock.
 
 .. figure:: img/lock_transient.png
 
-   Phase error and vctrl of the transistor loop at tt, N = 10.
+   Phase error, vctrl and the lock flag of the transistor loop at tt, N = 10.
 
 The phase noise at tt is shown by source below, with the free-running oscillator for comparison.
 
@@ -389,7 +392,8 @@ The drawn oscillator core is shown below.
 
 .. figure:: img/donar_osc_layout.png
 
-   Layout of donar_osc in sky130A, made by ``make layout`` and plotted through KLayout.
+   Layout of donar_osc in sky130A, drawn by layout/donar_osc.tcl (``make layout``) and rendered
+   through KLayout with its blocks outlined from the GDS instance names (``make layout-png``).
 
 The plots are remade from a run folder with ``make plots RUN=build/signoff/donar RUN_NAME=...``,
 and the tables of sections 6 to 9 with ``make datasheet`` and the same variables.

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -77,6 +78,7 @@ def draw(target):
     axis.set_aspect("equal")
     axis.axis("off")
     figure.tight_layout()
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=110)
 
 

@@ -197,8 +197,8 @@ and `make check`, which runs `signoff run` on both configurations, `signoff/dona
 | `make lint` | Verilator lint of the logic |
 | `make synth` | a trial mapping of the logic to sky130_fd_sc_hd in Yosys |
 | `make flow` | donar_ctrl through the stock OpenROAD flow for sky130hd and timed at the slow and fast corners (flow/run.sh, build/flow) |
-| `make loop` | the transistor loop at tt and its lock transient, doc/img/lock_transient.png |
-| `make phase-noise` | the model bench at tt and the phase noise by source, doc/img/phase_noise_tt.png |
+| `make loop` | the transistor loop at tt and its lock transient, doc/img/lock_transient.png; fails when the run fails |
+| `make phase-noise` | the model bench at tt and the phase noise by source, doc/img/phase_noise_tt.png; fails when the run fails |
 | `make crossings` | each block's shortest bench at the four crossings of the corner ranges (run once, outside CI) |
 | `make search` | the transistor loop from reset through its logic's band searches (cold start at N = 10, a change to 6, back to 10), about an hour of CPU a corner, and through the model's slowest relock pair from stored codes, about 20 minutes, at tt, ss_hot and ff_cold (outside CI; notes loop-search-timestep and loop-relock-pair) |
 | `make test` | the project's tests (pytest, Icarus reset and shift tests) |
