@@ -15,7 +15,7 @@ SIGNOFF_FLAGS ?=
 TWO_CORES     ?= 0,1
 
 .PHONY: all netlists osdi cosim lint synth flow layout extracted layout-png loop crossings search check \
-        check-two-cores test signoff clean datasheet plots
+        check-two-cores test signoff clean datasheet plots view-table
 
 all: netlists osdi cosim layout extracted
 
@@ -137,6 +137,13 @@ plots: layout-png
 		"Transistor loop at tt, N = 10, 1 ns reference step (loop bench, extracted core, $(RUN_NAME))"
 	$(PYTHON) -m donar.plots_noise $(MODEL_RUN) $(IMG)/phase_noise_tt.png \
 		"Phase noise by source at tt, N = 10 (estimate, model bench, extracted core, $(RUN_NAME))"
+
+# The behavioural view's oscillator law and loop values, from the fit of a
+# loopfit or sign-off run at tt.
+VIEW_PARAM ?= $(RUN)/spec/loopfit/tt/donar_pll_model.param
+
+view-table:
+	$(PYTHON) -m view.band_table $(VIEW_PARAM) view/donar_band_table.svh --run-name "$(RUN_NAME)"
 
 # Every block's shortest bench at the crossings of the corner ranges, and the
 # model at the two passive crossings. It runs once before the corners are
