@@ -341,7 +341,7 @@ tail mirror, the band DAC and the V2I, while the bias is kept on a line of its o
    :start-after: .. noise-start
    :end-before: .. noise-end
 
-The spectra at tt are plotted in section 10.
+The spectra at tt are plotted in section 11.
 
 9 Area
 ======
@@ -355,7 +355,102 @@ logic's area is the routed area printed by the flow bench.
    :start-after: .. area-start
    :end-before: .. area-end
 
-10 Plots
+10 Behavioural view
+===================
+
+The behavioural view is a SystemVerilog model of the whole IP for the event-driven simulation of
+a chip, in view/donar_pll_behav.sv with the top module donar_pll_behav. It instantiates donar_ctrl
+from rtl/, so the sequence, the registers, the flags and the band codes are those of the product,
+and surrounds it with an oscillator, a divider, a phase-frequency detector with its window flag, a
+charge pump into the loop filter and the window comparators. It runs in Icarus Verilog
+(``iverilog -g2012`` with view/ on the include path) at a timescale of 1 ps / 1 fs. Its pins are
+those of section 3 without the supplies, as listed below. vdd and vss are left out, and the view
+draws no current.
+
+.. list-table:: Pins of the behavioural view
+   :header-rows: 1
+   :widths: 18 10 8 64
+
+   * - Pin
+     - Direction
+     - Width
+     - In the view
+   * - ref_in
+     - in
+     - 1
+     - reference of donar_ctrl and of the detector
+   * - clk_out
+     - out
+     - 1
+     - the oscillator while en is high, held low while en is low
+   * - rst_n, enable, mode, addr, wdata, we
+     - in
+     - 1, 1, 4, 4, 8, 1
+     - donar_ctrl's own
+   * - rdata, lock, lol, cal_fail
+     - out
+     - 8, 1, 1, 1
+     - donar_ctrl's own, 350 ps after the reference edge
+
+Every output of donar_ctrl reaches the rest of the view 350 ps after the reference edge (parameter
+LOGIC_DELAY), as in the co-simulated loop, so that the detector never sees the releasing edge. The
+oscillator follows the band law of the fit, f = f_unit exp((alpha + kappa b) b) with
+b = ln(I / 100 uA), where I is the tail current of the band DAC and the V2I at the band code and
+vctrl. Its tail current rises with the bias's fitted time constant after en. The divider restarts
+on div_rst as donar_div does and adds its fitted delay. The pump current is (12 + icp)/16 of the
+iref copy with the fitted gains of its up and down sides, and it charges the fitted R, C1 and C2,
+whose exact solution is taken between detector events. hold ties vctrl and C1 to vmid at once.
+perr is set at the reference fall after a comparison whose edges lay further apart than the
+fitted window (135 ps), and vlo and vhi compare vctrl with the fitted 0.602 V and 1.198 V. The
+level of the transistor top's clk_out with en low is not specified, so the low level of the view
+is a choice of the model, and clk_out should not be used until lock is asserted.
+
+The fitted values and the frequency and Kvco of every code at vmid are in
+view/donar_band_table.svh, which ``make view-table RUN=... RUN_NAME=...`` generates from the fit
+of a loopfit or sign-off run. The committed table comes from the loopfit bench at tt on ff1c603
+(``signoff sim signoff/donar.toml loopfit --corner tt``, extracted core), whose fitted linear loop
+has a bandwidth of 5.55 to 8.58 MHz and a least phase margin of 60.0 deg.
+
+The view leaves out jitter and noise, the supply and temperature, the corners other than tt, and
+any analog settling beyond the loop above: the bias's start on vmid and the references, the hold
+switches' time constant, the detector's reset pulse and dead zone, the pump's mismatch and charge
+injection, and the disturbance of vmid at the release.
+
+The testbench tests/view/donar_pll_behav_test.sv, run by ``make test`` through
+tests/view/test_view.py, checks the view at the cold start of every mode, at each of the 20 ordered
+pairs of modes from stored codes, through a stopped reference, a reference step and a reset in
+lock and in the search, and reads every output for X or Z from the first reset on. The step is
+compared with the fitted linear loop (cycle of the largest undershoot within 25%, overshoot within
+35%). It gave the figures below on 989d4e8 (behavioural view, fit at tt), 127 checks with none
+failed, in 1.3 s of CPU for 55.6 us of simulated time.
+
+.. list-table:: Behavioural view at tt
+   :header-rows: 1
+   :widths: 60 22 18
+
+   * - Figure
+     - Value
+     - Limit
+   * - Cold start, reset to 16 cycles within 50 ps, N = 6 to 10 (ns)
+     - 1966, 2026, 1956, 2046, 1996
+     - at most 3000
+   * - Relock, worst of the 20 ordered pairs (ns)
+     - 578 (N = 6 to 9)
+     - at most 800
+   * - clk_out against N times 100 MHz after lock, worst of all modes and cases (%)
+     - 0.0018
+     - at most 0.1
+   * - lol after the last reference rise, reference stopped in lock (ns)
+     - 80
+     - reported
+   * - Overshoot after a 250 ps reference step at N = 9, view and fitted linear loop (%)
+     - 16.2, 19.3
+     - reported
+   * - Samples of an output with X or Z after the first reset
+     - 0
+     - 0
+
+11 Plots
 ========
 
 Each plot names in its title the run that made it and whether it comes from the model or the

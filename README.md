@@ -289,6 +289,7 @@ and runs `make check`, which runs `signoff run` on both configurations, `signoff
 | `make check-two-cores` | `make check` held to two cores (taskset, and `signoff run -j 2`), for the run-time record |
 | `make datasheet RUN=... RUN_NAME=...` | the figure tables of the datasheet, doc/datasheet_figures.rst, from a sign-off run's folder |
 | `make plots RUN=... RUN_NAME=...` | the datasheet's plots in doc/img from a sign-off run's folder |
+| `make view-table RUN=... RUN_NAME=...` | the behavioural view's oscillator table, view/donar_band_table.svh, from the fit of a loopfit or sign-off run at tt |
 
 A single bench at a single corner runs as `signoff sim signoff/donar.toml BENCH --corner tt`.
 
@@ -307,5 +308,6 @@ The sources are laid out as follows.
 | donar/ | command benches, the block fit, the linear loop, the noise budget, measurements and plots (Python) |
 | model/ | behavioural loop: Verilog-A oscillator, pump and window, XSPICE detector and divider, the d_cosim deck |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
+| view/ | behavioural SystemVerilog view of the IP around donar_ctrl, its oscillator table and the table's generator |
 | tests/ | tests of the measurements and the logic, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet and its table generator, design review record, control logic document, design notes and plots |
