@@ -201,7 +201,7 @@ and `make check`, which runs `signoff run` on both configurations, `signoff/dona
 | `make phase-noise` | the model bench at tt and the phase noise by source, doc/img/phase_noise_tt.png; fails when the run fails |
 | `make crossings` | each block's shortest bench at the four crossings of the corner ranges (run once, outside CI) |
 | `make search` | the transistor loop from reset through its logic's band searches (cold start at N = 10, a change to 6, back to 10), about an hour of CPU a corner, and through the model's slowest relock pair from stored codes, about 20 minutes, at tt, ss_hot and ff_cold (outside CI; notes loop-search-timestep and loop-relock-pair) |
-| `make test` | the project's tests (pytest, Icarus reset and shift tests) |
+| `make test` | the project's tests (pytest, the Icarus reset and shift tests of the logic, and the self-checking testbench of the behavioural view) |
 | `make signoff` | `signoff run` on signoff/donar_osc.toml and signoff/donar.toml |
 | `make check` | test and signoff, as CI runs them |
 | `make check-two-cores` | `make check` held to two cores (taskset, and `signoff run -j 2`), for the run-time record |
