@@ -109,8 +109,10 @@ the pending list that CI prints.
        short loopfit bench (note fault-v2i-short-bench). The clean-clone CI run at 3b86fd4 took
        30 min 43 s and 190 CPU minutes on 8 cores, the loop bench 480, 471 and 576 CPU s at tt,
        ss_hot and ff_cold; the run at fc18aa1 took 205 CPU minutes and the loop bench 705 s at
-       ff_cold, so both stay open (ci_cpu_budget, loop_bench_cpu; README section 3.4). The run on
-       two cores was last made at e252c43.
+       ff_cold, so both stay open (ci_cpu_budget, loop_bench_cpu; README section 3.4). The fit's
+       oscillator table is now timed from the corner's speed (note ci-cpu, section 8), about 150
+       CPU s a run. The run at b130db4 shared the machine with other simulations and took 242 CPU
+       minutes. The run on two cores was last made at e252c43.
    * - R13
      - Halving a low DAC bit passes the overlap row, and f_high(k) - f_low(k+1) passes a fold-back.
      - Costs a row
