@@ -215,7 +215,7 @@ def state_table(figures, corners, info, run_name):
                 f"{need(figures, corner, 'f_code32_mhz'):.0f} MHz in the first window")
 
     def lost(corner):
-        errors = [need(figures, corner, f"f_code_n{ratio}_mhz") / (ratio * 100) - 1 for ratio in RATIOS]
+        errors = [need(figures, corner, f"f_top_n{ratio}_mhz") / (ratio * 100) - 1 for ratio in RATIOS]
         worst = max(errors, key=abs)
         return f"{100 * min(errors):+.1f}% to {100 * max(errors):+.1f}% (worst {100 * worst:+.1f}%)"
 

@@ -31,7 +31,8 @@ OFFSETS = (None, 500e-12, -500e-12, 50e-12, -50e-12, 150e-12, 250e-12, 750e-12, 
 PERR_CLEAR = 80e-12
 PERR_SET = 300e-12
 GAIN_TOLERANCE = 0.1
-TRANSFER_TOLERANCE = 10e-12
+TRANSFER_TOLERANCE = 30e-12
+SHAPE_TOLERANCE = 10e-12
 ALIGNED_PULSE = (100e-12, 400e-12)
 CHARGE_SETTLE = 2.5e-9
 REFERENCE_STEP = 20e-12
@@ -146,7 +147,8 @@ def liberty_pin(text, cell, pin):
 # -----------------------------------------------------------------------------
 
 def copies():
-    """(name, 20-80% edge, duty) of each detector copy; the first also measures capacitance."""
+    """(name, 20-80% edge, duty) of each detector copy. The first, with the fastest edges, is the
+    one the others are compared with, and also measures the input capacitance."""
     found = [(f"e{round(edge * 1e12)}", edge, 0.5) for edge in EDGES]
     found += [(f"d{round(duty * 100)}", DUTY_EDGE, duty) for duty in DUTIES]
     return found
@@ -263,7 +265,9 @@ def detector(t, up, dn, perr, vdd, times=None, offsets=OFFSETS):
     offset: up less dn width at alignment. The error that the detector sees in a comparison is its
     up less dn width, against which perr is judged. The transfer error is the worst excess of
     (up - dn - offset) over the fb offset beyond GAIN_TOLERANCE of it, which allows the detector's
-    own gain error at 500 ps (about 6% with fast edges) and catches a lost or swapped pulse.
+    own bend of about 20 ps between alignment and an offset of 150 ps and more, and catches a lost
+    or swapped pulse or a gain out by half. The comparison against a copy with fast edges is
+    shape_excess's.
     """
     times = comparison_times() if times is None else np.asarray(times)
     half = vdd / 2
@@ -294,13 +298,24 @@ def detector(t, up, dn, perr, vdd, times=None, offsets=OFFSETS):
     if not aligned or not aligned_widths:
         raise MeasureError("no aligned comparison with both pulses")
     static = float(np.mean(aligned))
-    transfer = max((abs(seen - static - offset) - GAIN_TOLERANCE * abs(offset)
-                    for offset, seen in differences if offset != 0), default=np.inf)
+    shape = [(offset, seen - static) for offset, seen in differences]
+    transfer = max((abs(seen - offset) - GAIN_TOLERANCE * abs(offset) for offset, seen in shape if offset != 0),
+                   default=np.inf)
     width = float(np.mean(aligned_widths))
     works = (pulse_errors == 0 and perr_errors == 0 and min(judged.values()) > 0
              and transfer <= TRANSFER_TOLERANCE and ALIGNED_PULSE[0] <= width <= ALIGNED_PULSE[1])
     return {"pulse_errors": pulse_errors, "perr_errors": perr_errors, "perr_judged": sum(judged.values()),
-            "offset": static, "transfer_error": float(transfer), "aligned_pulse": width, "works": works}
+            "offset": static, "transfer_error": float(transfer), "aligned_pulse": width, "works": works,
+            "shape": shape}
+
+
+def shape_excess(shape, reference):
+    """Worst difference of up less dn, static offset taken off, from a reference copy's in the same
+    comparisons, beyond GAIN_TOLERANCE of the fb offset."""
+    if [offset for offset, _ in shape] != [offset for offset, _ in reference] or not shape:
+        raise MeasureError("the copies were compared at different offsets")
+    return max(abs(seen - known) - GAIN_TOLERANCE * abs(offset)
+               for (offset, seen), (_, known) in zip(shape, reference))
 
 
 def slowest_working(edges, works):
@@ -337,13 +352,17 @@ def reference_figures(folder, vdd):
     for index in range(len(copies())):
         names += [f"up{index}", f"dn{index}", f"perr{index}"]
     time, waves = measure.read_wrdata(folder / "reference.wrdata", names + ["iref", "ilogic"])
-    figures, works, edges = [], [], []
+    figures, works, edges, fastest = [], [], [], None
     for index, (name, edge, duty) in enumerate(copies()):
         result = detector(time, waves[f"up{index}"], waves[f"dn{index}"], waves[f"perr{index}"], vdd)
+        fastest = fastest or result["shape"]
+        shape = shape_excess(result["shape"], fastest)
+        result["works"] = result["works"] and shape <= SHAPE_TOLERANCE
         figures += [
             (f"ref_{name}_works", int(result["works"])),
             (f"ref_{name}_offset_ps", result["offset"] * 1e12),
             (f"ref_{name}_transfer_excess_ps", result["transfer_error"] * 1e12),
+            (f"ref_{name}_shape_excess_ps", shape * 1e12),
             (f"ref_{name}_aligned_pulse_ps", result["aligned_pulse"] * 1e12),
             (f"ref_{name}_perr_errors", result["perr_errors"]),
             (f"ref_{name}_perr_judged", result["perr_judged"]),

@@ -167,6 +167,22 @@ def test_detector_rejects_a_flat_trace():
         integration.detector(time, flat, flat, flat, VDD)
 
 
+def test_shape_excess_against_the_fast_copy_in_either_order():
+    fast = [(500e-12, 520e-12), (50e-12, 55e-12), (0.0, 0.0)]
+    slow = [(500e-12, 560e-12), (50e-12, 72e-12), (0.0, 0.0)]
+    # 40 ps at 500 ps is within its 50 ps share, 17 ps at 50 ps is 12 ps beyond its 5 ps
+    assert integration.shape_excess(slow, fast) == pytest.approx(12e-12)
+    assert integration.shape_excess(fast, slow) == pytest.approx(12e-12)
+    assert integration.shape_excess(fast, fast) == pytest.approx(-0.0, abs=1e-15)
+
+
+def test_shape_excess_fails_on_other_offsets():
+    with pytest.raises(MeasureError):
+        integration.shape_excess([(500e-12, 5e-10)], [(250e-12, 2.5e-10)])
+    with pytest.raises(MeasureError):
+        integration.shape_excess([], [])
+
+
 def test_slowest_working_in_either_order():
     assert integration.slowest_working([0.15, 0.5, 1.0, 2.0], [True, True, False, True]) == 0.5
     assert integration.slowest_working([2.0, 1.0, 0.5, 0.15], [True, False, True, True]) == 0.5
