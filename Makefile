@@ -165,18 +165,18 @@ search: all
 	signoff sim benches/search.toml search relock --corner $(SEARCH_CORNERS) -j 3
 
 # ref_in, clk_out and the supply current by mode at the three corners, with the
-# logic bench for the flags, about 20 minutes of CPU in all, then the datasheet's
-# pin, mode and flag tables, doc/datasheet_integration.rst. It gates no row and
-# runs outside check.
+# logic bench's cases that time the flags, about 25 minutes of CPU in all, then
+# the datasheet's pin, mode and flag tables, doc/datasheet_integration.rst. It
+# gates no row and runs outside check.
 INTEGRATION_RUN   ?= build/signoff/integration
-INTEGRATION_LOGIC ?= build/signoff/integration_logic
+INTEGRATION_FLAGS ?= build/signoff/integration_flags
 INTEGRATION_NAME  ?= make integration at $(shell git rev-parse --short HEAD)
 
 integration: all
 	signoff validate benches/integration.toml
 	signoff sim benches/integration.toml integration --corner $(SEARCH_CORNERS) -j 3 --out $(INTEGRATION_RUN)
-	signoff sim signoff/donar.toml logic --out $(INTEGRATION_LOGIC)
-	$(PYTHON) doc/integration_tables.py $(INTEGRATION_RUN) $(INTEGRATION_LOGIC)/spec/logic/tt \
+	signoff sim benches/integration.toml flags --out $(INTEGRATION_FLAGS)
+	$(PYTHON) doc/integration_tables.py $(INTEGRATION_RUN) $(INTEGRATION_FLAGS)/spec/flags/tt \
 		"$(INTEGRATION_NAME)" >doc/datasheet_integration.rst.new
 	mv doc/datasheet_integration.rst.new doc/datasheet_integration.rst
 

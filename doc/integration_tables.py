@@ -256,7 +256,8 @@ def flag_table(printed, timing, logic_name):
          f"{cycles('cal_fail_cycles')} cycles after the release, lock "
          f"{'low throughout' if timing['cal_fail_lock_low'] else 'raised'}"],
     ]
-    out = [f"The flags were timed from the traces of the logic bench ({logic_name}, behavioural model, "
+    out = [f"The flags were timed from the traces of the logic bench's cases {', '.join(flags.CASES)} "
+           f"(bench flags of benches/integration.toml, {logic_name}, behavioural model, "
            f"{printed['checks']:.0f} checks, {printed['failures']:.0f} failed). A cycle is a reference "
            f"period.", ""]
     out += list_table("Flag timing", ["Flag", "Condition", "Timing"], rows, widths=[18, 32, 50])
@@ -303,7 +304,7 @@ def fragment(arguments):
 def parse(argv):
     parser = argparse.ArgumentParser(description="Datasheet pin, mode and flag tables from an integration run.")
     parser.add_argument("run", type=Path, help="run folder of benches/integration.toml")
-    parser.add_argument("logic", type=Path, help="the logic bench's folder, which holds its traces")
+    parser.add_argument("logic", type=Path, help="the flags bench's folder, which holds the logic cases' traces")
     parser.add_argument("run_name", help="name of the run, as the tables print it")
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff/donar.limits.toml")
     return parser.parse_args(argv)

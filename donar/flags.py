@@ -12,6 +12,8 @@ from donar import events
 from donar.logic import RATIOS, RESET_END, BenchError, Trace
 
 SLIPS = (1, 3, 5)
+CASES = tuple(f"cold_{ratio}" for ratio in RATIOS) + ("relock", "reference_stop", "lol_on_slip") \
+    + tuple(f"slip_{percent}pct" for percent in SLIPS) + ("cal_impossible",)
 STEP_SHARE = 0.005
 SAME_EDGE = 1e-9
 

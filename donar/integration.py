@@ -27,7 +27,7 @@ DUTY_EDGE = 0.5e-9
 # errors, as the detector sees them, below PERR_CLEAR or above PERR_SET.
 FIRST_EDGE = 2e-9
 FB_RAMP = 150e-12
-OFFSETS = (None, 500e-12, -500e-12, 50e-12, -50e-12, 150e-12, 250e-12, 750e-12, 0.0, 0.0)
+OFFSETS = (None, 500e-12, -500e-12, 50e-12, -50e-12, 150e-12, 250e-12, 750e-12, 0.0)
 PERR_CLEAR = 80e-12
 PERR_SET = 300e-12
 GAIN_TOLERANCE = 0.1
@@ -58,7 +58,7 @@ OFF_STEP = 50e-12
 OFF_FROM = 20e-9
 
 # clk_out edges at the 1.0 GHz code
-EDGE_STEP = 1e-12
+EDGE_STEP = 2e-12
 EDGE_SETTLE = 6e-9
 EDGE_STOP = 14e-9
 SPINE = "60f"

@@ -2,10 +2,13 @@
 # test_flags.py  flag timing on made-up logic traces
 # =============================================================================
 
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from donar import flags
+from donar import flags, logic
 from donar.logic import PROBES
 
 NS = 1e-9
@@ -156,3 +159,12 @@ def test_reference_step_is_the_first_moved_edge():
     Trace.ref = T * np.arange(100)
     with pytest.raises(flags.FlagError):
         flags.reference_step(Trace, 10 * T)
+
+
+def test_flags_bench_runs_exactly_the_cases_read():
+    with open(Path(__file__).parent.parent / "benches" / "integration.toml", "rb") as handle:
+        benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
+    command = benches["flags"]["command"].split()
+    assert command[:3] == ["python3", "-m", "donar.logic"]
+    assert tuple(command[3:]) == flags.CASES
+    assert all(case in logic.CASES for case in flags.CASES)
