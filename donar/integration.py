@@ -195,49 +195,57 @@ def reference_stop():
     return comparison_times()[-1] + REFERENCE_PERIOD
 
 
-def reference_deck(header, netlist, cells, vdd):
+def reference_deck(header, netlist, cells, vdd, index):
+    """One detector copy; the first also drives the logic's clock input cell alone.
+
+    Each copy runs in a deck of its own, because the corners of the other copies' ramps would
+    each restart the time step of all of them: one deck of seven copies took twice the CPU time
+    of seven decks.
+    """
+    name, edge, duty = copies()[index]
     release = clear_release()
     lines = [
-        "* donar_pfd with slow and uneven reference edges",
+        f"* donar_pfd with {edge * 1e9:g} ns reference edges and {duty:.0%} duty",
         f".include {header}",
         f".include {netlist}",
         cells,
         "",
-        "* supply, clear and feedback, shared by every copy",
+        "* supply, clear and feedback",
         f"vdd   vdd  0 {vdd}",
         f"vclr  clrs 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 100e-12:.6e} 0)",
         "rclr  clrs clr 50",
         f"vfb   fbs  0 {pwl(feedback_points(vdd))}",
         "rfb   fbs  fb 50",
+        "",
+        "* reference and detector, with the pump's switch gates and the logic's perr input",
+        f"vref  refs 0 {pwl(reference_points(edge, duty, vdd))}",
+        "rref  refs ref 50",
+        "xpfd  ref fb clr up upb dn dnb perr vdd 0 donar_pfd",
+        *(f"xload{node} {node} 0 0 vdd vdd load{node} sky130_fd_sc_hd__inv_4"
+          for node in ("up", "upb", "dn", "dnb")),
+        f"cperr perr 0 {LOGIC_INPUT}",
     ]
-    for index, (name, edge, duty) in enumerate(copies()):
+    vectors = ["v(up)", "v(dn)", "v(perr)", "i(vref)"]
+    if index == 0:
         lines += [
             "",
-            f"* copy {name}: {edge * 1e9:g} ns edges, {duty:.0%} duty",
-            f"vref{index} refs{index} 0 {pwl(reference_points(edge, duty, vdd))}",
-            f"rref{index} refs{index} ref{index} 50",
-            f"xpfd{index} ref{index} fb clr up{index} upb{index} dn{index} dnb{index} perr{index} "
-            "vdd 0 donar_pfd",
-            *(f"xload{node}{index} {node}{index} 0 0 vdd vdd load{node}{index} sky130_fd_sc_hd__inv_4"
-              for node in ("up", "upb", "dn", "dnb")),
-            f"cperr{index} perr{index} 0 {LOGIC_INPUT}",
+            "* logic clock input cell alone, driven as the reference",
+            f"vlogic logics 0 {pwl(reference_points(edge, duty, vdd))}",
+            "rlogic logics logic 50",
+            f"xlogic logic 0 0 vdd vdd logicq {LOGIC_CELL}",
+            "clogicq logicq 0 10f",
         ]
-    first = copies()[0]
+        vectors.append("i(vlogic)")
     lines += [
-        "",
-        "* logic clock input cell alone, driven as the first copy",
-        f"vlogic logics 0 {pwl(reference_points(first[1], first[2], vdd))}",
-        "rlogic logics logic 50",
-        f"xlogic logic 0 0 vdd vdd logicq {LOGIC_CELL}",
-        "clogicq logicq 0 10f",
         "",
         ".control",
         "set num_threads=1",
         "option method=trap",
         f"tran {REFERENCE_STEP:.4g} {reference_stop():.6e} 0 {REFERENCE_STEP:.4g}",
+        f"wrdata reference{index}.wrdata {' '.join(vectors)}",
+        ".endc",
+        ".end",
     ]
-    vectors = [f"v({node}{index})" for index in range(len(copies())) for node in ("up", "dn", "perr")]
-    lines += [f"wrdata reference.wrdata {' '.join(vectors)} i(vref0) i(vlogic)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -348,13 +356,11 @@ def input_capacitance(t, current, vdd, edge, duty):
 
 
 def reference_figures(folder, vdd):
-    names = []
-    for index in range(len(copies())):
-        names += [f"up{index}", f"dn{index}", f"perr{index}"]
-    time, waves = measure.read_wrdata(folder / "reference.wrdata", names + ["iref", "ilogic"])
     figures, works, edges, fastest = [], [], [], None
     for index, (name, edge, duty) in enumerate(copies()):
-        result = detector(time, waves[f"up{index}"], waves[f"dn{index}"], waves[f"perr{index}"], vdd)
+        names = ["up", "dn", "perr", "iref"] + (["ilogic"] if index == 0 else [])
+        time, waves = measure.read_wrdata(folder / f"reference{index}.wrdata", names)
+        result = detector(time, waves["up"], waves["dn"], waves["perr"], vdd)
         fastest = fastest or result["shape"]
         shape = shape_excess(result["shape"], fastest)
         result["works"] = result["works"] and shape <= SHAPE_TOLERANCE
@@ -371,11 +377,11 @@ def reference_figures(folder, vdd):
         if name.startswith("e"):
             edges.append(edge)
             works.append(result["works"])
+        if index == 0:
+            for label, wave in (("pfd", waves["iref"]), ("cell", waves["ilogic"])):
+                rise, fall = input_capacitance(time, wave, vdd, edge, duty)
+                figures += [(f"ref_cap_{label}_rise_ff", rise * 1e15), (f"ref_cap_{label}_fall_ff", fall * 1e15)]
     figures.append(("ref_edge_max_ns", slowest_working(edges, works) * 1e9))
-    _, edge, duty = copies()[0]
-    for label, wave in (("pfd", waves["iref"]), ("cell", waves["ilogic"])):
-        rise, fall = input_capacitance(time, wave, vdd, edge, duty)
-        figures += [(f"ref_cap_{label}_rise_ff", rise * 1e15), (f"ref_cap_{label}_fall_ff", fall * 1e15)]
     return figures
 
 
@@ -639,7 +645,8 @@ def main():
 
     # detector copies and input charge
     cells = kit_cells(["sky130_fd_sc_hd__inv_4", LOGIC_CELL], Path(netlist).read_text(), library)
-    ngspice.run(reference_deck(header, netlist, cells, vdd), folder, "reference")
+    for index in range(len(copies())):
+        ngspice.run(reference_deck(header, netlist, cells, vdd, index), folder, f"reference{index}")
     figures += reference_figures(folder, vdd)
     figures.append(("cpu_reference_s", ngspice.cpu_seconds()))
 

@@ -344,11 +344,13 @@ def test_off_deck_holds_the_logic_off_outputs():
     assert "evctrl" not in deck and ".ic" not in deck and "xpfd  ref_in fb" in deck
 
 
-def test_reference_deck_drives_every_copy():
-    deck = integration.reference_deck("h.spice", "n.spice", "", VDD)
-    for index in range(len(integration.copies())):
-        assert f"xpfd{index} ref{index} fb clr" in deck
-    assert integration.LOGIC_CELL in deck
+def test_reference_decks_drive_one_copy_each():
+    decks = [integration.reference_deck("h.spice", "n.spice", "", VDD, index)
+             for index in range(len(integration.copies()))]
+    assert all(deck.count("xpfd  ref fb clr") == 1 for deck in decks)
+    assert integration.LOGIC_CELL in decks[0] and "i(vlogic)" in decks[0]
+    assert not any(integration.LOGIC_CELL in deck for deck in decks[1:])
+    assert len({deck.split("vref  refs 0 ")[1].split(")")[0] for deck in decks}) == len(decks)
 
 
 def test_reference_points_cross_half_at_the_comparison_times():
