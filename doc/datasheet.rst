@@ -159,6 +159,48 @@ The nets between the analog top and the logic are listed below.
      - donar_lpf
      - Control voltage, a port of donar_pll for observation
 
+3.1 ref_in and clk_out
+----------------------
+
+ref_in drives the reference flip-flop of donar_pfd, the inverter that clocks its perr flip-flop,
+and ref_clk of donar_ctrl. In the routed logic ref_clk drives a single sky130_fd_sc_hd__clkbuf_4,
+the root of the reference clock tree, and two antenna diodes (sky130_fd_sc_hd__diode_2, 0.88 fF
+each in the typical Liberty), over 22.5 fF of its own wire (OpenRCX at the typical extraction,
+24.1 fF at the slow and 20.9 fF at the fast one, ``make flow`` at ff1c603). The table below gives
+the detector's share from the schematic, as the charge that ref_in draws over a 0.15 ns edge
+divided by vdd, and the logic's share as the Liberty capacitance of the clock buffer's pin at the
+Liberty corner that the flow times nearest each analog corner. The clock buffer's own netlist from
+the kit, which carries no parasitics, is simulated the same way for comparison. The logic's wire
+and diodes come on top, and the route between donar_pll and donar_ctrl is not drawn yet.
+
+The edges that ref_in accepts were found by driving a copy of donar_pfd for each reference, with the
+pump's switch gates and the logic's perr input as load, against one fb sequence: 500 and 50 ps early
+and late, 150, 250 and 750 ps late, and aligned. Edge times are 20% to 80% of a linear ramp. The
+static offset is up less dn at alignment. A slow edge moves the moment at which the flip-flop takes
+the reference, and the loop settles where up and dn balance, so a negative offset places fb and
+clk_out that much after the 50% crossing of ref_in. A copy counts as correct when every comparison
+gives one up and one dn pulse and none comes while clr is high, when up less dn, with the static
+offset taken off, follows the fb offset within 10% and 30 ps (the detector's own transfer bends by
+about 20 ps between alignment and 150 ps) and that of the 0.15 ns copy within 10% and 10 ps, when
+the aligned pulses are 100 to 400 ps wide, and when perr is clear for an error seen by the detector
+within 80 ps and set beyond 300 ps, which brackets its window at every corner. The lock figures of
+section 6 hold for the loop bench's reference, whose edges take 151 ps from rail to rail.
+
+.. include:: datasheet_integration.rst
+   :start-after: .. ref-in-start
+   :end-before: .. ref-in-end
+
+clk_out was measured on donar_outbuf driven by donar_osc at the band code nearest 1.0 GHz, with
+vctrl tied to vmid, fed by donar_bias and loaded by 60 fF, the second buffer, the divider's clock
+input and the pump's and monitor's bias inputs, as in the vco bench (extracted core, schematic
+blocks, 2 ps time step). Rise and fall times are taken between 20% and 80% and between 10% and
+90% of vdd, averaged over eight cycles. The levels are the extremes of clk_out over the same
+cycles, which overshoot each rail by a few tens of millivolts.
+
+.. include:: datasheet_integration.rst
+   :start-after: .. clk-out-start
+   :end-before: .. clk-out-end
+
 4 Register map
 ==============
 
@@ -289,6 +331,89 @@ lock, clears the code of the mode and starts a new search. A search that ends at
 still releases the loop and raises cal_fail only if vctrl then stays outside the window. The DONAR
 control logic document gives the search, the lock detector, the tracker and the watchdog in full.
 
+5.1 Output clock and flags
+--------------------------
+
+clk_out follows the oscillator through its own buffer in every state and is never gated, so a block
+that takes it must wait for lock before it relies on the frequency. With en low (reset and Off) the
+ring is stopped and clk_out is held low. From the bias wait on the ring runs at the band code on the
+pins. Through the band search hold ties vctrl to vmid and the band follows the trial codes, so
+clk_out steps through frequencies between those of codes 0 and 63, from code 32 in the first window.
+After the release clk_out settles to N times the reference. On a new mode hold is asserted and the
+stored code of that mode is loaded, so clk_out runs at that code with vctrl at vmid until the
+release, 7 reference cycles later. When the reference stops, the detector is left with fb edges
+alone and holds dn, so the pump pulls vctrl down and clk_out slows until the watchdog asserts hold,
+7 fb cycles after the last reference edge. clk_out then runs at the stored code with vctrl at vmid
+until the reference returns. Its frequency is then that of the code at vmid, off N times 100 MHz by
+up to half a band step for a code fresh from a search, as the table below gives. A code that the
+tracker has carried since can sit up to half the window away (0.3 V of vctrl, 2.5 to 4 band steps,
+DONAR control logic document, section 6).
+
+.. include:: datasheet_integration.rst
+   :start-after: .. flags-start
+   :end-before: .. flags-end
+
+The flags are set and cleared by the rules below, from the DONAR control logic document, section
+5, and the logic's registers (modules sequencer and lock_detect). perr, vlo, vhi and enable pass
+two synchroniser stages, and mode is taken once the synchronised bus has read the same value at
+two edges, on the fourth reference rise after it changes.
+
+.. list-table:: Flag rules
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Flag
+     - Set
+     - Cleared
+   * - lock
+     - perr read clear at 32 reference edges in a row after the release
+     - with lol on a loss of lock, on the edge after hold rises for a new mode, at once by the
+       watchdog, with enable low or in reset
+   * - lol
+     - perr in 4 of the last 8 samples while locked, vlo or vhi held for 33 cycles after a
+       tracker step, or the watchdog (7 fb cycles after the last reference edge)
+     - by the next lock, with enable low or in reset
+   * - cal_fail
+     - band 0 with vlo, or band 63 with vhi, held for 33 cycles with the loop released
+     - by a new mode, with enable low or in reset
+
+The transistor loop with donar_ctrl in its deck gave the lock flag below (schematic blocks,
+extracted core). The cold start and search runs were made before donar_bias drove vmid through its
+buffer, and the relock runs after it.
+
+.. list-table:: Lock flag in the transistor loop
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Run, figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - make search, cold start at N = 10, lock from the end of reset (note loop-search-timestep)
+     - 2121 ns
+     - 2261 ns
+     - 2271 ns
+   * - make search, change to N = 6 with no stored code, lock from the change
+     - 2048 ns
+     - 2038 ns
+     - 2078 ns
+   * - make search, back to N = 10 from its stored code, lock from the change
+     - 548 ns
+     - 688 ns
+     - 678 ns
+   * - make search relock bench at 25838d9, the model's slowest pair, lock from the change
+       (note loop-relock-pair)
+     - 627.9 ns
+     - 747.9 ns
+     - 677.9 ns
+   * - loop bench, lock from the first reference rise after the release (lock_assert_ns, DONAR
+       control logic document, section 8)
+     - 600.4 ns
+     -
+     -
+
+lol and cal_fail were low at the end of each of these runs.
+
 6 Electrical characteristics
 ============================
 
@@ -312,6 +437,28 @@ Sign-off gives the status that the sign-off run reported for the whole row.
 The power row is the supply current of the analog blocks in the transistor loop. The logic runs in
 that loop through d_cosim, so its power is taken from the routed block and given in section 9, and
 the IP's total at tt is the sum of the two.
+
+The supply current at each mode is given below, from short open-loop runs of the analog blocks of
+donar_pll (donar_bias, donar_osc, both donar_outbuf instances, donar_div at the mode's ratio,
+donar_pfd, donar_cp and donar_vmon, schematic blocks and extracted core), each block on a vdd source
+of its own. The table is the analog blocks' current from vdd. The logic's power is not in it and is
+given by the flow bench (DONAR control logic document, section 8). In each run the band code is the
+one whose frequency with vctrl at vmid lies nearest N times 100 MHz, chosen as the vco bench chooses
+code_n6 to code_n10 but from the codes around each mode alone, icp is at code 4, vctrl is held at
+vmid by a source, and ref_in is taken from the divider's output, so that every comparison of the
+detector is aligned as in lock. The current is averaged over three reference cycles after two from
+the divider's release. The run with en low applies the logic's Off outputs (hold, div_rst and
+pfd_clr high) with the reference running.
+
+.. include:: datasheet_integration.rst
+   :start-after: .. modes-start
+   :end-before: .. modes-end
+
+With en low the bias no longer feeds the tails of the two output buffers, and the stopped ring
+holds both of their inputs at vdd. Each buffer's two amplifiers then settle at the same level
+between the rails (1.44 V at tt), which leaves the cross-coupled pair that follows them balanced
+at 0.27 V, with current flowing from vdd to ground through it and the inverters that drive it.
+This is nearly all of the current with en low (operating point of the en-low run at tt).
 
 7 Relock time
 =============

@@ -121,7 +121,8 @@ def pin_tables(figures, corners, info, run_name):
     transition = {need(figures, corner, "ref_max_transition_ns") for corner in corners}
     out += [
         "The detector was correct with every edge up to "
-        + ", ".join(f"{value:g} ns at {corner}" for value, corner in zip(slowest, corners))
+        + (f"{slowest[0]:g} ns at every corner" if len(set(slowest)) == 1
+           else ", ".join(f"{value:g} ns at {corner}" for value, corner in zip(slowest, corners)))
         + f" (the slowest tried is {max(EDGES) * 1e9:g} ns), and "
         + ("with both duty cycles at every corner. " if all(value == 1 for value in duties)
            else "not with every duty cycle (table above). ")
