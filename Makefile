@@ -165,7 +165,7 @@ search: all
 	signoff sim benches/search.toml search relock --corner $(SEARCH_CORNERS) -j 3
 
 # ref_in, clk_out and the supply current by mode at the three corners, with the
-# logic bench's cases that time the flags, about 25 minutes of CPU in all, then
+# logic bench's cases that time the flags, about 20 minutes of CPU in all, then
 # the datasheet's pin, mode and flag tables, doc/datasheet_integration.rst. It
 # gates no row and runs outside check.
 INTEGRATION_RUN   ?= build/signoff/integration

@@ -283,7 +283,7 @@ and runs `make check`, which runs `signoff run` on both configurations, `signoff
 | `make phase-noise` | the model bench at tt and the phase noise by source, doc/img/phase_noise_tt.png |
 | `make crossings` | each block's shortest bench at the four crossings of the corner ranges (run once, outside CI) |
 | `make search` | the transistor loop from reset through its logic's band searches (cold start at N = 10, a change to 6, back to 10), about an hour of CPU a corner, and through the model's slowest relock pair from stored codes, about 20 minutes, at tt, ss_hot and ff_cold (outside CI; notes loop-search-timestep and loop-relock-pair) |
-| `make integration` | ref_in's capacitance and accepted edges, clk_out's edges and levels and the analog blocks' supply current at N = 6 to 10 and with en low, at tt, ss_hot and ff_cold (benches/integration.toml), with the logic bench's cases that time the flags, about 25 minutes of CPU, then doc/datasheet_integration.rst (outside CI) |
+| `make integration` | ref_in's capacitance and accepted edges, clk_out's edges and levels and the analog blocks' supply current at N = 6 to 10 and with en low, at tt, ss_hot and ff_cold (benches/integration.toml), with the logic bench's cases that time the flags, about 20 minutes of CPU, then doc/datasheet_integration.rst (outside CI) |
 | `make test` | the project's tests (pytest, Icarus reset and shift tests) |
 | `make signoff` | `signoff run` on signoff/donar_osc.toml and signoff/donar.toml |
 | `make check` | test and signoff, as CI runs them |
