@@ -121,7 +121,8 @@ def pin_tables(figures, corners, info, run_name):
     transition = {need(figures, corner, "ref_max_transition_ns") for corner in corners}
     out += [
         "The detector was correct with every edge up to "
-        + ", ".join(f"{value:g} ns at {corner}" for value, corner in zip(slowest, corners))
+        + (f"{slowest[0]:g} ns at every corner" if len(set(slowest)) == 1
+           else ", ".join(f"{value:g} ns at {corner}" for value, corner in zip(slowest, corners)))
         + f" (the slowest tried is {max(EDGES) * 1e9:g} ns), and "
         + ("with both duty cycles at every corner. " if all(value == 1 for value in duties)
            else "not with every duty cycle (table above). ")
@@ -215,7 +216,7 @@ def state_table(figures, corners, info, run_name):
                 f"{need(figures, corner, 'f_code32_mhz'):.0f} MHz in the first window")
 
     def lost(corner):
-        errors = [need(figures, corner, f"f_code_n{ratio}_mhz") / (ratio * 100) - 1 for ratio in RATIOS]
+        errors = [need(figures, corner, f"f_top_n{ratio}_mhz") / (ratio * 100) - 1 for ratio in RATIOS]
         worst = max(errors, key=abs)
         return f"{100 * min(errors):+.1f}% to {100 * max(errors):+.1f}% (worst {100 * worst:+.1f}%)"
 
@@ -256,7 +257,8 @@ def flag_table(printed, timing, logic_name):
          f"{cycles('cal_fail_cycles')} cycles after the release, lock "
          f"{'low throughout' if timing['cal_fail_lock_low'] else 'raised'}"],
     ]
-    out = [f"The flags were timed from the traces of the logic bench ({logic_name}, behavioural model, "
+    out = [f"The flags were timed from the traces of the logic bench's cases {', '.join(flags.CASES)} "
+           f"(bench flags of benches/integration.toml, {logic_name}, behavioural model, "
            f"{printed['checks']:.0f} checks, {printed['failures']:.0f} failed). A cycle is a reference "
            f"period.", ""]
     out += list_table("Flag timing", ["Flag", "Condition", "Timing"], rows, widths=[18, 32, 50])
@@ -303,7 +305,7 @@ def fragment(arguments):
 def parse(argv):
     parser = argparse.ArgumentParser(description="Datasheet pin, mode and flag tables from an integration run.")
     parser.add_argument("run", type=Path, help="run folder of benches/integration.toml")
-    parser.add_argument("logic", type=Path, help="the logic bench's folder, which holds its traces")
+    parser.add_argument("logic", type=Path, help="the flags bench's folder, which holds the logic cases' traces")
     parser.add_argument("run_name", help="name of the run, as the tables print it")
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff/donar.limits.toml")
     return parser.parse_args(argv)

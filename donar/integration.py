@@ -27,11 +27,12 @@ DUTY_EDGE = 0.5e-9
 # errors, as the detector sees them, below PERR_CLEAR or above PERR_SET.
 FIRST_EDGE = 2e-9
 FB_RAMP = 150e-12
-OFFSETS = (None, 500e-12, -500e-12, 50e-12, -50e-12, 150e-12, 250e-12, 750e-12, 0.0, 0.0)
+OFFSETS = (None, 500e-12, -500e-12, 50e-12, -50e-12, 150e-12, 250e-12, 750e-12, 0.0)
 PERR_CLEAR = 80e-12
 PERR_SET = 300e-12
 GAIN_TOLERANCE = 0.1
-TRANSFER_TOLERANCE = 10e-12
+TRANSFER_TOLERANCE = 30e-12
+SHAPE_TOLERANCE = 10e-12
 ALIGNED_PULSE = (100e-12, 400e-12)
 CHARGE_SETTLE = 2.5e-9
 REFERENCE_STEP = 20e-12
@@ -57,7 +58,7 @@ OFF_STEP = 50e-12
 OFF_FROM = 20e-9
 
 # clk_out edges at the 1.0 GHz code
-EDGE_STEP = 1e-12
+EDGE_STEP = 2e-12
 EDGE_SETTLE = 6e-9
 EDGE_STOP = 14e-9
 SPINE = "60f"
@@ -146,7 +147,8 @@ def liberty_pin(text, cell, pin):
 # -----------------------------------------------------------------------------
 
 def copies():
-    """(name, 20-80% edge, duty) of each detector copy; the first also measures capacitance."""
+    """(name, 20-80% edge, duty) of each detector copy. The first, with the fastest edges, is the
+    one the others are compared with, and also measures the input capacitance."""
     found = [(f"e{round(edge * 1e12)}", edge, 0.5) for edge in EDGES]
     found += [(f"d{round(duty * 100)}", DUTY_EDGE, duty) for duty in DUTIES]
     return found
@@ -193,49 +195,57 @@ def reference_stop():
     return comparison_times()[-1] + REFERENCE_PERIOD
 
 
-def reference_deck(header, netlist, cells, vdd):
+def reference_deck(header, netlist, cells, vdd, index):
+    """One detector copy; the first also drives the logic's clock input cell alone.
+
+    Each copy runs in a deck of its own, because the corners of the other copies' ramps would
+    each restart the time step of all of them: one deck of seven copies took twice the CPU time
+    of seven decks.
+    """
+    name, edge, duty = copies()[index]
     release = clear_release()
     lines = [
-        "* donar_pfd with slow and uneven reference edges",
+        f"* donar_pfd with {edge * 1e9:g} ns reference edges and {duty:.0%} duty",
         f".include {header}",
         f".include {netlist}",
         cells,
         "",
-        "* supply, clear and feedback, shared by every copy",
+        "* supply, clear and feedback",
         f"vdd   vdd  0 {vdd}",
         f"vclr  clrs 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 100e-12:.6e} 0)",
         "rclr  clrs clr 50",
         f"vfb   fbs  0 {pwl(feedback_points(vdd))}",
         "rfb   fbs  fb 50",
+        "",
+        "* reference and detector, with the pump's switch gates and the logic's perr input",
+        f"vref  refs 0 {pwl(reference_points(edge, duty, vdd))}",
+        "rref  refs ref 50",
+        "xpfd  ref fb clr up upb dn dnb perr vdd 0 donar_pfd",
+        *(f"xload{node} {node} 0 0 vdd vdd load{node} sky130_fd_sc_hd__inv_4"
+          for node in ("up", "upb", "dn", "dnb")),
+        f"cperr perr 0 {LOGIC_INPUT}",
     ]
-    for index, (name, edge, duty) in enumerate(copies()):
+    vectors = ["v(up)", "v(dn)", "v(perr)", "i(vref)"]
+    if index == 0:
         lines += [
             "",
-            f"* copy {name}: {edge * 1e9:g} ns edges, {duty:.0%} duty",
-            f"vref{index} refs{index} 0 {pwl(reference_points(edge, duty, vdd))}",
-            f"rref{index} refs{index} ref{index} 50",
-            f"xpfd{index} ref{index} fb clr up{index} upb{index} dn{index} dnb{index} perr{index} "
-            "vdd 0 donar_pfd",
-            *(f"xload{node}{index} {node}{index} 0 0 vdd vdd load{node}{index} sky130_fd_sc_hd__inv_4"
-              for node in ("up", "upb", "dn", "dnb")),
-            f"cperr{index} perr{index} 0 {LOGIC_INPUT}",
+            "* logic clock input cell alone, driven as the reference",
+            f"vlogic logics 0 {pwl(reference_points(edge, duty, vdd))}",
+            "rlogic logics logic 50",
+            f"xlogic logic 0 0 vdd vdd logicq {LOGIC_CELL}",
+            "clogicq logicq 0 10f",
         ]
-    first = copies()[0]
+        vectors.append("i(vlogic)")
     lines += [
-        "",
-        "* logic clock input cell alone, driven as the first copy",
-        f"vlogic logics 0 {pwl(reference_points(first[1], first[2], vdd))}",
-        "rlogic logics logic 50",
-        f"xlogic logic 0 0 vdd vdd logicq {LOGIC_CELL}",
-        "clogicq logicq 0 10f",
         "",
         ".control",
         "set num_threads=1",
         "option method=trap",
         f"tran {REFERENCE_STEP:.4g} {reference_stop():.6e} 0 {REFERENCE_STEP:.4g}",
+        f"wrdata reference{index}.wrdata {' '.join(vectors)}",
+        ".endc",
+        ".end",
     ]
-    vectors = [f"v({node}{index})" for index in range(len(copies())) for node in ("up", "dn", "perr")]
-    lines += [f"wrdata reference.wrdata {' '.join(vectors)} i(vref0) i(vlogic)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -263,7 +273,9 @@ def detector(t, up, dn, perr, vdd, times=None, offsets=OFFSETS):
     offset: up less dn width at alignment. The error that the detector sees in a comparison is its
     up less dn width, against which perr is judged. The transfer error is the worst excess of
     (up - dn - offset) over the fb offset beyond GAIN_TOLERANCE of it, which allows the detector's
-    own gain error at 500 ps (about 6% with fast edges) and catches a lost or swapped pulse.
+    own bend of about 20 ps between alignment and an offset of 150 ps and more, and catches a lost
+    or swapped pulse or a gain out by half. The comparison against a copy with fast edges is
+    shape_excess's.
     """
     times = comparison_times() if times is None else np.asarray(times)
     half = vdd / 2
@@ -294,13 +306,24 @@ def detector(t, up, dn, perr, vdd, times=None, offsets=OFFSETS):
     if not aligned or not aligned_widths:
         raise MeasureError("no aligned comparison with both pulses")
     static = float(np.mean(aligned))
-    transfer = max((abs(seen - static - offset) - GAIN_TOLERANCE * abs(offset)
-                    for offset, seen in differences if offset != 0), default=np.inf)
+    shape = [(offset, seen - static) for offset, seen in differences]
+    transfer = max((abs(seen - offset) - GAIN_TOLERANCE * abs(offset) for offset, seen in shape if offset != 0),
+                   default=np.inf)
     width = float(np.mean(aligned_widths))
     works = (pulse_errors == 0 and perr_errors == 0 and min(judged.values()) > 0
              and transfer <= TRANSFER_TOLERANCE and ALIGNED_PULSE[0] <= width <= ALIGNED_PULSE[1])
     return {"pulse_errors": pulse_errors, "perr_errors": perr_errors, "perr_judged": sum(judged.values()),
-            "offset": static, "transfer_error": float(transfer), "aligned_pulse": width, "works": works}
+            "offset": static, "transfer_error": float(transfer), "aligned_pulse": width, "works": works,
+            "shape": shape}
+
+
+def shape_excess(shape, reference):
+    """Worst difference of up less dn, static offset taken off, from a reference copy's in the same
+    comparisons, beyond GAIN_TOLERANCE of the fb offset."""
+    if [offset for offset, _ in shape] != [offset for offset, _ in reference] or not shape:
+        raise MeasureError("the copies were compared at different offsets")
+    return max(abs(seen - known) - GAIN_TOLERANCE * abs(offset)
+               for (offset, seen), (_, known) in zip(shape, reference))
 
 
 def slowest_working(edges, works):
@@ -333,17 +356,19 @@ def input_capacitance(t, current, vdd, edge, duty):
 
 
 def reference_figures(folder, vdd):
-    names = []
-    for index in range(len(copies())):
-        names += [f"up{index}", f"dn{index}", f"perr{index}"]
-    time, waves = measure.read_wrdata(folder / "reference.wrdata", names + ["iref", "ilogic"])
-    figures, works, edges = [], [], []
+    figures, works, edges, fastest = [], [], [], None
     for index, (name, edge, duty) in enumerate(copies()):
-        result = detector(time, waves[f"up{index}"], waves[f"dn{index}"], waves[f"perr{index}"], vdd)
+        names = ["up", "dn", "perr", "iref"] + (["ilogic"] if index == 0 else [])
+        time, waves = measure.read_wrdata(folder / f"reference{index}.wrdata", names)
+        result = detector(time, waves["up"], waves["dn"], waves["perr"], vdd)
+        fastest = fastest or result["shape"]
+        shape = shape_excess(result["shape"], fastest)
+        result["works"] = result["works"] and shape <= SHAPE_TOLERANCE
         figures += [
             (f"ref_{name}_works", int(result["works"])),
             (f"ref_{name}_offset_ps", result["offset"] * 1e12),
             (f"ref_{name}_transfer_excess_ps", result["transfer_error"] * 1e12),
+            (f"ref_{name}_shape_excess_ps", shape * 1e12),
             (f"ref_{name}_aligned_pulse_ps", result["aligned_pulse"] * 1e12),
             (f"ref_{name}_perr_errors", result["perr_errors"]),
             (f"ref_{name}_perr_judged", result["perr_judged"]),
@@ -352,11 +377,11 @@ def reference_figures(folder, vdd):
         if name.startswith("e"):
             edges.append(edge)
             works.append(result["works"])
+        if index == 0:
+            for label, wave in (("pfd", waves["iref"]), ("cell", waves["ilogic"])):
+                rise, fall = input_capacitance(time, wave, vdd, edge, duty)
+                figures += [(f"ref_cap_{label}_rise_ff", rise * 1e15), (f"ref_cap_{label}_fall_ff", fall * 1e15)]
     figures.append(("ref_edge_max_ns", slowest_working(edges, works) * 1e9))
-    _, edge, duty = copies()[0]
-    for label, wave in (("pfd", waves["iref"]), ("cell", waves["ilogic"])):
-        rise, fall = input_capacitance(time, wave, vdd, edge, duty)
-        figures += [(f"ref_cap_{label}_rise_ff", rise * 1e15), (f"ref_cap_{label}_fall_ff", fall * 1e15)]
     return figures
 
 
@@ -620,7 +645,8 @@ def main():
 
     # detector copies and input charge
     cells = kit_cells(["sky130_fd_sc_hd__inv_4", LOGIC_CELL], Path(netlist).read_text(), library)
-    ngspice.run(reference_deck(header, netlist, cells, vdd), folder, "reference")
+    for index in range(len(copies())):
+        ngspice.run(reference_deck(header, netlist, cells, vdd, index), folder, f"reference{index}")
     figures += reference_figures(folder, vdd)
     figures.append(("cpu_reference_s", ngspice.cpu_seconds()))
 

@@ -167,6 +167,22 @@ def test_detector_rejects_a_flat_trace():
         integration.detector(time, flat, flat, flat, VDD)
 
 
+def test_shape_excess_against_the_fast_copy_in_either_order():
+    fast = [(500e-12, 520e-12), (50e-12, 55e-12), (0.0, 0.0)]
+    slow = [(500e-12, 560e-12), (50e-12, 72e-12), (0.0, 0.0)]
+    # 40 ps at 500 ps is within its 50 ps share, 17 ps at 50 ps is 12 ps beyond its 5 ps
+    assert integration.shape_excess(slow, fast) == pytest.approx(12e-12)
+    assert integration.shape_excess(fast, slow) == pytest.approx(12e-12)
+    assert integration.shape_excess(fast, fast) == pytest.approx(-0.0, abs=1e-15)
+
+
+def test_shape_excess_fails_on_other_offsets():
+    with pytest.raises(MeasureError):
+        integration.shape_excess([(500e-12, 5e-10)], [(250e-12, 2.5e-10)])
+    with pytest.raises(MeasureError):
+        integration.shape_excess([], [])
+
+
 def test_slowest_working_in_either_order():
     assert integration.slowest_working([0.15, 0.5, 1.0, 2.0], [True, True, False, True]) == 0.5
     assert integration.slowest_working([2.0, 1.0, 0.5, 0.15], [True, False, True, True]) == 0.5
@@ -328,11 +344,13 @@ def test_off_deck_holds_the_logic_off_outputs():
     assert "evctrl" not in deck and ".ic" not in deck and "xpfd  ref_in fb" in deck
 
 
-def test_reference_deck_drives_every_copy():
-    deck = integration.reference_deck("h.spice", "n.spice", "", VDD)
-    for index in range(len(integration.copies())):
-        assert f"xpfd{index} ref{index} fb clr" in deck
-    assert integration.LOGIC_CELL in deck
+def test_reference_decks_drive_one_copy_each():
+    decks = [integration.reference_deck("h.spice", "n.spice", "", VDD, index)
+             for index in range(len(integration.copies()))]
+    assert all(deck.count("xpfd  ref fb clr") == 1 for deck in decks)
+    assert integration.LOGIC_CELL in decks[0] and "i(vlogic)" in decks[0]
+    assert not any(integration.LOGIC_CELL in deck for deck in decks[1:])
+    assert len({deck.split("vref  refs 0 ")[1].split(")")[0] for deck in decks}) == len(decks)
 
 
 def test_reference_points_cross_half_at_the_comparison_times():
