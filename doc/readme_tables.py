@@ -190,8 +190,9 @@ def open_items(pending, rows, values, cpu, ci_cpu_minutes, run):
             if bench is None:
                 figure = f"{ci_cpu_minutes:.0f} {unit}"
             else:
-                logs = [(corner, cpu.get(bench, {}).get(corner)) for corner in corners]
-                if figure_name != "cpu_s":
+                if figure_name == "cpu_s":
+                    logs = [(corner, cpu.get(bench, {}).get(corner)) for corner in corners]
+                else:
                     logs = [(corner, [read_named(run / "spec" / bench / corner / "command.log",
                                                  [figure_name])[figure_name]]) for corner in corners]
                 if any(found is None for _, found in logs):
@@ -204,7 +205,7 @@ def open_items(pending, rows, values, cpu, ci_cpu_minutes, run):
 
 
 def cpu_table(cpu, flat=()):
-    body = []
+    body, total = [], 0.0
     for bench in sorted(cpu):
         corners = cpu[bench]
         runs = sum(len(found) for found in corners.values())
@@ -217,10 +218,11 @@ def cpu_table(cpu, flat=()):
                 cells.append(f"{found[0]:.0f}")
             else:
                 cells.append(f"{sum(found):.0f} ({len(found)} samples)")
+        seconds = sum(sum(found) for found in corners.values())
         if set(corners) - set(CORNERS):
-            cells = [f"{sum(sum(found) for found in corners.values()):.0f} (no corner)", "", ""]
-        body.append([bench, *cells, f"{sum(sum(found) for found in corners.values()):.0f}", runs])
-    total = sum(row_total for row_total in (sum(sum(found) for found in cpu[bench].values()) for bench in cpu))
+            cells = [f"{seconds:.0f} (no corner)", "", ""]
+        body.append([bench, *cells, f"{seconds:.0f}", runs])
+        total += seconds
     body.append(["all command benches", "", "", "", f"{total:.0f}", sum(row[-1] for row in body)])
     return body
 

@@ -299,8 +299,8 @@ Every row of `signoff/pending` is given below with the figure of the clean-clone
 | osc_phase_noise | -85.13 at tt dBc/Hz at 1 MHz | -94 dBc/Hz at 1 MHz (design review finding R14) | the drawn core gives -85.1 dBc/Hz at 1 MHz at tt (model, CI runs at 7ddb075 and 3b86fd4; -87.3 ss_hot, -83.5 ff_cold at 7ddb075) against the plan's -94 dBc/Hz target of review finding R14; three attempts, out of reach under the 10 mW power row, since it needs about 6.7 times the oscillator's current (note jitter-reference-noise) | jitter-reference-noise |
 | crossing_bias_current | not in this run | see the reason | donar_bias gives 13.4 uA at ss_cold and 32.2 uA at ff_hot_low against 17 to 23 uA, and the best of three attempts (R1 of n-diffusion) gives 16.6 and 24.2 uA, bounded by the resistor's spread (note crossings) | crossings |
 | crossing_loop_product | not in this run | see the reason | Icp Kvco / N is 1.31 for N = 6, 7 at ff_rc_high and 1.15 for N = 8 to 10 at ss_cold (vco bench fed by donar_bias, make crossings on d33d7d9), outside the plan's range after three attempts (note crossings) | crossings |
-| loop_bench_cpu | 596.5 at tt, 561 at ss_hot, 754 at ff_cold CPU s | 600 CPU s a corner (design review finding R12) | the loop bench took 480, 471 and 576 CPU s at tt, ss_hot and ff_cold in the clean-clone CI run at 3b86fd4 but 571, 553 and 705 s in the one at fc18aa1 (same benches), so ff_cold is not reliably within the 600 s of review finding R12; it simulates up to the release once (note loop-single-run), and the logic's bridges still double its time a nanosecond (note ci-cpu) | loop-single-run, ci-cpu |
-| ci_cpu_budget | 242 CPU min | 200 CPU minutes on 8 cores | the clean-clone CI run at 3b86fd4 took 190 CPU minutes and 30 min 43 s on 8 cores, the one at fc18aa1 205 CPU minutes (11,998 s user, 297 s system) and 32 min 50 s, against 200 CPU minutes; the margin is within the runs' spread, so the budget is not shown met (notes ci-cpu, loop-single-run, fault-v2i-short-bench) | ci-cpu, loop-single-run, fault-v2i-short-bench |
+| loop_bench_cpu | 596.5 at tt, 561 at ss_hot, 754 at ff_cold CPU s | 600 CPU s a corner (design review finding R12) | the loop bench took 480, 471 and 576 CPU s at tt, ss_hot and ff_cold in the clean-clone CI run at 3b86fd4 on an idle machine but 571, 553 and 705 s in the one at fc18aa1 (same benches), and 596, 561 and 754 s in the one at b130db4, which shared the machine with other simulations; ff_cold is not reliably within the 600 s of review finding R12, after the single run up to the release (note loop-single-run) and the fit timed from the corner speed (note ci-cpu, section 8); the logic's bridges still double its time a nanosecond (note ci-cpu) | loop-single-run, ci-cpu |
+| ci_cpu_budget | 242 CPU min | 200 CPU minutes on 8 cores | the clean-clone CI runs at 3b86fd4 and fc18aa1 on an idle machine took 190 and 205 CPU minutes and 30 min 43 s and 32 min 50 s on 8 cores, against 200 CPU minutes; the run at b130db4 took 242 CPU minutes and 46 min 24 s while sharing the machine with other simulations; after the attempts of note ci-cpu (shortened spur and duty benches, short fault benches, xtrtol, one run up to the release, the fit timed from the corner speed) the margin is within the runs' spread, so the budget is not shown met | ci-cpu, xtrtol |
 | donar:spec:model_overshoot | 16.81 at tt, 13.95 at ss_hot, 27.97 at ff_cold % | at most 20 % | at ff_cold the transistor loop overshoots 11.28% after its 1 ns step against the model's 8.20% (error 27.3%; 17.0% at tt and 14.1% at ss_hot, met; signoff sim loop at the three corners at 25838d9 and the CI run at 3b86fd4, schematic blocks, extracted core) after three attempts (vmid buffer, model released as far from its lock point as the transistors, divider of its own for the buffer): in the first up pulse vctrl peaks at 1.211 V on transistors and 1.305 V in the model, so the node's capacitance or the pump's current rise above the lock point is not in the model; not traced (note loop-release-agreement) | loop-release-agreement |
 | donar:spec:quadrature_error | not measured in this run | at most 3 deg | not built: the quadrature pair for the lanes is a later block with its own bench, and no circuit of it exists yet | none |
 | donar:spec:quadrature_duty_i | not measured in this run | at least 45, at most 55 % | not built: the quadrature pair for the lanes is a later block with its own bench, and no circuit of it exists yet | none |
