@@ -69,7 +69,7 @@ The table gives the result of the last run.
 ## 5 Failures met
 
 1. vdac and ibias shorted to vss. The slice loop reused the name of the guard ring's bottom edge for its bandb track, so the bottom vss strap was drawn across row 8's drain tracks. The slice tracks were given their own names.
-2. The same short stayed after the fix. Magic loaded the cell saved by the previous run from the run folder and drew over it. `draw_dac` now clears the cell before drawing.
+2. The same short stayed after the fix. Magic loaded the cell saved by the previous run from the run folder and drew over it. The build now empties its output folder of saved cells before anything is drawn.
 3. LU.2 (n-diffusion farther than 15 um from a p-tap), 134 errors. The array's centre lies about 28 um from the guard ring, and the cascodes 32 um from the only slice tap. A tap was put under every vss bus between array rows, and two tapped vss lines were added beside the cascodes and the switches to sum.
 4. licon.2, mcon.2 and li.3 where the row taps met the guard ring, because the contact strips came 0.115 um apart. The row taps now end on the ring's inner edge.
 5. met1.2, 104 errors on the L = 0.15 fingers. A gate via centred on the pad reached 0.115 um from the top of the contact strip below. Gate vias on the slices now sit 0.07 um under the pad's top edge, so their metal1 does not reach lower than the pad.

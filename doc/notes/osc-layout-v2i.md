@@ -64,4 +64,4 @@ The table lists each failure met while drawing the cell, with its cause and fix.
 
 ## 5 Notes for the top level
 
-The procedure sets Magic's units to internal for its own coordinates and restores them on return. Extraction of the merged core must also run before any DRC check or GDS write in the same run, as shown in section 4. The sign-off extracts in a run of its own and is not affected.
+The procedure works in Magic's internal units through the script's drawing helpers (its part is begun with a scale of 0.005) and leaves Magic's own units unchanged. Extraction of the merged core must also run before any DRC check or GDS write in the same run, as shown in section 4. The sign-off extracts in a run of its own and is not affected.

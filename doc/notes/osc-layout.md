@@ -2,7 +2,7 @@
 
 ## 1 Floorplan
 
-The core is drawn in Magic on sky130A by `layout/donar_osc.tcl` (`make layout`), which holds one procedure for each part and one for the top cell `donar_osc`. The band DAC sits at the left, the V2I converter to its right beyond a 6.6 um routing channel, and the ring with its tail array on top of the V2I. The DAC is 90.6 um tall and the V2I 59.0 um, so the ring is placed over the V2I and beside the upper DAC rather than over both parts, which saves about 5,000 um2. The picture is `doc/img/donar_osc_layout.png` (`make layout-png`).
+The core is drawn in Magic on sky130A by `layout/donar_osc.tcl` (`make layout`), which holds one procedure for each part and one for the top cell `donar_osc`, all drawing through the helpers listed in section 1.1. The band DAC sits at the left, the V2I converter to its right beyond a 6.6 um routing channel, and the ring with its tail array on top of the V2I. The DAC is 90.6 um tall and the V2I 59.0 um, so the ring is placed over the V2I and beside the upper DAC rather than over both parts, which saves about 5,000 um2. The picture is `doc/img/donar_osc_layout.png` (`make layout-png`).
 
 The table gives each part's place in the core's coordinates.
 
@@ -12,6 +12,28 @@ The table gives each part's place in the core's coordinates.
 | V2I converter | donar_osc_v2i | 117.5 to 202.58 | 0 to 59.01 |
 | Ring, tail array, enable | donar_osc_ring | 119.39 to 185.39 | 63.01 to 111.01 |
 | Band and ibias pins | top | 67.3 to 93.6 | -4.0 to 0 |
+
+### 1.1 Script
+
+The drawing helpers are defined once at the top of the script and every part uses them. Coordinates are microns, except in the V2I, which begins its cell with a scale of 0.005 and works in Magic's internal units of 5 nm. Each coordinate argument is an expression read in the caller, and every rectangle is snapped to the 5 nm grid. The table lists the helpers.
+
+| Helper | Draws or returns |
+|---|---|
+| rect | one rectangle on a layer |
+| via | a via1, a via2 or a stack of both, with metal pads in the part's style (the kit's pads in the ring and the top, square pads in the DAC, the V2I's own) |
+| shapes | a list of rectangles and vias, several to a line |
+| pin | a labelled port on metal |
+| tap | a substrate or well tap, contacted over its whole area or along one line |
+| device | a kit device cell, generated once for each parameter set |
+| place, put | an instance by its origin, or by the lower left corner of its guard ring |
+| extent, inside | a layer's bounding box in a device cell, or in a placed instance |
+| finger, fingers | single-finger devices in a row with their source and drain bars (DAC) |
+| column, drop | a free metal3 column and its drop to a channel track (V2I) |
+| begin | a part cell made the edit cell, with its via style and units |
+
+Each part starts from a table. The ring has one row for each device cell (role, type, w, l, nf), the DAC its common-centroid map and a row for each slice (cascode and switch widths and finger counts), and the V2I a row for each device (row, type, W per finger, L, nf, drain, gate, source). A V2I device is added with one table row, since its place in its row and its metal3 columns are found by the script. A DAC leg is one slice row with its units in the map. Devices added to the ring need a row in its table and their own place and wiring, because the stage cell and the tail array are drawn at fixed coordinates.
+
+The script was rewritten from four procedures that each carried their own copy of the helpers (1392 lines) into this form (700 lines). The GDS it writes has the same shapes on every one of its 25 layers and the same labels as the script at 93c7e9b, as a KLayout XOR of the two files showed, and the netlist that `make extracted` writes is the same line for line.
 
 ## 2 Ring part
 
