@@ -293,11 +293,11 @@ proc draw_ring {} {
     }
     shapes {m2 {$en_x - 0.15} 0 {$en_x + 0.15} 39.825   m2 {$enb_x - 0.15} 0 {$enb_x + 0.15} 40.68}
 
-    # supplies and guard ring
+    # supplies, and the guard ring 6 um over the stages to leave a free band
     shapes {nwell 57.6 37.2 61.5 45.9   m1 57.6 44.4 62.8 46.4   m2 61.2 0 64.0 46.4}
     tap nsd 57.9 44.6 61.2 45.2
     foreach x {61.45 61.95 62.45} {foreach y {44.7 45.2 45.7 46.1} {via 1 $x $y}}
-    foreach {x1 y1 x2 y2} {-2 0 -1 48   63 0 64 48   -2 47 64 48   -2 0 64 2   -2 11.6 64 13.0   -2 23.4 64 24.6} {
+    foreach {x1 y1 x2 y2} {-2 0 -1 54   63 0 64 54   -2 53 64 54   -2 0 64 2   -2 11.6 64 13.0   -2 23.4 64 24.6} {
         rect m1 $x1 $y1 $x2 $y2
         tap psd {$x1 + 0.2} {$y1 + 0.2} {$x2 - 0.2} {$y2 - 0.2}
     }
@@ -632,9 +632,9 @@ proc draw_osc {} {
     draw_ring
     begin donar_osc kit
 
-    # ring's vss via at its x 56.0 over the V2I's vss pin
+    # ring 10 um over the V2I, its vss via at its x 56.0 over the V2I's vss pin
     lassign {117.5 59.01} v2i_x v2i_y
-    lassign [list [expr {$v2i_x + 59.89 - 56.0}] [expr {$v2i_y + 4.0}]] ring_x ring_y
+    lassign [list [expr {$v2i_x + 59.89 - 56.0}] [expr {$v2i_y + 10.0}]] ring_x ring_y
     place donar_osc_dac  dac  3.9     11.1
     place donar_osc_v2i  v2i  $v2i_x  0
     place donar_osc_ring ring $ring_x $ring_y
