@@ -162,28 +162,34 @@ proc drop {x y net} {
 # ============================================================================
 
 proc draw_ring {} {
-    #   role    type            w     l     nf
-    foreach {role type w l nf} {
-        pair    nfet_01v8       5     0.3   6
-        diode   pfet_01v8_lvt   6     0.5   3
-        load    pfet_01v8_lvt   4.5   0.5   2
-        tail    nfet_01v8       8     1     34
-        switch  nfet_01v8       1     0.15  1
-        inv_n   nfet_01v8       0.5   0.15  1
-        inv_p   pfet_01v8       1     0.15  1
-    } {set cell($role) [device $type w $w l $l nf $nf]}
+    # The generator centres a device's box with its gate pads, so an nfet's
+    # origin sits 0.155 above its channel centre and a pfet's 0.18 below.
+    #   name        type           w     l     nf  cell   x       y
+    set devices {
+        MN1         nfet_01v8      5     0.3   6   stage  7.0     4.255
+        MN2         nfet_01v8      5     0.3   6   stage  12.2    4.255
+        MP1         pfet_01v8_lvt  6     0.5   3   stage  7.6     15.82
+        MP2         pfet_01v8_lvt  6     0.5   3   stage  11.6    15.82
+        MP3         pfet_01v8_lvt  4.5   0.5   2   stage  4.4     15.07
+        MP5         pfet_01v8_lvt  4.5   0.5   2   stage  1.6     15.07
+        MP4         pfet_01v8_lvt  4.5   0.5   2   stage  14.8    15.07
+        MP6         pfet_01v8_lvt  4.5   0.5   2   stage  17.6    15.07
+        tail_row_b  nfet_01v8      8     1     34  ring   28.8    6.755
+        tail_row_a  nfet_01v8      8     1     34  ring   28.8    17.755
+        MEN_T       nfet_01v8      1     0.15  1   ring   54.0    17.655
+        MEI_N       nfet_01v8      0.5   0.15  1   ring   59.5    29.405
+        MEI_P       pfet_01v8      1     0.15  1   ring   59.5    40.32
+    }
 
     # ---- delay stage cell ---------------------------------------------------
-    # The generator centres a device's box with its gate pads, so the nfet
-    # origin sits 0.155 above the channel centre and the pfet origin 0.18 below.
     begin donar_osc_ring_stage kit
     lassign {19.2 9.6} width centre
+    foreach {name type w l nf cell x y} $devices {if {$cell eq "stage"} {place [device $type w $w l $l nf $nf] $name $x $y}}
 
     # input pair and stubs
-    foreach {name side} {MN1 -1 MN2 1} {
+    foreach side {-1 1} {
         set x [expr {$centre + $side * 2.6}]
         lassign [list [expr {$x - $side * 1.18}] [expr {$x + $side * 1.18}]] inner outer
-        place $cell(pair) $name $x 4.255
         for {set k 0} {$k <= 6} {incr k} {
             set xs [expr {$x + ($k - 3) * 0.59}]
             if {$k % 2 == 0} {rect m1 {$xs - 0.115} 1.1 {$xs + 0.115} 1.6} else {via 1 $xs 5.2}
@@ -193,15 +199,13 @@ proc draw_ring {} {
     }
 
     # loads, drain bars and stubs
-    foreach side {-1 1} names {{MP1 MP3 MP5} {MP2 MP4 MP6}} {
+    foreach side {-1 1} {
         lassign [list [expr {$centre + $side * 2.0}] [expr {$centre + $side * 8.0}]] diode feed
-        place $cell(diode) [lindex $names 0] $diode 15.82
         for {set k 0} {$k <= 3} {incr k} {
             set xs [expr {$diode + ($k - 1.5) * 0.79}]
             if {($k % 2 == 0) == ($side < 0)} {rect m1 {$xs - 0.115} 19.0 {$xs + 0.115} 19.4} else {via 1 $xs 13.6}
         }
-        foreach x [list [expr {$centre + $side * 5.2}] $feed] name [lrange $names 1 2] {
-            place $cell(load) $name $x 15.07
+        foreach x [list [expr {$centre + $side * 5.2}] $feed] {
             foreach xs [list [expr {$x - 0.79}] [expr {$x + 0.79}]] {rect m1 {$xs - 0.115} 17.5 {$xs + 0.115} 19.4}
             shapes {m1 {$x - 0.625} 12.495 {$x + 0.625} 12.795   m2 {$x - 0.15} 12.3 {$x + 0.15} 12.825   via1 $x 13.6   via1 $x 12.645}
         }
@@ -216,6 +220,7 @@ proc draw_ring {} {
 
     # ---- ring cell ----------------------------------------------------------
     begin donar_osc_ring kit
+    foreach {name type w l nf cell x y} $devices {if {$cell eq "ring"} {place [device $type w $w l $l nf $nf] $name $x $y}}
     set base 25.0
     foreach i {0 1 2} {place donar_osc_ring_stage stage_$i {$i * $width} $base}
 
@@ -245,11 +250,10 @@ proc draw_ring {} {
     # Tail array: two rows of 8-finger units between dummy fingers, with MM
     # and MT_0..2 placed about the array centre in both axes.
     lassign [list 28.8 [expr {28.8 + 15.5 * 1.29}]] array_x spine
-    foreach {row origin bottom strap units} {
-        b  6.755   2.6   2.0   {tail2 vtail tail1 tail0}
-        a  17.755  13.6  13.0  {tail0 tail1 vtail tail2}
+    foreach {bottom strap units} {
+        2.6   2.0   {tail2 vtail tail1 tail0}
+        13.6  13.0  {tail0 tail1 vtail tail2}
     } {
-        place $cell(tail) tail_row_$row $array_x $origin
         foreach {net offset} {tail0 1.4 tail1 2.8 tail2 4.2 vtail 5.6} {
             set bar($net,$bottom) [expr {$bottom + $offset}]
             rect m2 8.9 {$bar($net,$bottom) - 0.25} 49.1 {$bar($net,$bottom) + 0.25}
@@ -278,16 +282,14 @@ proc draw_ring {} {
 
     # enable switch and inverter
     lassign {58.4 60.6} en_x enb_x
-    place $cell(switch) MEN_T 54.0 17.655
     shapes {m1 53.665 13.0 53.895 17.0   m2 54.07 17.32 54.37 22.9   via2 54.22 22.9}
     via 1 54.22 17.5
     shapes {m1 53.855 18.16 {$enb_x + 0.18} 18.46   via1 $enb_x 18.31}
-    #        cell   origin  source strap  output bar     input bar
-    foreach {name   y       ys1  ys2      yo1   yo2      yi1    yi2} {
-             inv_n  29.405  24.6 29.0     29.12 29.38    29.66  29.96
-             inv_p  40.32   41.0 44.4     40.37 40.63    39.495 39.795
+    #        source strap  output bar     input bar
+    foreach {ys1  ys2      yo1   yo2      yi1    yi2} {
+             24.6 29.0     29.12 29.38    29.66  29.96
+             41.0 44.4     40.37 40.63    39.495 39.795
     } {
-        place $cell($name) [string map {inv MEI n N p P} $name] 59.5 $y
         shapes {m1 59.165 $ys1 59.395 $ys2   m1 59.605 $yo1 $enb_x $yo2   m1 {$en_x - 0.18} $yi1 59.645 $yi2}
         shapes {via1 $enb_x {($yo1 + $yo2) / 2}   via1 $en_x {($yi1 + $yi2) / 2}}
     }
@@ -333,8 +335,7 @@ proc draw_dac {} {
         "4 3 5 3 4 5 4 M 5"
     }
     lassign {5.0 7.2 11} pitchx pitchy size
-    set drains {M B 0 1 2 3 4 5}
-    set dname  {M MB B MD_BASE 0 MD0 1 MD1 2 MD2 3 MD3 4 MD4 5 MD5}
+    lassign {{M B 0 1 2 3 4 5} {M MB B MD_BASE 0 MD0 1 MD1 2 MD2 3 MD3 4 MD4 5 MD5}} drains dname
 
     # units, drain and gate tracks to the collectors
     set collectors [concat $drains vdac ibias]
@@ -632,9 +633,8 @@ proc draw_osc {} {
     draw_ring
     begin donar_osc kit
 
-    # ring 10 um over the V2I, its vss via at its x 56.0 over the V2I's vss pin
-    lassign {117.5 59.01} v2i_x v2i_y
-    lassign [list [expr {$v2i_x + 59.89 - 56.0}] [expr {$v2i_y + 10.0}]] ring_x ring_y
+    # ring 10 um over the V2I, its vss via (x 56.0) over the V2I's vss pin (x 59.89)
+    lassign {117.5 59.01 121.39 69.01} v2i_x v2i_y ring_x ring_y
     place donar_osc_dac  dac  3.9     11.1
     place donar_osc_v2i  v2i  $v2i_x  0
     place donar_osc_ring ring $ring_x $ring_y

@@ -31,7 +31,7 @@ The drawing helpers are defined once at the top of the script and every part use
 | column, drop | a free metal3 column and its drop to a channel track (V2I) |
 | begin | a part cell made the edit cell, with its via style and units |
 
-Each part starts from a table. The ring has one row for each device cell (role, type, w, l, nf), the DAC its common-centroid map and a row for each slice (cascode and switch widths and finger counts), and the V2I a row for each device (row, type, W per finger, L, nf, drain, gate, source). A V2I device is added with one table row, since its place in its row and its metal3 columns are found by the script. A DAC leg is one slice row with its units in the map. Devices added to the ring need a row in its table and their own place and wiring, because the stage cell and the tail array are drawn at fixed coordinates.
+Each part starts from a table. The ring has one row for each device (name, type, w, l, nf, the cell it sits in and its origin), the DAC its common-centroid map and a row for each slice (cascode and switch widths and finger counts), and the V2I a row for each device (row, type, W per finger, L, nf, drain, gate, source). A V2I device is added with one table row, since its place in its row and its metal3 columns are found by the script. A DAC leg is one slice row with its units in the map. A device added to the ring is placed by its row but needs wiring of its own, because the ring's wires are drawn at fixed coordinates.
 
 The script was rewritten from four procedures that each carried their own copy of the helpers (1392 lines) into this form (700 lines). At 4ecf485 the GDS it wrote had the same shapes on every one of its 25 layers and the same labels as the script at 93c7e9b, as a KLayout XOR of the two files showed, and the netlist that `make extracted` wrote was the same line for line. The floorplan of section 1.2 was made after that.
 
@@ -47,7 +47,7 @@ The next step of the core adds devices, and the floorplan leaves room for them n
 | Two switches a stage (pull and dummy) for a defined level with en low, and about six small dummy input nfets a stage | band 6 um tall inside the guard ring over the stages' vdd strap, one 19.2 um slot a stage |
 | Pins hold, out0p, out0n, out1p, out1n | the ring part's right edge, where outn and outp leave, and the core's edges |
 
-The ring's device cells and their places are still drawn at fixed coordinates, so a device added there needs its own place and wiring besides its table row. In the V2I a table row is enough.
+In the V2I a table row is enough, and in the ring a row places the device, whose wires are then drawn beside the others.
 
 ## 2 Ring part
 
