@@ -88,7 +88,7 @@ Every port is labelled on metal in the top cell, as the table gives. The band, i
 
 ## 5 Results
 
-`signoff run signoff/donar_osc.toml` at d9ed809 ends in SIGNOFF PASS: drc (Magic full rules and the KLayout deck), lvs and pex against the schematic without its estimated wire loads, osc_range_high at every corner (1258.6 MHz at ss_hot, the lowest of the three), and the planted fault layout_contact caught by lvs. The table gives the figures of that run, the node capacitances summed from its extracted netlist.
+`signoff run signoff/donar_osc.toml` at e965818 (the same GDS shapes as d9ed809) ends in SIGNOFF PASS: drc (Magic full rules and the KLayout deck), lvs and pex against the schematic without its estimated wire loads, osc_range_high at every corner (1258.6 MHz at ss_hot, the lowest of the three), and the planted fault layout_contact caught by lvs. The table gives the figures of that run, the node capacitances summed from its extracted netlist.
 
 | Figure | Value |
 |---|---|
@@ -98,7 +98,7 @@ Every port is labelled on metal in the top cell, as the table gives. The band, i
 | Tail nodes tail0..tail2 (fF) | 45.0, 46.0, 45.9 |
 | vtail (fF) | 139.7 |
 
-The free bands of section 1.2 cost 2,433 um2 against the 23,313 um2 of the core at 93c7e9b, and the longer vtail, en and enb wires across the gap add 0.4, 0.4 and 1.0 fF. The ring nodes are unchanged. The extracted core reaches 1517 MHz in its top band at tt at d9ed809 as at 93c7e9b (`signoff sim signoff/donar_osc.toml osc --corner tt`, 1517.26 and 1517.27 MHz), against 1698 MHz for the schematic in the vco bench at tt. That is 0.89 of the schematic's speed, although the two benches bias the core differently (a 20 uA source against the bias block).
+The free bands of section 1.2 cost 2,433 um2 against the 23,313 um2 of the core at 93c7e9b, and the longer vtail, en and enb wires across the gap add 0.4, 0.4 and 1.0 fF. The ring nodes are unchanged. The extracted core reaches 1517 MHz in its top band at tt at e965818 as at 93c7e9b (`signoff sim signoff/donar_osc.toml osc --corner tt`, 1517.26 and 1517.27 MHz), against 1698 MHz for the schematic in the vco bench at tt. That is 0.89 of the schematic's speed, although the two benches bias the core differently (a 20 uA source against the bias block).
 
 Each ring node carries about 30 fF of wiring, six times the 5 fF that the schematic had estimated. About 7 fF of it is coupling inside the stage to vdd and 4 fF to the tail, and the rest is the track and its neighbours.
 
