@@ -40,6 +40,12 @@ def read_report(path):
     return report
 
 
+def span_text(seconds):
+    """A wall time as whole minutes and seconds."""
+    minutes, rest = divmod(round(seconds), 60)
+    return f"{minutes} min {rest} s"
+
+
 def read_time(path):
     """Wall seconds and CPU seconds (user plus system) from GNU time's -v report."""
     try:
@@ -270,7 +276,7 @@ def blocks(arguments):
     checks = [f"{check} {int(result.get('seconds', 0))} s" for check, result in report["checks"].items()]
     timing = [made, "", f"The whole CI of {name} took the time below (GNU time around `.ci/run`).", ""]
     timing += markdown(["Wall", "CPU", "Checks of signoff/donar.toml", "Verdicts (donar_osc, donar)"],
-                       [[f"{wall / 60:.0f} min {wall % 60:.0f} s",
+                       [[span_text(wall),
                          f"{(user + system) / 60:.0f} min ({user:,.0f} s user, {system:,.0f} s system)",
                          ", ".join(checks), f"{osc_report['verdict']}, {report['verdict']}"]]) + [""]
     timing += ["Each command bench printed the CPU seconds below (one ngspice thread a run).", ""]

@@ -150,3 +150,9 @@ def test_total_power_adds_the_logic_and_needs_both():
         tables.total_power({}, {"power_lock_mw": 0.565}, "run one")
     with pytest.raises(tables.DatasheetError):
         tables.total_power(values, {}, "run one")
+
+
+def test_span_text_truncates_minutes():
+    assert tables.span_text(37 * 60 + 34.42) == "37 min 34 s"
+    assert tables.span_text(30 * 60 + 43.12) == "30 min 43 s"
+    assert tables.span_text(59.6) == "1 min 0 s"
