@@ -535,3 +535,8 @@ Simulation found the following faults, which no review had reported. Each has it
      - The same case as finding R29, mended there (notes bias-vmid-buffer and
        loop-release-agreement).
      - As R29.
+   * - L14
+     - donar_pll kept fb internal, so a top joining it to donar_ctrl by ports left fb_clk open.
+     - Blocks the specification
+     - fb is a port of both tops (note pll-fb-port).
+     - tests/test_pll_ports.py.

@@ -20,7 +20,6 @@ COSIM = ROOT / "model" / "donar_ctrl_cosim.sp"
 LIBRARY = ROOT / "build" / "cosim" / "donar_ctrl_cosim.so"
 OSDI = [ROOT / "build" / "osdi" / f"{path.stem}.osdi" for path in sorted((ROOT / "model").glob("*.va"))]
 RESET_TEST = ROOT / "tests" / "logic" / "reset_test.sv"
-FB_NODE = "xpll.fb"
 PAUSE = re.compile(r"^\s*(tran )?simulation interrupted\s*$", re.IGNORECASE)
 
 RATIOS = (6, 7, 8, 9, 10)
@@ -164,7 +163,7 @@ def osdi_lines():
 
 
 def pll_pins():
-    return ("ref_in clk_out perr vlo vhi vctrl band5 band4 band3 band2 band1 band0\n"
+    return ("ref_in clk_out fb perr vlo vhi vctrl band5 band4 band3 band2 band1 band0\n"
             "+ p3 p2 p1 p0 icp2 icp1 icp0 hold div_rst pfd_clr en vdd 0 donar_pll_model")
 
 
@@ -207,7 +206,7 @@ vwe we 0 {ngspice.pwl(level_points(we, vdd))}
 
 * loop model and logic
 xpll {pll_pins()}
-xctrl ref_in {FB_NODE} rst_n enable mode3 mode2 mode1 mode0 addr3 addr2 addr1 addr0
+xctrl ref_in fb rst_n enable mode3 mode2 mode1 mode0 addr3 addr2 addr1 addr0
 + wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 we
 + rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 perr vlo vhi
 + band5 band4 band3 band2 band1 band0 p3 p2 p1 p0 icp2 icp1 icp0

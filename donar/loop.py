@@ -38,7 +38,7 @@ PLACEMENT     = "placement.json"
 # vectors written at the count stop, at the end, and for the logic's flags
 COUNTED       = {"div_rst": "v(div_rst)", "outp": "v(xpll.outp)", "outn": "v(xpll.outn)",
                  "divclk": "v(xpll.divclk)", "q0": "v(xpll.xdiv.q0)"}
-WRITTEN       = {"ref": "v(ref_in)", "fb": "v(xpll.fb)", "out": "v(clk_out)", "idd": "i(vdd)",
+WRITTEN       = {"ref": "v(ref_in)", "fb": "v(fb)", "out": "v(clk_out)", "idd": "i(vdd)",
                  "vctrl": "v(vctrl)", "vmid": "v(xpll.vmid)"}
 FLAGS         = {"div_rst": "v(div_rst)", "lock": "v(lock)", "lol": "v(lol)"}
 
@@ -67,12 +67,12 @@ def deck(header, netlist, vdd, body, control):
 .option method=trap klu
 
 vdd vdd 0 {vdd}
-xpll ref_in clk_out perr vlo vhi vctrl band5 band4 band3 band2 band1 band0
+xpll ref_in clk_out fb perr vlo vhi vctrl band5 band4 band3 band2 band1 band0
 + p3 p2 p1 p0 icp2 icp1 icp0 hold div_rst pfd_clr en vdd 0 donar_pll
 cload clk_out 0 60f
 
 * control logic, clocked by ref_in and fb
-xctrl ref_in {logic.FB_NODE} rst_n enable mode3 mode2 mode1 mode0 addr3 addr2 addr1 addr0
+xctrl ref_in fb rst_n enable mode3 mode2 mode1 mode0 addr3 addr2 addr1 addr0
 + wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 we
 + rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 perr vlo vhi
 + band5 band4 band3 band2 band1 band0 p3 p2 p1 p0 icp2 icp1 icp0
@@ -80,7 +80,7 @@ xctrl ref_in {logic.FB_NODE} rst_n enable mode3 mode2 mode1 mode0 addr3 addr2 ad
 
 * logic input pins, one hd input and its wire each
 cpin_ref  ref_in    0 5f
-cpin_fb   {logic.FB_NODE} 0 5f
+cpin_fb   fb        0 5f
 cpin_perr perr      0 5f
 cpin_vlo  vlo       0 5f
 cpin_vhi  vhi       0 5f

@@ -118,11 +118,11 @@ def netlist(title, params, vdd, body, stop, saved=""):
 .include {params}
 
 {body}
-xpll     ref clk_out perr vlo vhi vctrl b5 b4 b3 b2 b1 b0 p3 p2 p1 p0 i2 i1 i0
+xpll     ref clk_out fb perr vlo vhi vctrl b5 b4 b3 b2 b1 b0 p3 p2 p1 p0 i2 i1 i0
 +        hold div_rst pfd_clr en vdd 0 donar_pll_model
 
 .option method=trap
-.save v(ref) v(xpll.fb) v(vctrl) {saved}
+.save v(ref) v(fb) v(vctrl) {saved}
 .tran {MAX_STEP} {stop:.5e} 0 {MAX_STEP}
 .end
 """
@@ -200,7 +200,7 @@ def step_netlist(params, vdd, code, vctrl, ratio=STEP_RATIO, step=STEP_SIZE):
 
 def cold_netlist(params, vdd, ratio):
     """Reset released on a reference edge, then the logic alone: bias wait, hold, search and
-    lock. The logic reads fb inside the model top, as it does inside donar_pll."""
+    lock. The logic is clocked by the top's fb port, as on donar_pll."""
     delay = TREF
     stop = COLD_RESET + COLD_RUN
     lines = [reference(delay, vdd, stop), f"vvdd     vdd    0  {vdd}",
@@ -211,7 +211,7 @@ def cold_netlist(params, vdd, ratio):
     lines += [f"vw{b}      w{b}     0  0" for b in range(8)]
     lines += [
         f".include {COSIM}",
-        "xctrl    ref xpll.fb rst_n enable m3 m2 m1 m0 a3 a2 a1 a0 w7 w6 w5 w4 w3 w2 w1 w0 we",
+        "xctrl    ref fb rst_n enable m3 m2 m1 m0 a3 a2 a1 a0 w7 w6 w5 w4 w3 w2 w1 w0 we",
         "+        r7 r6 r5 r4 r3 r2 r1 r0 perr vlo vhi b5 b4 b3 b2 b1 b0 p3 p2 p1 p0 i2 i1 i0",
         f"+        div_rst pfd_clr hold en lock lol cal_fail vdd 0 donar_ctrl_cosim vdd_level={vdd}",
     ]
@@ -221,7 +221,7 @@ def cold_netlist(params, vdd, ratio):
 
 def run_netlists(netlists, folder, name, extra=()):
     """Run netlists one after another in one ngspice run; each writes NAME_K.wrdata with
-    v(ref), v(xpll.fb), v(vctrl) and any extra vectors."""
+    v(ref), v(fb), v(vctrl) and any extra vectors."""
     folder = Path(folder)
     missing = [str(path) for path in OSDI if not path.exists()]
     if missing:
@@ -233,7 +233,7 @@ def run_netlists(netlists, folder, name, extra=()):
         path = folder / f"{name}_{index:03d}.cir"
         path.write_text(text)
         control += [f"source {path.name}", "run",
-                    f"wrdata {name}_{index:03d}.wrdata v(ref) v(xpll.fb) v(vctrl) "
+                    f"wrdata {name}_{index:03d}.wrdata v(ref) v(fb) v(vctrl) "
                     + " ".join(f"v({node})" for node in extra),
                     "destroy all", "remcirc"]
     deck = f"* {name} runs\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"

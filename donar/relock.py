@@ -25,7 +25,7 @@ CHANGE       = search.on_quarter(RESET_END + CHANGE_AFTER)
 STOP         = CHANGE + RUN_AFTER
 
 NAMES   = ["ref", "fb", "vctrl", "div_rst", "hold", "lock", "lol", "cal_fail"] + search.BANDS
-VECTORS = ["v(ref_in)", f"v({logic.FB_NODE})", "v(vctrl)", "v(div_rst)", "v(hold)", "v(lock)",
+VECTORS = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(div_rst)", "v(hold)", "v(lock)",
            "v(lol)", "v(cal_fail)"] + [f"v({name})" for name in search.BANDS]
 
 

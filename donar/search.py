@@ -52,7 +52,7 @@ def body(vdd, vctrl):
 
 
 def simulate(header, netlist, folder, vdd):
-    saved = " ".join(["v(ref_in)", "v(xpll.fb)", "v(lock)", "v(lol)", "v(cal_fail)", "v(hold)"]
+    saved = " ".join(["v(ref_in)", "v(fb)", "v(lock)", "v(lol)", "v(cal_fail)", "v(hold)"]
                      + [f"v({name})" for name in BANDS])
     control = loop.run_control(saved, STOP, f"wrdata search.wrdata {saved}")
     logic.simulate(loop.deck(header, netlist, vdd, body(vdd, vdd / 2), control), folder, "search")

@@ -6,7 +6,7 @@
 .include donar_pfd.sp
 .include donar_div.sp
 
-.subckt donar_pll_model ref_in clk_out perr vlo vhi vctrl
+.subckt donar_pll_model ref_in clk_out fb perr vlo vhi vctrl
 + band5 band4 band3 band2 band1 band0 p3 p2 p1 p0 icp2 icp1 icp0
 + hold div_rst pfd_clr en vdd vss
 

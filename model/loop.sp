@@ -58,7 +58,7 @@ vi2    i2    0  {vdd*(floor(icp/4) - 2*floor(icp/8))}
 vi1    i1    0  {vdd*(floor(icp/2) - 2*floor(icp/4))}
 vi0    i0    0  {vdd*(icp          - 2*floor(icp/2))}
 
-xpll   ref clk perr vlo vhi vctrl b5 b4 b3 b2 b1 b0 p3 p2 p1 p0 i2 i1 i0
+xpll   ref clk fb perr vlo vhi vctrl b5 b4 b3 b2 b1 b0 p3 p2 p1 p0 i2 i1 i0
 +      hold rst rst en vdd 0 donar_pll_model
 
 * -----------------------------------------------------------------------------
@@ -66,7 +66,7 @@ xpll   ref clk perr vlo vhi vctrl b5 b4 b3 b2 b1 b0 p3 p2 p1 p0 i2 i1 i0
 * -----------------------------------------------------------------------------
 
 .option method=trap
-.save v(ref) v(xpll.fb) v(vctrl)
+.save v(ref) v(fb) v(vctrl)
 .tran 100p {t_stop} 0 250p
 
 .control
@@ -77,7 +77,7 @@ end
 run
 set wr_singlescale
 set wr_vecnames
-wrdata $wavefile v(ref) v(xpll.fb) v(vctrl)
+wrdata $wavefile v(ref) v(fb) v(vctrl)
 rusage time totaltime
 .endc
 

@@ -2,7 +2,7 @@
 * donar_pll.spice  DONAR PLL top, blocks and their nets
 * =============================================================================
 
-.subckt donar_pll ref_in clk_out perr vlo vhi vctrl
+.subckt donar_pll ref_in clk_out fb perr vlo vhi vctrl
 + band5 band4 band3 band2 band1 band0 p3 p2 p1 p0 icp2 icp1 icp0
 + hold div_rst pfd_clr en vdd vss
 

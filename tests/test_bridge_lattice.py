@@ -88,11 +88,11 @@ def quiet_deck(body, stop):
 .option method=trap
 vdd vdd 0 1.8
 {body}
-rfb {logic.FB_NODE.replace(".", "_")} 0 1k
+rfb fb 0 1k
 rperr perr 0 1k
 rvlo vlo 0 1k
 rvhi vhi 0 1k
-xctrl ref_in {logic.FB_NODE.replace(".", "_")} rst_n enable mode3 mode2 mode1 mode0
+xctrl ref_in fb rst_n enable mode3 mode2 mode1 mode0
 + addr3 addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 we
 + rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 perr vlo vhi
 + band5 band4 band3 band2 band1 band0 p3 p2 p1 p0 icp2 icp1 icp0

@@ -44,9 +44,9 @@ ref_in ----------|----|------|-----------|----------|-------|--> donar_pfd --up/
              donar_vmon: vctrl against 0.6 V and 1.2 V (vlo, vhi) -----------------------------> donar_ctrl
 ```
 
-The transistor top, spice/donar_pll.spice, holds the analog blocks. In the closed transistor loop
-(bench loop) donar_ctrl runs through ngspice's d_cosim with Verilator, clocked by the transistor
-reference and fb. It starts from a stored band code, releases the divider and the detector and
+The transistor top, spice/donar_pll.spice, holds the analog blocks, and every net between it and
+donar_ctrl is one of its ports (fb included). In the closed transistor loop (bench loop) donar_ctrl
+runs through ngspice's d_cosim with Verilator, clocked by ref_in and the top's fb port. It starts from a stored band code, releases the divider and the detector and
 runs its lock detector; hold and en come from donar_ctrl too, so the bias starts on the logic's en and
 the hold switches open with div_rst and pfd_clr on one reference edge. `make search` runs the same
 loop from reset through the logic's band searches (note loop-search-timestep), and through the

@@ -269,8 +269,8 @@ The flow bench printed the figures below (the clean-clone CI run at 66a4b0d, rou
 <!-- readme_tables logic_flow end -->
 
 The logic also runs in the transistor loop bench (`python3 -m donar.loop`, bench loop), through the
-same d_cosim wrapper around the PLL top donar_pll. It is clocked by ref_in and by the top's fb node
-(xpll.fb), reads perr, vlo and vhi, and drives band, p, icp, div_rst and pfd_clr. Each of these
+same d_cosim wrapper around the PLL top donar_pll. It is clocked by ref_in and by the top's fb
+port, reads perr, vlo and vhi, and drives band, p, icp, div_rst and pfd_clr. Each of these
 five inputs from the loop is loaded with 5 fF for one hd input and its wire. After reset the bench
 writes the band code of N = 10 with bit 7 set to address 10 and the pump current to address 0, so
 the sequencer leaves the hold settle for the release without a search, as in a relock from a

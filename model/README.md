@@ -24,6 +24,7 @@ The top has the ports of donar_pll, in the same order.
 |---|---|---|
 | ref_in | in | 100 MHz reference |
 | clk_out | out | oscillator output, rail to rail |
+| fb | out | divider output, which clocks the detector and fb_clk of the logic |
 | perr | out | phase error wider than the window, held per comparison |
 | vlo, vhi | out | vctrl below v_low, above v_high |
 | vctrl | inout | loop filter node |
@@ -35,7 +36,7 @@ The top has the ports of donar_pll, in the same order.
 | en | in | bias enable |
 | vdd, vss | supply | not used by the model, which takes its levels from `donar_vdd` |
 
-The feedback clock is the internal node fb of the top (xpll.fb from outside), as in donar_pll. The model is built from the blocks below.
+The model is built from the blocks below.
 
 | Block | File | Parameters |
 |---|---|---|
@@ -124,7 +125,7 @@ pre_osdi build/osdi/donar_vmon.osdi
 .include model/donar_pll_model.sp
 ```
 
-Use `method=trap` and a step bound of about a quarter of an oscillator period. A capacitor on clk_out makes the step control follow every output edge and costs about five times the CPU, and the model needs no load there. `loop.sp` locks the model at N = 10 with code 20, releases hold and the divider at 100 ns and delays the reference by 1 ns at 1.2 us. It writes time, v(ref), v(xpll.fb) and v(vctrl) to the file named by `wavefile`.
+Use `method=trap` and a step bound of about a quarter of an oscillator period. A capacitor on clk_out makes the step control follow every output edge and costs about five times the CPU, and the model needs no load there. `loop.sp` locks the model at N = 10 with code 20, releases hold and the divider at 100 ns and delays the reference by 1 ns at 1.2 us. It writes time, v(ref), v(fb) and v(vctrl) to the file named by `wavefile`.
 
 ## 7 Limitations
 
