@@ -37,11 +37,13 @@ The blocks of the PLL top and the logic are connected as shown below.
    DONAR blocks and the nets between them (doc/img/block_diagram.py).
 
 donar_bias is enabled by en and feeds bias currents to donar_osc, both donar_outbuf instances,
-donar_cp and donar_vmon, vmid to donar_osc and donar_cp, and the 0.6 V and 1.2 V references to
-donar_vmon. vmid is driven by a two-stage unity-gain buffer from a divider of its own, so that the
-pump's hold buffer and donar_vmon's comparators cannot move the oscillator's V2I reference. Two donar_outbuf instances are placed on the oscillator's outputs, one driving clk_out
-and the other the divider. The analog blocks form the hand-written top donar_pll, and donar_ctrl is
-synthesisable SystemVerilog for sky130_fd_sc_hd.
+donar_cp and donar_vmon, vmid to donar_osc and donar_cp, and the window references to donar_vmon.
+The references are taps of a res_high_po ladder across the supply at vdd/3 and 2 vdd/3 (0.6 V and
+1.2 V at 1.8 V), so the vctrl window follows vdd. vmid is driven by a two-stage unity-gain buffer
+from a divider of its own, so that the pump's hold buffer and donar_vmon's comparators cannot move
+the oscillator's V2I reference. Two donar_outbuf instances are placed on the oscillator's outputs,
+one driving clk_out and the other the divider. The analog blocks form the hand-written top
+donar_pll, and donar_ctrl is synthesisable SystemVerilog for sky130_fd_sc_hd.
 
 3 Pins
 ======
@@ -149,18 +151,18 @@ The nets between the analog top and the logic are listed below.
    * - vlo, vhi
      - 1, 1
      - donar_vmon to donar_ctrl
-     - vctrl below 0.6 V, above 1.2 V
+     - vctrl below vdd/3, above 2 vdd/3 (0.6 V and 1.2 V at 1.8 V)
    * - fb
      - 1
      - donar_div to donar_ctrl
-     - Divider output, fb_clk of the logic
+     - Divider output, fb_clk of the logic, loaded as section 3.1 gives
    * - vctrl
      - 1
      - donar_lpf
      - Control voltage, a port of donar_pll for observation
 
-3.1 ref_in and clk_out
-----------------------
+3.1 ref_in, fb and clk_out
+--------------------------
 
 ref_in drives the reference flip-flop of donar_pfd, the inverter that clocks its perr flip-flop,
 and ref_clk of donar_ctrl. In the routed logic ref_clk drives a single sky130_fd_sc_hd__clkbuf_4,
@@ -189,6 +191,17 @@ section 6 hold for the loop bench's reference, whose edges take 151 ps from rail
 .. include:: datasheet_integration.rst
    :start-after: .. ref-in-start
    :end-before: .. ref-in-end
+
+fb, the divider output, leaves donar_pll without a buffer and drives the fb flip-flop of donar_pfd
+and fb_clk of donar_ctrl. It must carry no more than the loop bench's 5 fF in all, and the lock
+figures of section 6 hold for that load. In the routed logic fb_clk drives a single
+sky130_fd_sc_hd__clkbuf_4 (2.11 fF in the typical Liberty) over 2.91 fF of its own wire (OpenRCX
+at the typical extraction, 3.23 fF at the slow and 2.69 fF at the fast one, flow bench at
+f3c2798). The logic alone therefore loads fb with 5.0 fF at the typical extraction and 5.3 fF at
+the slow one (a load that no lock run has simulated), so the route between donar_pll and
+donar_ctrl must add nothing to it. A heavier load slows fb's edge, the detector takes that edge
+later, and the loop then locks with fb earlier at the pins, so the lock criterion (50 ps held for
+16 reference cycles) fails at ss_hot.
 
 clk_out was measured on donar_outbuf driven by donar_osc at the band code nearest 1.0 GHz, with
 vctrl tied to vmid, fed by donar_bias and loaded by 60 fF, the second buffer, the divider's clock

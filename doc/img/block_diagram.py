@@ -22,7 +22,7 @@ BLOCKS = [
     (10.8, 4.2, 2.0, 0.8, "donar_outbuf"),
     (10.8, 2.6, 2.0, 0.9, "donar_div  /N"),
     (7.2, 2.4, 2.6, 1.0, "donar_vmon"),
-    (1.0, 0.3, 13.0, 0.8, "donar_bias: tail, buffer, pump and window currents, vmid, 0.6 V and 1.2 V"),
+    (1.0, 0.3, 13.0, 0.8, "donar_bias: tail, buffer, pump and window currents, vmid, vdd/3 and 2 vdd/3"),
 ]
 
 # polyline, label, label position; the last segment carries the arrow head

@@ -7,7 +7,8 @@ relocks between modes in under a microsecond from band codes that it calibrates 
 The oscillator is a three-stage multi-loop differential ring. Its tail current comes from a 6-bit
 band DAC and a V2I converter referenced to vmid, so the loop only trims the frequency within a band.
 vmid comes from a buffer in donar_bias, fed by a divider of its own, so that the pump's hold
-buffer and the window comparators do not move it.
+buffer and the window comparators do not move it. The comparators of donar_vmon flag vctrl below
+vdd/3 and above 2 vdd/3 (0.6 V and 1.2 V at 1.8 V), taps of a ladder across the supply.
 The pump current is a cascoded copy of the ring's tail reference current (iref), so the loop's
 crossover, beta alpha gm R fref / 2 pi, does not depend on N, band or process, and one pump trim
 (icp) serves every mode. The control logic, donar_ctrl, brings the loop up, searches the band of
@@ -40,8 +41,8 @@ ref_in ----------|----|------|-----------|----------|-------|--> donar_pfd --up/
                  |       donar_outbuf ---> clk_out (60 fF)         |       |
                  |       donar_outbuf ---> donar_div (/N, rst) ----+       |
                  v
-             donar_bias: tail, buffer, pump and window currents, vmid, 0.6 V and 1.2 V references
-             donar_vmon: vctrl against 0.6 V and 1.2 V (vlo, vhi) -----------------------------> donar_ctrl
+             donar_bias: tail, buffer, pump and window currents, vmid, vdd/3 and 2 vdd/3 references
+             donar_vmon: vctrl against vdd/3 and 2 vdd/3 (vlo, vhi) ---------------------------> donar_ctrl
 ```
 
 The transistor top, spice/donar_pll.spice, holds the analog blocks, and every net between it and

@@ -39,7 +39,7 @@ The ports are listed below, in the order of the module.
 | addr, wdata, we | in | 4, 8, 1 | register write, sampled on the reference rising edge |
 | rdata | out | 8 | register read, registered |
 | perr | in | 1 | detector phase error flag, held per comparison |
-| vlo, vhi | in | 1, 1 | vctrl below 0.6 V, above 1.2 V |
+| vlo, vhi | in | 1, 1 | vctrl below vdd/3, above 2 vdd/3 (0.6 V and 1.2 V at 1.8 V) |
 | band | out | 6 | oscillator band code |
 | p | out | 4 | divider ratio |
 | icp | out | 3 | pump trim |
