@@ -112,8 +112,9 @@ the pending list that CI prints.
        ff_cold, so both stay open (ci_cpu_budget, loop_bench_cpu; README section 3.4). The fit's
        oscillator table is now timed from the corner's speed (note ci-cpu, section 8), about 150
        CPU s a run. The run at b130db4 shared the machine with other simulations and took 242 CPU
-       minutes, the run at 93c7e9b, beside smaller builds, 251 CPU minutes and 40 min 12 s, and
-       the run at 66a4b0d on an idle machine 242 CPU minutes and 37 min 34 s.
+       minutes, the run at 93c7e9b, beside smaller builds, 251 CPU minutes and 40 min 12 s, the
+       run at 66a4b0d on an idle machine 242 CPU minutes and 37 min 34 s, and the run at 0dfae5c,
+       also idle, 176 CPU minutes and 26 min 50 s.
        The run on two cores was last made at e252c43.
    * - R13
      - Halving a low DAC bit passes the overlap row, and f_high(k) - f_low(k+1) passes a fold-back.

@@ -168,6 +168,7 @@ The clean-clone run at 3b86fd4 (a fresh clone with shared/ beside it, CI=true, a
 
 | Run | Commit | Cores | Wall | CPU | Spec check | Fault check | Verdicts |
 |---|---|---|---|---|---|---|---|
+| `.ci/run` | 0dfae5c | 8 | 26 min 50 s | 176 min (10,267 s user, 268 s system) | 1293 s | 220 s | PASS, OPEN (model_overshoot at ff_cold, quadrature rows not built) |
 | `.ci/run` | 66a4b0d | 8 | 37 min 34 s | 242 min (14,176 s user, 319 s system) | 1786 s | 345 s | PASS, OPEN (model_overshoot at ff_cold, quadrature rows not built) |
 | `.ci/run` | 93c7e9b | 8, with small builds (netlisting, synthesis) beside it in its last half hour | 40 min 12 s | 251 min (14,711 s user, 346 s system) | 1841 s | 440 s | PASS, OPEN (model_overshoot at ff_cold, quadrature rows not built) |
 | `.ci/run` | b130db4 | 8, shared for about its first 30 min with `make integration` runs (three ngspice runs at a time) | 46 min 24 s | 242 min (14,179 s user, 317 s system) | 2328 s | 370 s | PASS, OPEN (model_overshoot at ff_cold, quadrature rows not built) |
