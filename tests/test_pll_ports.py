@@ -11,7 +11,7 @@ from donar import logic, loop, model, relock, search, spur
 
 ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.rst"
-TOP = ROOT / "spice" / "donar_pll.spice"
+TOP = loop.TOP
 NET_TABLE = "Nets between donar_pll and donar_ctrl"
 VDD = 1.8
 
