@@ -75,7 +75,8 @@ def fb_clk_is_the_fb_port(deck, top, pll_ports=None):
     if pll[-1] != top or ctrl[-1] != "donar_ctrl_cosim":
         raise ValueError(f"xpll is {pll[-1]} and xctrl {ctrl[-1]}")
     fb_clk = ctrl[spur.subckt_ports(logic.COSIM, "donar_ctrl_cosim").index("fb_clk")]
-    pll_ports = pll_ports or spur.subckt_ports(TOPS[top], top)
+    if pll_ports is None:
+        pll_ports = spur.subckt_ports(TOPS[top], top)
     return "." not in fb_clk and "fb" in pll_ports and pll[pll_ports.index("fb")] == fb_clk
 
 
